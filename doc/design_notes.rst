@@ -1,0 +1,139 @@
+=====================================
+hake-rail design notes
+=====================================
+
+Each note records a design failure met while building the macro, its cause
+and its fix. Figures are from schematic simulations in ngspice unless a note
+says otherwise.
+
+1. Power stage and control
+==========================
+
+1.1 S3 closing before S4
+------------------------
+At the start of phase 2 both TOP and BOT float. If S3 closes first, TOP is
+pulled to VOUT and BOT follows it to about 2 VOUT - VIN, below ground, which
+forward-biases the drain junctions on BOT. The S3 enables are therefore
+gated with a delayed PH2. A ``sg13g2_dlygate4sd1_1`` gave only 0.13 ns of
+lead at tt, so the slower ``sg13g2_dlygate4sd3_1`` (0.37 ns at tt, 0.46 ns
+at ss_cold) is used.
+
+1.2 VDD-good trip point too low
+-------------------------------
+The first detector, a 1 um by 1 um hv NMOS against a 0.3 um by 40 um hv
+PMOS, tripped at 0.61 to 0.75 V, well below the intended 0.9 V. A weaker
+0.3 um by 4 um NMOS and a 60 um PMOS move the rising trip point to 0.82 to
+0.95 V over the corners, with 120 to 140 mV of hysteresis and 0.2 to 0.8 uA
+from VIN.
+
+1.3 In-rush when the wake-up window ends
+----------------------------------------
+The first wake-up run at tt, 3.3 V drew 40.6 mA at the VIN pin, 50 ns after
+the 40 wake-up periods ended. The wake-up phases run to slot 3, so they had
+set the heavy flag, and every large part joined at once while the flying
+capacitor was still far from its working charge. Wake-up phases now leave
+the heavy flag alone, which brought the peak to 30.1 mA, and a 40 ohm rppd
+ballast in series with the small part of S1 limits the first phase after
+the window.
+
+1.4 Slow VOUT discharge
+-----------------------
+With a 10 um discharge NMOS whose gate sees only VDD, the 2 nF output had
+not fallen to 50 mV 5 us after PD rose (tt, 125 C). A 40 um device leaves
+the 300 ohm rppd in control: VOUT falls below 50 mV 2.4 us after PD at
+ff_cold, 125 C, 3.6 V.
+
+1.5 True single-phase clock flops
+---------------------------------
+Flops of nine to fifteen devices were tried in the phase generator and the
+release synchroniser to shorten the full-circuit runs. The second
+synchroniser flop took the first one's new output on the same edge, a hold
+race of this flop style, and released reset one slot early. A reset in the
+last stage also captured on its own release. The kit's ``sg13g2_dfrbp_1``
+is used in both places.
+
+2. Level shifter and gate driver
+================================
+
+2.1 Plain PMOS latch too slow
+-----------------------------
+An hv NMOS at L 0.6 um gives only 15 to 24 uA/um at 1.08 V of gate drive,
+so a plain weak-PMOS latch raised OUT in 0.66 ns and the command path took
+2.39 ns at ss_hot. Each side of the latch now has a series limiter PMOS
+gated by that side's VDD-domain input, and the OUT side is twice as strong
+as the OUTB side.
+
+2.2 Wide single-finger hv NMOS
+------------------------------
+A wide single finger gives about 35 % less current than 2 um fingers at
+ss_cold (121 against 193 uA for 8 um), which left a pull-down margin of only
+1.02. Every hv NMOS in these blocks uses 2 um fingers.
+
+2.3 Set NMOS driven from IN
+---------------------------
+The 40 fF gate of the set NMOS slowed the edge of the ``sg13g2_and2_1`` that
+drives IN, and the command path grew from 1.86 to 2.01 ns. Two small lv
+inverters now buffer the set side and one the reset side.
+
+2.4 Final stage too fast in normal use
+--------------------------------------
+The final stage is sized for S3, where its source sits at VOUT and it has
+only 1.5 V of drive. In normal use the same devices gave 0.16 to 0.19 ns
+edges at ff_cold, which raises the in-rush of gate charge. A 350 ohm rppd in
+series brings the edge to 0.30 to 0.39 ns.
+
+2.5 Turn-off slower than turn-on
+--------------------------------
+Skewing the chain towards the turn-on edge made turn-off 3.2 ns at ss_hot.
+The PMOS of stages 1 and 3 were rebalanced.
+
+2.6 Five driver units on one level shifter
+------------------------------------------
+With five units on OUTB the first cut took 2.8 ns at ss_hot. The driver
+input was cut to 5 fF and the OUTB side resized. The large parts of S1, S3
+and S4 now use ``gate_driver_large``, one cell of four units' width, which
+loads the level shifter as four units do.
+
+3. Controller and co-simulation
+===============================
+
+3.1 $ROOT in a cell schematic
+-----------------------------
+The d_cosim model could not load ``$ROOT/build/...`` because the sign-off
+tool substitutes ``$ROOT`` only in decks and the files they include, not in
+a listed cell's schematic. ``controller_cosim`` is therefore included by the
+benches and is not a listed cell.
+
+3.2 vlnggen output name
+-----------------------
+vlnggen names its output after the first argument that ends in ``.v``; with
+``.sv`` sources alone it wrote a hidden file named ``.so``. The build copies
+the sources into a fresh folder with the wrapper named ``controller_cosim.v``.
+
+3.3 Runt on a joining segment
+-----------------------------
+When hold-off ends phase 1 on the same edge at which segment 2 or 5 joins,
+that enable can show a runt as short as the skew between two flops. It stays
+inside phase 1 and is filtered by the level shifter; it is not removed.
+
+4. Simulation time
+==================
+
+4.1 Maximum time step
+---------------------
+``tran 20p`` caps the time step at 20 ps, and a 5 us regulation run had not
+finished after 27 CPU-minutes. The benches give a 1 ns print step, so the
+step is set by the truncation error alone.
+
+4.2 Floating stack nodes at -40 C
+--------------------------------
+At ss_cold the operating point failed on the internal nodes of stacks whose
+devices are all off, which have almost no conductance to any rail at -40 C.
+The configuration adds ``rshunt=1e12``, 1 Tohm from every node to ground.
+
+4.3 XSPICE and the truncation tolerance
+---------------------------------------
+ngspice lowers ``trtol`` to 1 whenever XSPICE devices are present, which
+doubled the time points of the full circuit. The configuration sets
+``xtrtol=7`` and trapezoidal integration: 100 ns of the full circuit then
+takes about 920 time points instead of 2650.

@@ -1,0 +1,155 @@
+=====================================
+hake-rail design review
+=====================================
+
+1. Findings
+===========
+
+The plan was reviewed against the specification before design work began.
+Each finding below gives its failing case, its severity, the fix taken into
+the design and the test or run that covers it. A test marked *pending*
+stands in ``signoff/pending`` until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - ss_cold and ss_hot, 3.6 V, 0.1 mA: a mid-slot strobe with a 3 ns
+       command path sees almost none of slot 1, so slot 2 always runs.
+     - high
+     - Command path held to 2 ns at every corner; the comparator strobes on
+       the falling clock edge and decides within 1 ns.
+     - ``command_path`` and ``comparator_speed`` rows at every corner.
+   * - R2
+     - ff_cold, 3.6 V, 0.1 mA: phase 2 skipped on its own lets phase-1
+       packets pile charge onto CFLY, and the next phase 2 dumps 48 mV.
+     - high
+     - Conducting phases alternate; a phase still skips while VOUT is above
+       threshold at its start.
+     - ``logic`` bench (alternation sequence); ``ripple`` row.
+   * - R3
+     - 3.3 V, 1 mA: the gate charge of every switch at every period caps
+       efficiency near 48 %.
+     - high
+     - S1, S3 and S4 split into small and large parts; the large parts join
+       only after a phase that reached slot 3; S3 gates return to VOUT.
+     - ``efficiency`` row at every corner.
+   * - R4
+     - ss_hot, 2.7 V, 2 mA: the exact periodic output resistance exceeds the
+       97 ohm allowed.
+     - high
+     - Large parts sized to S1 12, S3 10 and S4 8 ohm at ss_hot, 2.7 V.
+     - ``vout_avg`` row at ss_hot, 2.7 V, 2 mA.
+   * - R5
+     - VIN up with VDD below 0.8 V: level shifters undefined, S1 and S3 on
+       together; the controller has no reset source.
+     - high
+     - VIN-domain VDD-good detector forces every level shifter off; the
+       controller and phase generator reset from PD or a bad VDD through a
+       two-flop synchroniser.
+     - ``powerseq`` rows (pending); ``reset`` bench.
+   * - R6
+     - ff_cold, 3.6 V, first wake-up pulse: node parasitics charged through
+       fast edges give 29 to 50 mA at the pin.
+     - high
+     - Ballasted S1 wake part alone for 40 periods, slew-limited final
+       driver stages, S4 before S3, on-chip VIN decoupling; the benches feed
+       VIN through 1 nH and 0.5 ohm from a 100 nF bypass.
+     - ``inrush_peak`` row at every corner.
+   * - R7
+     - ff, 125 C, 3.6 V with CLK running: flops held in reset still toggle.
+     - high
+     - CLK stopped at the pin by one static gate with PD.
+     - ``powerdown_current`` row with CLK running.
+   * - R8
+     - Every row at 3.6 V: the full VIN across hv gate oxide at minimum L.
+     - medium
+     - L of at least 0.6 um (n) and 0.5 um (p) wherever the full VIN can
+       reach the oxide; S3 gates low at VOUT; segments stay at 0.45 um.
+     - Device sizes in the netlists; no oxide-voltage figure is printed yet.
+   * - R9
+     - ss_cold, VDD 1.08 V, VIN 3.6 V: a level shifter sized at 2.7 V stalls.
+     - medium
+     - Level shifter sized at ss_cold, 1.08 V and 3.6 V with a 2x current
+       margin.
+     - ``level_shifter_delay`` row, both supplies, with mismatch.
+   * - R10
+     - ff_cold: the controller samples phase signals on the edge that
+       launches them, so S1 can overlap S3.
+     - medium
+     - The controller keeps its own slot count; each enable is ANDed with
+       PH1 or PH2 in the VDD domain ahead of the level shifters.
+     - ``logic`` bench; ``cosim`` bench prints S1 and S3 overlap.
+   * - R11
+     - 3.6 V, 2 mA: the average rises about half the ripple above the
+       threshold, so a large ripple moves ``vout_avg`` too.
+     - medium
+     - Ripple and ``vout_avg`` at 3.6 V and 2 mA are printed together.
+     - ``ripple`` and ``vout_avg`` rows.
+   * - R12
+     - A 1 kohm, 10 pF reference with a 20 um2 pair: kickback gives 7 mV of
+       offset.
+     - medium
+     - Matched on-chip capacitance at both comparator inputs; an RC filter
+       from the VREF pin matches the compensated divider.
+     - ``comparator_offset`` row with the real divider and reference.
+   * - R13
+     - A whole sign-off run of about 300 CPU-minutes.
+     - medium
+     - Regulation runs start near the operating point and end after 5 us;
+       circuit faults aim at one-run rows.
+     - CPU time of a whole CI run, recorded in the README.
+
+2. Second review
+================
+
+A second reading of the plan found the cases below. The table gives each
+case, its state in the design and the test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - State
+     - Test or run
+   * - S1
+     - ss_cold: a replica-delayed strobe (2 ns) and a 1.5 ns decision land
+       after the controller's capturing edge, and flops fed by a changing
+       comparator output can disagree.
+     - The comparator strobes on the falling clock edge through one
+       inverter, with no replica delay, and decides within 1 ns at every
+       corner, so its output settles at least 1.9 ns before the capturing
+       edge. The controller captures the decision in one flop only (the run
+       flag). The input delay of ``cmp`` in the flow is set when the flow is
+       built.
+     - ``comparator_decision`` row at every corner; ``logic`` bench; the
+       flow constraint stands in ``signoff/pending`` (``flow``).
+   * - S2
+     - Ripple and VOUT rows cover every supply and load point, so once a row
+       is listed as out of reach, a regression at a reachable point no
+       longer gates.
+     - Project rows with the same limits are added for each point that is
+       met, while the locked row stays open for the points that miss.
+     - ``vout_avg_*`` and ``ripple_*`` project rows.
+   * - S3
+     - No bench regulates with the extracted core, so layout resistance in
+       the segmented switch can use up the margin at ss_hot, 2.7 V, 2 mA
+       unseen.
+     - Not built yet: the layout and the analog configurations that judge
+       the extracted blocks come with the Magic script.
+     - ``extracted`` in ``signoff/pending``.
+   * - S4
+     - Entry into power-down and the VOUT discharge are never exercised, so
+       a discharge switch tied off would pass every row.
+     - The power-down bench starts regulating, asserts PD inside a
+       conducting phase and times the discharge before it measures the
+       power-down current.
+     - ``powerdown_discharge`` row.

@@ -1,0 +1,79 @@
+* ---------------------------------------------------------------------------
+* pd_block.spice    power-down, clock stop, VDD-good and enable gating
+* ---------------------------------------------------------------------------
+
+.subckt pd_block PD CLK VOUT VIN VDD VSS PH1 PH2
++ EN_S1W EN_S1S EN_S1L EN_SEG1 EN_SEG2 EN_SEG5 EN_S3S EN_S3L EN_S4S EN_S4L
++ A_S1W A_S1S A_S1L A_SEG1 A_SEG2 A_SEG5 A_S3S A_S3L A_S4S A_S4L
++ CLKG CMPCLK RST_N OFF
+
+* ---------------------------------------------------------------------------
+* Clock stop and distribution
+* ---------------------------------------------------------------------------
+* One static gate at the pin: CLKG = CLK and not PD, so no flop toggles in
+* power-down.
+xcs   clks   PD     CLK    VDD VSS sg13g2_nor2b_1
+xcb   CLKG   clks          VDD VSS sg13g2_buf_2
+
+* comparator strobe on the falling CLK edge, mid-slot
+xcc   CMPCLK CLKG          VDD VSS sg13g2_inv_2
+
+* ---------------------------------------------------------------------------
+* VDD-good detector, VIN domain
+* ---------------------------------------------------------------------------
+* DET is pulled down once VDD lifts the hv NMOS out of cut-off; the long
+* PMOS holds the bias near 0.3 uA. The series pair xdh1/xdh2 strengthens the
+* pull-down while VDD is good, which gives the trip point its hysteresis.
+xdp   det    VSS    VIN    VIN sg13_hv_pmos w=0.3u  l=60u
+xdn   det    VDD    VSS    VSS sg13_hv_nmos w=0.3u  l=4u
+xdh1  det    VDD    dh     VSS sg13_hv_nmos w=0.3u  l=4u
+xdh2  dh     good   VSS    VSS sg13_hv_nmos w=0.3u  l=0.6u
+xgi1p good   det    VIN    VIN sg13_hv_pmos w=0.3u  l=0.5u
+xgi1n good   det    VSS    VSS sg13_hv_nmos w=0.3u  l=0.6u
+xgi2p OFF    good   VIN    VIN sg13_hv_pmos w=1u    l=0.5u
+xgi2n OFF    good   VSS    VSS sg13_hv_nmos w=0.5u  l=0.6u
+
+* VDD-domain copy of the detector; hv devices because the gate sees VIN
+xbdp  bad    good   VDD    VDD sg13_hv_pmos w=0.5u  l=0.5u
+xbdn  bad    good   VSS    VSS sg13_hv_nmos w=0.3u  l=0.6u
+
+* ---------------------------------------------------------------------------
+* Release synchroniser
+* ---------------------------------------------------------------------------
+* PD or a bad VDD resets at once; release waits for two CLKG edges so the
+* controller and the phase generator leave reset on the same edge.
+xrs   rstb_a PD     bad    VDD VSS sg13g2_nor2_1
+xth   tie_hi               VDD VSS sg13g2_tiehi
+xsy1  sync1  sync1n CLKG   tie_hi rstb_a VDD VSS sg13g2_dfrbp_1
+xsy2  RST_N  rstn_n CLKG   sync1  rstb_a VDD VSS sg13g2_dfrbp_1
+
+* ---------------------------------------------------------------------------
+* Enable gating
+* ---------------------------------------------------------------------------
+* Each enable passes only inside its own phase, whatever the controller
+* says. S3 waits for a delayed PH2 so that S4 has pulled BOT to VSS first;
+* closing S3 first would drive BOT below ground.
+xd3   ph2d   PH2           VDD VSS sg13g2_dlygate4sd3_1
+
+xa1w  A_S1W  EN_S1W PH1    VDD VSS sg13g2_and2_1
+xa1s  A_S1S  EN_S1S PH1    VDD VSS sg13g2_and2_1
+xa1l  A_S1L  EN_S1L PH1    VDD VSS sg13g2_and2_1
+xag1  A_SEG1 EN_SEG1 PH1   VDD VSS sg13g2_and2_1
+xag2  A_SEG2 EN_SEG2 PH1   VDD VSS sg13g2_and2_1
+xag5  A_SEG5 EN_SEG5 PH1   VDD VSS sg13g2_and2_1
+xa3s  A_S3S  EN_S3S ph2d   VDD VSS sg13g2_and2_1
+xa3l  A_S3L  EN_S3L ph2d   VDD VSS sg13g2_and2_1
+xa4s  A_S4S  EN_S4S PH2    VDD VSS sg13g2_and2_1
+xa4l  A_S4L  EN_S4L PH2    VDD VSS sg13g2_and2_1
+
+* ---------------------------------------------------------------------------
+* VOUT discharge
+* ---------------------------------------------------------------------------
+* The rppd sets the peak near 3 mA at 1.2 V. The hv NMOS takes VOUT above
+* the core-device rating during a failed wake-up; with only VDD on its gate
+* it needs 40 um to stay well below the rppd, so that 2 nF discharge with
+* a time constant near 1 us.
+xdis  vdis   PD     VSS    VSS sg13_hv_nmos w=40u   l=0.45u ng=8
+xrdis VOUT   vdis   VSS        rppd         w=4u    l=4.5u
+
+.ends pd_block

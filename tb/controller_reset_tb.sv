@@ -1,0 +1,64 @@
+// ---------------------------------------------------------------------------
+// controller_reset_tb.sv    unknown controller outputs around reset
+// ---------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module controller_reset_tb;
+
+  localparam real PERIOD_NS = 6.25;
+
+  int seed = 977;
+
+  logic clk   = 1'b0;
+  logic rst_n = 1'b0;
+  logic cmp   = 1'b0;
+
+  logic en_s1_wake, en_s1_small, en_s1_large;
+  logic en_seg1, en_seg2, en_seg5;
+  logic en_s3_small, en_s3_large, en_s4_small, en_s4_large;
+
+  controller dut (.*);
+
+  always #(PERIOD_NS / 2) clk = !clk;
+
+  always @(negedge clk)
+    cmp = $random(seed);
+
+  // Unknown bits
+
+  logic [9:0] outputs;
+  int         unknown_outputs = 0;
+
+  assign outputs = {en_s1_wake, en_s1_small, en_s1_large, en_seg1, en_seg2,
+                    en_seg5, en_s3_small, en_s3_large, en_s4_small, en_s4_large};
+
+  task automatic count_unknown(input string when);
+    for (int bit_index = 0; bit_index < 10; bit_index++)
+      if ($isunknown(outputs[bit_index])) begin
+        unknown_outputs++;
+        $display("unknown output bit %0d %s", bit_index, when);
+      end
+  endtask
+
+  // Rising edges in reset, then released as by the synchroniser
+
+  initial begin
+    repeat (4)
+      @(posedge clk);
+    @(negedge clk);
+    count_unknown("in reset");
+
+    @(posedge clk);
+    #0.3 rst_n = 1'b1;
+
+    repeat (40) begin
+      @(negedge clk);
+      count_unknown("after release");
+    end
+
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,390 @@
+// ---------------------------------------------------------------------------
+// controller_tb.sv    self-checking bench of the controller
+// ---------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module controller_tb;
+
+  localparam real PERIOD_NS      = 6.25;
+  localparam int  WAKE_PERIODS   = 40;
+  localparam int  RANDOM_PERIODS = 1500;
+  localparam int  MAX_REPORTS    = 20;
+  localparam real TIMEOUT_NS     = 1.0e6;
+
+  int seed = 1731;
+
+  logic clk   = 1'b0;
+  logic rst_n = 1'b0;
+  logic cmp   = 1'b1;
+
+  logic en_s1_wake, en_s1_small, en_s1_large;
+  logic en_seg1, en_seg2, en_seg5;
+  logic en_s3_small, en_s3_large, en_s4_small, en_s4_large;
+
+  controller dut (.*);
+
+  always #(PERIOD_NS / 2) clk = !clk;
+
+  // Failure log
+
+  int failures = 0;
+
+  task automatic fail(input string what);
+    failures++;
+    if (failures <= MAX_REPORTS)
+      $display("FAIL %0t ps: %s", $time, what);
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Reference model, one step per rising edge
+  // ---------------------------------------------------------------------------
+
+  int ref_edges;
+  bit ref_run;
+  bit ref_phase_ran;
+  int ref_last_phase;
+  bit ref_heavy;
+  bit ref_phase_wake;
+
+  int covered_alternation;
+  int covered_holdoff;
+  int covered_heavy_set;
+  int covered_heavy_cleared;
+  int covered_seg5;
+  int covered_large;
+
+  function automatic int ref_slot();
+    return ref_edges % 8;
+  endfunction
+
+  function automatic int ref_period();
+    return ref_edges / 8;
+  endfunction
+
+  task automatic ref_reset();
+    ref_edges      = 0;
+    ref_run        = 1'b0;
+    ref_phase_ran  = 1'b0;
+    ref_last_phase = 2;
+    ref_heavy      = 1'b0;
+  endtask
+
+  task automatic ref_step(input bit above);
+    int slot;
+    int phase;
+
+    ref_edges++;
+    slot  = ref_slot();
+    phase = slot < 4 ? 1 : 2;
+
+    case (slot)
+      1, 5: begin
+        if (!above && ref_last_phase == phase)
+          covered_alternation++;
+        ref_run        = !above && ref_last_phase != phase;
+        ref_phase_ran  = ref_run;
+        ref_phase_wake = ref_period() < WAKE_PERIODS;
+        if (ref_run)
+          ref_last_phase = phase;
+      end
+      2, 3, 6, 7: begin
+        if (ref_run && above)
+          covered_holdoff++;
+        ref_run = ref_run && !above;
+      end
+      default: begin
+        if (ref_phase_ran && !ref_phase_wake) begin
+          if (ref_run && !ref_heavy)
+            covered_heavy_set++;
+          if (!ref_run && ref_heavy)
+            covered_heavy_cleared++;
+          ref_heavy = ref_run;
+        end
+        ref_phase_ran = 1'b0;
+        ref_run       = 1'b0;
+      end
+    endcase
+  endtask
+
+  always @(negedge rst_n)
+    ref_reset();
+
+  always @(posedge clk)
+    if (rst_n)
+      ref_step(cmp);
+
+  // ---------------------------------------------------------------------------
+  // Checks at mid-slot
+  // ---------------------------------------------------------------------------
+
+  logic [9:0] seen;
+  logic [9:0] expected;
+
+  const string NAMES [10] = '{"en_s1_wake", "en_s1_small", "en_s1_large",
+                              "en_seg1", "en_seg2", "en_seg5",
+                              "en_s3_small", "en_s3_large",
+                              "en_s4_small", "en_s4_large"};
+
+  int last_wake_period;
+  int first_awake_period;
+
+  assign seen = {en_s1_wake, en_s1_small, en_s1_large, en_seg1, en_seg2,
+                 en_seg5, en_s3_small, en_s3_large, en_s4_small, en_s4_large};
+
+  function automatic logic [9:0] ref_outputs();
+    int  slot;
+    bit  wake;
+    bit  phase1;
+    bit  phase2;
+    bit  large_parts;
+
+    slot        = ref_slot();
+    wake        = ref_period() < WAKE_PERIODS;
+    phase1      = ref_run && slot >= 1 && slot <= 3;
+    phase2      = ref_run && slot >= 5;
+    large_parts = ref_heavy && !wake;
+    return {phase1 && wake,
+            phase1 && !wake,
+            phase1 && large_parts,
+            phase1,
+            phase1 && !wake && slot >= 2,
+            phase1 && !wake && slot == 3,
+            phase2,
+            phase2 && large_parts,
+            phase2,
+            phase2 && large_parts};
+  endfunction
+
+  task automatic check_outputs();
+    int  slot;
+    bit  wake;
+    bit  phase1_any;
+    bit  phase2_any;
+
+    expected = rst_n ? ref_outputs() : 10'b0;
+    for (int bit_index = 0; bit_index < 10; bit_index++)
+      if (seen[9 - bit_index] !== expected[9 - bit_index])
+        fail($sformatf("%s = %b, model %b (period %0d slot %0d)",
+                       NAMES[bit_index], seen[9 - bit_index],
+                       expected[9 - bit_index], ref_period(), ref_slot()));
+
+    if (!rst_n)
+      return;
+
+    slot       = ref_slot();
+    wake       = ref_period() < WAKE_PERIODS;
+    phase1_any = |{en_s1_wake, en_s1_small, en_s1_large, en_seg1, en_seg2, en_seg5};
+    phase2_any = |{en_s3_small, en_s3_large, en_s4_small, en_s4_large};
+
+    if ((slot == 0 || slot == 4) && (phase1_any || phase2_any))
+      fail($sformatf("output high in non-overlap slot %0d", slot));
+    if (phase1_any && phase2_any)
+      fail("phase 1 and phase 2 switches on together");
+    if (wake && |{en_s1_small, en_s1_large, en_seg2, en_seg5, en_s3_large, en_s4_large})
+      fail("full-size part on during wake-up");
+    if (!wake && en_s1_wake)
+      fail("wake part on after wake-up");
+    if (en_seg2 && !en_seg1 || en_seg5 && !en_seg2)
+      fail("segments out of order");
+
+    if (en_s1_wake)
+      last_wake_period = ref_period();
+    if (en_s1_small && first_awake_period < 0)
+      first_awake_period = ref_period();
+    if (en_seg5)
+      covered_seg5++;
+    if (en_s1_large || en_s3_large)
+      covered_large++;
+  endtask
+
+  task automatic check_wake_boundary();
+    if (last_wake_period != WAKE_PERIODS - 1)
+      fail($sformatf("last wake period %0d, expected %0d", last_wake_period,
+                     WAKE_PERIODS - 1));
+    if (first_awake_period != WAKE_PERIODS)
+      fail($sformatf("first full-size period %0d, expected %0d",
+                     first_awake_period, WAKE_PERIODS));
+  endtask
+
+  always @(negedge rst_n) begin
+    last_wake_period   = -1;
+    first_awake_period = -1;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Stimulus: cmp per slot, applied at mid-slot for the next rising edge
+  // ---------------------------------------------------------------------------
+
+  // Each plan entry is one switching period; bit s is the cmp level sampled
+  // at the rising edge that begins slot s. Past the end of the plan, cmp is
+  // drawn at random with a level that changes from period to period.
+
+  logic [7:0] plan [$];
+  int         plan_base;
+  int         random_percent = 50;
+
+  function automatic bit random_bit(input int percent);
+    return $unsigned($random(seed)) % 100 < percent;
+  endfunction
+
+  function automatic logic [7:0] random_period();
+    logic [7:0] pattern;
+    int         percent;
+
+    percent = $unsigned($random(seed)) % 101;
+    for (int slot = 0; slot < 8; slot++)
+      pattern[slot] = random_bit(percent);
+    return pattern;
+  endfunction
+
+  always @(negedge clk) begin
+    int         next_edge;
+    int         index;
+    logic [7:0] pattern;
+
+    check_outputs();
+
+    if (rst_n) begin
+      next_edge = ref_edges + 1;
+      index     = plan_base + next_edge / 8;
+      if (index < plan.size()) begin
+        pattern = plan[index];
+        cmp     = pattern[next_edge % 8];
+      end else
+        cmp = random_bit(random_percent);
+      if (next_edge % 8 == 0 && index >= plan.size())
+        random_percent = $unsigned($random(seed)) % 101;
+    end else begin
+      cmp = random_bit(50);
+    end
+  end
+
+  // Slot patterns, written slot 7 first
+
+  localparam logic [7:0] BOTH_FULL      = 8'b0000_0000;
+  localparam logic [7:0] P1_FULL_P2_OFF = 8'b1111_0000;
+  localparam logic [7:0] P1_ONE_SLOT    = 8'b0000_0100;
+  localparam logic [7:0] P1_TWO_SLOTS   = 8'b0000_1000;
+  localparam logic [7:0] P2_TWO_SLOTS   = 8'b1000_0000;
+  localparam logic [7:0] ALL_ABOVE      = 8'b1111_1111;
+  localparam logic [7:0] P1_OFF         = 8'b0000_1110;
+
+  task automatic plan_directed();
+    // Alternation: phase 2 starts above threshold, so the next phase 1 that
+    // starts below must stay off
+    plan.push_back(BOTH_FULL);
+    plan.push_back(P1_FULL_P2_OFF);
+    plan.push_back(BOTH_FULL);
+
+    // Hold-off after one and two slots, a skipped period between
+    plan.push_back(P1_ONE_SLOT);
+    plan.push_back(ALL_ABOVE);
+    plan.push_back(P2_TWO_SLOTS);
+    plan.push_back(P1_TWO_SLOTS);
+  endtask
+
+  task automatic plan_segment(input bit directed, input int periods);
+    plan_base = plan.size();
+    if (directed)
+      plan_directed();
+
+    // Random up to period 37. Both phases run in full from period 38, so
+    // phase 1 conducts in the last wake period and in the first full one.
+    while (plan.size() - plan_base < WAKE_PERIODS - 2)
+      plan.push_back(random_period());
+    repeat (4)
+      plan.push_back(BOTH_FULL);
+
+    // Heavy set and cleared with full-size parts
+    if (directed) begin
+      plan.push_back(P1_TWO_SLOTS);
+      plan.push_back(P1_OFF);
+      plan.push_back(BOTH_FULL);
+      plan.push_back(P1_FULL_P2_OFF);
+      plan.push_back(BOTH_FULL);
+      plan.push_back(P1_ONE_SLOT);
+      plan.push_back(BOTH_FULL);
+    end
+
+    repeat (periods)
+      plan.push_back(random_period());
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Sequence
+  // ---------------------------------------------------------------------------
+
+  task automatic release_reset();
+    @(posedge clk);
+    #0.3 rst_n = 1'b1;
+  endtask
+
+  task automatic wait_periods(input int periods);
+    repeat (periods * 8)
+      @(posedge clk);
+  endtask
+
+  initial begin
+    ref_reset();
+    last_wake_period   = -1;
+    first_awake_period = -1;
+
+    // Power-up reset
+    repeat (5)
+      @(posedge clk);
+    plan_segment(1'b1, RANDOM_PERIODS);
+    release_reset();
+    wait_periods(plan.size() - plan_base);
+    check_wake_boundary();
+
+    // Asynchronous reset in the middle of a conducting slot
+    for (int cycle = 0; cycle < 64 && en_seg1 !== 1'b1; cycle++)
+      @(negedge clk);
+    if (en_seg1 !== 1'b1)
+      fail("no phase 1 before the second reset");
+    #1.1 rst_n = 1'b0;
+    #0.1;
+    if (seen !== 10'b0)
+      fail($sformatf("outputs %b just after reset", seen));
+    repeat (3)
+      @(posedge clk);
+
+    // Second run from reset
+    plan_segment(1'b0, RANDOM_PERIODS / 3);
+    release_reset();
+    wait_periods(plan.size() - plan_base);
+    check_wake_boundary();
+
+    // Coverage of the directed cases
+    if (covered_alternation == 0)
+      fail("no phase held off by alternation");
+    if (covered_holdoff == 0)
+      fail("no hold-off within a phase");
+    if (covered_heavy_set == 0)
+      fail("heavy never set");
+    if (covered_heavy_cleared == 0)
+      fail("heavy never cleared");
+    if (covered_seg5 == 0)
+      fail("seg5 never on");
+    if (covered_large == 0)
+      fail("large parts never on");
+
+    finish();
+  end
+
+  initial begin
+    #(TIMEOUT_NS);
+    fail("bench time-out");
+    finish();
+  end
+
+  task automatic finish();
+    $display("covered: alternation %0d, hold-off %0d, heavy set %0d, heavy cleared %0d",
+             covered_alternation, covered_holdoff, covered_heavy_set,
+             covered_heavy_cleared);
+    $display("failures = %0d", failures);
+    $finish;
+  endtask
+
+endmodule
