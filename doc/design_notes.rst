@@ -94,6 +94,43 @@ input was cut to 5 fF and the OUTB side resized. The large parts of S1, S3
 and S4 now use ``gate_driver_large``, one cell of four units' width, which
 loads the level shifter as four units do.
 
+2.7 Comparator offset at a 0.9 V input common mode
+--------------------------------------------------
+With both inputs at 0.9 V and VDD at 1.08 to 1.2 V, the input pair leaves
+saturation before the latch regenerates, so the offset of the latch NMOS
+pair reaches the input almost undivided (a 10 mV shift on one latch device
+moves the trip point by 9 mV). Thirty samples at tt give a 3-sigma band of
+-15.3 to +14.1 mV against 5 mV, and larger latch devices push the ss_cold
+decision past 1 ns. In a scratch run with both inputs at 0.6 V the spread
+fell to 2.55 mV sigma and the current to 40 uA. Not fixed.
+
+2.8 Comparator current
+----------------------
+The input pair's channel charge, about 110 fC per strobe, is restored from
+VDD on every reset: 61 uA at tt against the 50 uA row. Not fixed.
+
+2.9 SR latch hysteresis
+-----------------------
+A NAND SR latch fed straight from the StrongARM nodes gave over 1 mV of
+hysteresis at ss_cold and a wrong decision at -1.2 mV, because a NAND
+input's capacitance depends on the state it holds. Identical strong-NMOS
+inverters now drive a NOR latch.
+
+2.10 Comparator reset and decision at ss_cold
+---------------------------------------------
+0.3 um reset PMOS did not restore the latch nodes within the 3.1 ns low
+half at ss_cold, and both latch pairs regenerated near threshold (1.08 ns).
+0.5 um reset devices and a 4 um by 0.13 um PMOS pair give 0.89 ns. The
+speed bench reports 87.8 ns at ff_cold in the whole CI run, a decision
+found whole cycles late; this is not explained yet.
+
+2.11 Divider step
+-----------------
+The comparator input (about 70 fF in the reset half) left the VFB step 3 %
+short 1 ns after a VOUT step. The bottom capacitor is 533 fF instead of
+603 fF, so the top capacitor is three times the bottom capacitor plus the
+comparator input, and the reference filter matches the new total.
+
 3. Controller and co-simulation
 ===============================
 
@@ -137,3 +174,14 @@ ngspice lowers ``trtol`` to 1 whenever XSPICE devices are present, which
 doubled the time points of the full circuit. The configuration sets
 ``xtrtol=7`` and trapezoidal integration: 100 ns of the full circuit then
 takes about 920 time points instead of 2650.
+
+4.4 Trapezoidal integration stops
+---------------------------------
+With ``method=trap`` several full-circuit runs stop with "timestep too
+small" between 0.5 and 1 us, with no node named (for example tt, 2.7 V,
+0.1 mA at 0.48 us; ff_cold and ss_cold at 3.3 V, 1 mA near 0.95 us). Their
+rows are reported as not measured. In a scratch copy of the tt, 2.7 V,
+0.1 mA run, both ``method=trap xmu=0.4`` (damped trapezoidal rule) and
+``method=gear`` passed the failing point and reached 0.7 us. Neither has
+been run over the whole configuration yet, so the configuration still uses
+the plain trapezoidal rule.
