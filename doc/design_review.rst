@@ -136,9 +136,10 @@ case, its state in the design and the test that covers it.
      - Ripple and VOUT rows cover every supply and load point, so once a row
        is listed as out of reach, a regression at a reachable point no
        longer gates.
-     - Project rows with the same limits are added for each point that is
-       met, while the locked row stays open for the points that miss.
-     - ``vout_avg_*`` and ``ripple_*`` project rows.
+     - Project rows with the same limits are to be added for each point
+       that is met, while the locked row stays open for the points that
+       miss. They wait for runs that finish at every corner.
+     - ``point_rows`` in ``signoff/pending``.
    * - S3
      - No bench regulates with the extracted core, so layout resistance in
        the segmented switch can use up the margin at ss_hot, 2.7 V, 2 mA
