@@ -178,8 +178,9 @@ takes about 920 time points instead of 2650.
 4.4 Trapezoidal integration stops
 ---------------------------------
 With ``method=trap`` several full-circuit runs stop with "timestep too
-small" between 0.5 and 1 us, with no node named (for example tt, 2.7 V,
-0.1 mA at 0.48 us; ff_cold and ss_cold at 3.3 V, 1 mA near 0.95 us). Their
+small" with no node named, most between 0.5 and 1 us (for example tt,
+2.7 V, 0.1 mA at 0.48 us; ff_cold and ss_cold at 3.3 V, 1 mA near 0.95 us)
+and one mismatch sample at 3.0 us. Their
 rows are reported as not measured. In a scratch copy of the tt, 2.7 V,
 0.1 mA run, both ``method=trap xmu=0.4`` (damped trapezoidal rule) and
 ``method=gear`` passed the failing point and reached 0.7 us. Neither has

@@ -31,9 +31,9 @@ skipped, a phase stops once VOUT crosses it, and conducting phases alternate.
 
 The table below is the specification table that `signoff run
 signoff/hake_rail.toml` wrote (build/signoff/hake_rail/spec/table.md) in one
-whole CI run of these circuits, benches and configuration (only this README,
-the design notes and the list of open items have changed since), on 8 cores, in 74 minutes of wall time and 535
-CPU-minutes. Every figure comes from the schematic: transistor-level
+whole CI run of these circuits, benches and configuration, on 8 cores, in 74
+minutes of wall time and 535 CPU-minutes. Only this README, the design notes
+and the list of open items have changed since. Every figure comes from the schematic: transistor-level
 netlists in ngspice with the controller in the loop through d_cosim and
 Verilator; no layout is drawn yet. "Not measured" means that a run stopped
 (ngspice's "timestep too small" under the trapezoidal rule, see
