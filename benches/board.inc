@@ -4,6 +4,11 @@
 * Nodes for the macro: vin_p vdd_p clk_p vref_p. Pin currents: i(vmin) for
 * VIN and i(vmdd) for VDD, both positive while the macro draws current.
 
+* Full-circuit integration settings. They follow the configuration's own
+* options in the deck, so they apply to the full circuit alone; the
+* trapezoidal rule stops on the full circuit, see the design notes.
+.option method=gear reltol=3e-3 chgtol=1e-13 klu
+
 * VIN from a 100 nF board bypass through the bond wire (1 nH, 0.5 ohm)
 vsup   vsup    0       {vin}
 rsup   vsup    vbyp    50m

@@ -5,6 +5,14 @@
 .param iload = 1m
 .csparam iload = {iload}
 
+* The wake-up window ends near 2.03 us; the segment-1 wake path can't carry
+* a full load, so the load stays at 0.1 mA until then and steps up in 100 ns.
+* The measured window is ten whole periods, 0.3 us after the step.
+.param t_load    = 2.05u
+.param ilight    = {min(iload, 1e-4)}
+.csparam t_settled = 2.45u
+.csparam t_end     = 2.95u
+
 .include $ROOT/benches/board.inc
 
 * power-down released after the first clock slots
@@ -12,7 +20,7 @@ vpd    pds     0       pwl(0 {vdd} 20n {vdd} 20.1n 0)
 rpd    pds     pd_p    1k
 
 xdut   vin_p vdd_p 0 vout clk_p pd_p vref_p hake_rail
-iload  vout    0       {iload}
+iload  vout    0       pwl(0 {ilight} {t_load} {ilight} {t_load + 100n} {iload})
 
 * Start near the operating point so that the 2 nF output settles within the
 * run; the flying capacitor starts at VIN/2.
@@ -20,19 +28,27 @@ iload  vout    0       {iload}
 
 .control
 set num_threads=1
-save v(vout) i(vmin) i(vmdd) v(vin_p) v(vdd_p)
-tran 1n 3.02u
+save v(vout) i(vmin) i(vmdd) v(vin_p) v(vdd_p) v(xdut.ph1) v(xdut.ph2)
++ v(xdut.a_seg1) v(xdut.a_seg2) v(xdut.a_seg5) v(xdut.a_s1l) v(xdut.a_s4s)
++ v(xdut.a_s4l) v(xdut.top) v(xdut.bot) v(xdut.g1w) v(xdut.g1s) v(xdut.g1l)
++ v(xdut.gs1) v(xdut.gs2) v(xdut.gs5) v(xdut.g3s) v(xdut.g3l) v(xdut.g4s)
++ v(xdut.g4l)
+tran 1n $&t_end
 
-* averages over 10 whole switching periods after the wake-up window
-meas tran vout_avg avg v(vout)               from=2.52u to=3.02u
-meas tran vout_max max v(vout)               from=2.52u to=3.02u
-meas tran vout_min min v(vout)               from=2.52u to=3.02u
+* averages over the measured window
+meas tran vout_avg avg v(vout)               from=$&t_settled to=$&t_end
+meas tran vout_max max v(vout)               from=$&t_settled to=$&t_end
+meas tran vout_min min v(vout)               from=$&t_settled to=$&t_end
 let pw_vin = v(vin_p)*i(vmin)
 let pw_vdd = v(vdd_p)*i(vmdd)
-meas tran p_vin    avg pw_vin                from=2.52u to=3.02u
-meas tran p_vdd    avg pw_vdd                from=2.52u to=3.02u
+meas tran p_vin    avg pw_vin                from=$&t_settled to=$&t_end
+meas tran p_vdd    avg pw_vdd                from=$&t_settled to=$&t_end
 let ripple_mv      = 1000*(vout_max - vout_min)
 let efficiency_pct = 100*vout_avg*iload/(p_vin + p_vdd)
 print ripple_mv efficiency_pct
+
+* controller activity and switch stress, read by regulation_activity.py
+write regulation.raw
+echo "activity window from $&t_settled to $&t_end"
 .endc
 .end

@@ -154,3 +154,155 @@ case, its state in the design and the test that covers it.
        conducting phase and times the discharge before it measures the
        power-down current.
      - ``powerdown_discharge`` row.
+
+3. Review of the first landing
+==============================
+
+The first transistor-level circuit was run again at tt with the switch
+gates, phases and flying-capacitor voltage saved, and its benches and whole
+sign-off run were read. The table below gives each finding with the change
+made and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - tt, 3.3 V, 1 mA: a full phase 1 set the heavy flag, and the next
+       phase 2 brought the large S3 and S4 parts in from its first slot,
+       lifting VOUT by 45 mV in one slot.
+     - high
+     - Phase 2 starts on its small parts in every case; the large parts
+       join only in continuous conduction, from slot 2 in phase 2.
+     - ``ripple`` row; the regulation bench prints the largest VOUT lift in
+       one slot and the large phases of each kind; ``logic`` bench check
+       and planted fault ``phase2_large_first``.
+   * - L2
+     - ss_hot, 3.6 V: the large parts joined as the 40 wake-up periods
+       ended with VOUT still low, 39.1 mA at the VIN pin.
+     - high
+     - No large part before VOUT first crosses the threshold after release
+       or before 16 phases have run to their last slot on the small parts
+       after the wake-up window.
+     - ``inrush_peak`` and ``wakeup_time`` rows at every corner; ``logic``
+       bench checks both ways of allowing the large parts.
+   * - L3
+     - ss_hot, 2.7 V, 2 mA: VOUT 1.100 V, an output resistance near
+       125 ohm against the 99 ohm allowed.
+     - high
+     - See V3.
+     - ``vout_avg`` row at ss_hot, 2.7 V, 2 mA.
+   * - L4
+     - tt, 30 samples: comparator offset -15.3 to +14.1 mV at 3 sigma.
+     - high
+     - Comparator redesigned, see section 2 of the design notes.
+     - ``comparator_offset`` row.
+   * - L5
+     - tt, 3.3 V, no load: 100.9 uA, 61 uA of it in the comparator strobing
+       every slot; the 500 ns window held no conducting phase.
+     - medium
+     - The controller enables the strobe only in the non-overlap slots and
+       in the slots of a conducting phase whose decision is used, through a
+       kit ``sg13g2_lgcp_1``; the no-load current is averaged over whole
+       refresh cycles.
+     - ``noload_current`` and ``comparator_power`` rows; known-answer tests
+       of the no-load window; ``logic`` bench checks the strobe enable.
+   * - L6
+     - A full-circuit run of 3 us took 10 to 16 CPU-minutes, the trapezoidal
+       rule stopped at several points, and the whole CI took 535
+       CPU-minutes.
+     - high
+     - Gear integration with settings chosen against a tight reference run;
+       see section 4 of the design notes.
+     - CPU time of every bench in the design notes; every row measured at
+       every corner.
+   * - L7
+     - ``make`` ended with "Error 1" on a fresh clone because the typical
+       run missed the ripple row.
+     - medium
+     - The main target ends with status 0 once the simulation has run and
+       prints each figure as met or missed.
+     - ``make`` on a fresh clone.
+   * - L8
+     - ff_cold: the comparator speed bench reported 87.8 ns.
+     - medium
+     - Measurement corrected.
+     - Known-answer case that fails on the old measurement.
+   * - L9
+     - The regulation bench printed no controller activity and no
+       gate-oxide voltage.
+     - medium
+     - ``benches/regulation_activity.py`` prints the conducting phases of
+       each kind, those that reached slots 2 and 3, the large phases, the
+       largest VOUT lift in one slot and in one phase, the largest
+       gate-oxide voltage and the S1 and S3 overlap time.
+     - Known-answer tests in both orders, and a missing gate and a missing
+       window that must fail.
+   * - L10
+     - ``tests/faults/seg5_early.patch`` was used by no fault entry.
+     - low
+     - The patch is a fault of the logic bench.
+     - ``faults`` check.
+   * - L11
+     - ss_hot, 3.3 V, 1 mA: efficiency 50.7 %, the small parts running to
+       slot 3 often enough to bring the large parts' gate charge in.
+     - medium
+     - Follows L1; the large parts switch only in continuous conduction.
+     - ``efficiency`` row at every corner.
+   * - L12
+     - ``benches/cosim.sp`` was run by no configuration.
+     - medium
+     - The bench has its own entry and a project row.
+     - ``cosim_overlap`` row at every corner.
+
+4. Review of the revised plan
+=============================
+
+A further reading of the revised plan worked cases through the changes. The
+table below gives each finding and how the design answers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run
+   * - V1
+     - ss_hot, 2.7 V, 1 mA: on the small parts alone VOUT settles near
+       1.12 V and never crosses, so a first-crossing rule alone would keep
+       the large parts out.
+     - The large parts are allowed at the first crossing or after 16 full
+       phases on the small parts, whichever comes first.
+     - ``wakeup_time`` at ss_hot, 2.7 V; ``logic`` bench (large parts
+       allowed by the count with no crossing).
+   * - V2
+     - tt, 3.6 V, 2 mA: a heavy flag per kind of phase still arms a phase 2
+       that releases a standing excess on CFLY in one slot.
+     - Phase 2 always starts on its small parts, and the large parts join
+       only in continuous conduction.
+     - ``ripple`` row; the largest lift in one slot is printed.
+   * - V3
+     - ss_hot, 2.7 V, 2 mA: a calculation with the slot order gives about
+       94 ohm where 125 ohm was measured.
+     - See section 1 of the design notes.
+     - ``vout_avg`` row at ss_hot, 2.7 V, 2 mA.
+   * - V4
+     - CI: 60 full-circuit runs at 10 to 16 CPU-minutes each.
+     - Integration settings, measured windows and device count, with the
+       product's controller and circuit unchanged; see section 4 of the
+       design notes.
+     - CPU time of the whole CI in the README.
+   * - V5
+     - Alternation skips a phase 1 that begins with VOUT below the
+       threshold, which the specification's controller does not.
+     - Alternation withdrawn.
+     - ``logic`` bench (a phase 1 after a skipped phase 2), planted fault
+       ``seg5_early`` and ``phase2_large_first``; ``ripple`` at ff_cold,
+       3.6 V, 0.1 mA.

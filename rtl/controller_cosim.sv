@@ -5,27 +5,28 @@
 // d_cosim takes the port order from the class that Verilator generates, not
 // from the module, so the co-simulated top keeps one input and one output
 // vector. It lists the bits of each from the MSB down: the SPICE instance
-// reads [clk rst_n cmp] and [en_s1_wake ... en_s4_large].
+// reads [clk rst_n cmp] and [en_s1_wake ... en_strobe].
 
 module controller_cosim (
-  input  logic [2:0] din,
-  output logic [9:0] dout
+  input  logic [2:0]  din,
+  output logic [10:0] dout
 );
 
   controller core (
     .clk         (din[2]),
     .rst_n       (din[1]),
     .cmp         (din[0]),
-    .en_s1_wake  (dout[9]),
-    .en_s1_small (dout[8]),
-    .en_s1_large (dout[7]),
-    .en_seg1     (dout[6]),
-    .en_seg2     (dout[5]),
-    .en_seg5     (dout[4]),
-    .en_s3_small (dout[3]),
-    .en_s3_large (dout[2]),
-    .en_s4_small (dout[1]),
-    .en_s4_large (dout[0])
+    .en_s1_wake  (dout[10]),
+    .en_s1_small (dout[9]),
+    .en_s1_large (dout[8]),
+    .en_seg1     (dout[7]),
+    .en_seg2     (dout[6]),
+    .en_seg5     (dout[5]),
+    .en_s3_small (dout[4]),
+    .en_s3_large (dout[3]),
+    .en_s4_small (dout[2]),
+    .en_s4_large (dout[1]),
+    .en_strobe   (dout[0])
   );
 
 endmodule

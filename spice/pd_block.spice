@@ -5,7 +5,7 @@
 .subckt pd_block PD CLK VOUT VIN VDD VSS PH1 PH2
 + EN_S1W EN_S1S EN_S1L EN_SEG1 EN_SEG2 EN_SEG5 EN_S3S EN_S3L EN_S4S EN_S4L
 + A_S1W A_S1S A_S1L A_SEG1 A_SEG2 A_SEG5 A_S3S A_S3L A_S4S A_S4L
-+ CLKG CMPCLK RST_N OFF
++ STROBE_EN CLKG CMPCLK RST_N OFF
 
 * ---------------------------------------------------------------------------
 * Clock stop and distribution
@@ -15,8 +15,10 @@
 xcs   clks   PD     CLK    VDD VSS sg13g2_nor2b_1
 xcb   CLKG   clks          VDD VSS sg13g2_buf_2
 
-* comparator strobe on the falling CLK edge, mid-slot
-xcc   CMPCLK CLKG          VDD VSS sg13g2_inv_2
+* comparator strobe on the falling CLK edge, mid-slot, in the slots that
+* the controller enables; the gate's latch is open while CLKG is high
+xcc   clkn   CLKG          VDD VSS sg13g2_inv_2
+xcg   CMPCLK clkn   STROBE_EN VDD VSS sg13g2_lgcp_1
 
 * ---------------------------------------------------------------------------
 * VDD-good detector, VIN domain

@@ -8,6 +8,7 @@ module controller_tb;
 
   localparam real PERIOD_NS      = 6.25;
   localparam int  WAKE_PERIODS   = 40;
+  localparam int  SMALL_PHASES   = 16;
   localparam int  RANDOM_PERIODS = 1500;
   localparam int  MAX_REPORTS    = 20;
   localparam real TIMEOUT_NS     = 1.0e6;
@@ -21,6 +22,7 @@ module controller_tb;
   logic en_s1_wake, en_s1_small, en_s1_large;
   logic en_seg1, en_seg2, en_seg5;
   logic en_s3_small, en_s3_large, en_s4_small, en_s4_large;
+  logic en_strobe;
 
   controller dut (.*);
 
@@ -42,15 +44,20 @@ module controller_tb;
 
   int ref_edges;
   bit ref_run;
-  bit ref_phase_ran;
+  bit ref_strobe;
+  bit ref_crossed;
+  int ref_small_phases;
+  bit ref_full_last;
+  bit ref_full_before;
+  bit ref_large;
   int ref_last_phase;
-  bit ref_heavy;
-  bit ref_phase_wake;
 
-  int covered_alternation;
   int covered_holdoff;
-  int covered_heavy_set;
-  int covered_heavy_cleared;
+  int covered_repeat_phase1;
+  int covered_large_by_count;
+  int covered_large_by_crossing;
+  int covered_locked_out;
+  int covered_strobe_idle;
   int covered_seg5;
   int covered_large;
 
@@ -62,49 +69,66 @@ module controller_tb;
     return ref_edges / 8;
   endfunction
 
+  function automatic bit ref_wake();
+    return ref_period() < WAKE_PERIODS;
+  endfunction
+
   task automatic ref_reset();
-    ref_edges      = 0;
-    ref_run        = 1'b0;
-    ref_phase_ran  = 1'b0;
-    ref_last_phase = 2;
-    ref_heavy      = 1'b0;
+    ref_edges        = 0;
+    ref_run          = 1'b0;
+    ref_strobe       = 1'b1;
+    ref_crossed      = 1'b0;
+    ref_small_phases = 0;
+    ref_full_last    = 1'b0;
+    ref_full_before  = 1'b0;
+    ref_large        = 1'b0;
+    ref_last_phase   = 0;
   endtask
 
   task automatic ref_step(input bit above);
     int slot;
-    int phase;
+    bit was_awake;
+    bit allowed;
+
+    was_awake = !ref_wake();
+    allowed   = was_awake && (ref_crossed || ref_small_phases == SMALL_PHASES);
+
+    if (ref_slot() % 4 == 3) begin
+      ref_full_before = ref_full_last;
+      ref_full_last   = ref_run;
+      if (ref_run && was_awake && ref_small_phases < SMALL_PHASES)
+        ref_small_phases++;
+    end
+    if (ref_strobe && above)
+      ref_crossed = 1'b1;
 
     ref_edges++;
-    slot  = ref_slot();
-    phase = slot < 4 ? 1 : 2;
+    slot = ref_slot() % 4;
 
     case (slot)
-      1, 5: begin
-        if (!above && ref_last_phase == phase)
-          covered_alternation++;
-        ref_run        = !above && ref_last_phase != phase;
-        ref_phase_ran  = ref_run;
-        ref_phase_wake = ref_period() < WAKE_PERIODS;
+      0: ref_run = 1'b0;
+      1: begin
+        ref_run   = !above;
+        ref_large = 1'b0;
+        if (ref_run && ref_slot() == 1 && ref_last_phase == 1)
+          covered_repeat_phase1++;
         if (ref_run)
-          ref_last_phase = phase;
+          ref_last_phase = ref_slot() == 1 ? 1 : 2;
       end
-      2, 3, 6, 7: begin
+      default: begin
         if (ref_run && above)
           covered_holdoff++;
         ref_run = ref_run && !above;
       end
-      default: begin
-        if (ref_phase_ran && !ref_phase_wake) begin
-          if (ref_run && !ref_heavy)
-            covered_heavy_set++;
-          if (!ref_run && ref_heavy)
-            covered_heavy_cleared++;
-          ref_heavy = ref_run;
-        end
-        ref_phase_ran = 1'b0;
-        ref_run       = 1'b0;
-      end
     endcase
+
+    // the large parts are decided at the edge that starts each slot
+    if (slot != 0)
+      ref_large = allowed && ref_full_last && ref_full_before;
+    if (slot == 1 && was_awake && ref_full_last && ref_full_before && !allowed)
+      covered_locked_out++;
+
+    ref_strobe = slot == 0 || ref_run && slot != 3;
   endtask
 
   always @(negedge rst_n)
@@ -118,42 +142,42 @@ module controller_tb;
   // Checks at mid-slot
   // ---------------------------------------------------------------------------
 
-  logic [9:0] seen;
-  logic [9:0] expected;
+  logic [10:0] seen;
+  logic [10:0] expected;
 
-  const string NAMES [10] = '{"en_s1_wake", "en_s1_small", "en_s1_large",
+  const string NAMES [11] = '{"en_s1_wake", "en_s1_small", "en_s1_large",
                               "en_seg1", "en_seg2", "en_seg5",
                               "en_s3_small", "en_s3_large",
-                              "en_s4_small", "en_s4_large"};
+                              "en_s4_small", "en_s4_large", "en_strobe"};
 
   int last_wake_period;
   int first_awake_period;
 
   assign seen = {en_s1_wake, en_s1_small, en_s1_large, en_seg1, en_seg2,
-                 en_seg5, en_s3_small, en_s3_large, en_s4_small, en_s4_large};
+                 en_seg5, en_s3_small, en_s3_large, en_s4_small, en_s4_large,
+                 en_strobe};
 
-  function automatic logic [9:0] ref_outputs();
+  function automatic logic [10:0] ref_outputs();
     int  slot;
     bit  wake;
     bit  phase1;
     bit  phase2;
-    bit  large_parts;
 
-    slot        = ref_slot();
-    wake        = ref_period() < WAKE_PERIODS;
-    phase1      = ref_run && slot >= 1 && slot <= 3;
-    phase2      = ref_run && slot >= 5;
-    large_parts = ref_heavy && !wake;
+    slot   = ref_slot();
+    wake   = ref_wake();
+    phase1 = ref_run && slot >= 1 && slot <= 3;
+    phase2 = ref_run && slot >= 5;
     return {phase1 && wake,
             phase1 && !wake,
-            phase1 && large_parts,
+            phase1 && ref_large,
             phase1,
             phase1 && !wake && slot >= 2,
             phase1 && !wake && slot == 3,
             phase2,
-            phase2 && large_parts,
+            phase2 && ref_large && slot >= 6,
             phase2,
-            phase2 && large_parts};
+            phase2 && ref_large && slot >= 6,
+            ref_strobe};
   endfunction
 
   task automatic check_outputs();
@@ -162,18 +186,18 @@ module controller_tb;
     bit  phase1_any;
     bit  phase2_any;
 
-    expected = rst_n ? ref_outputs() : 10'b0;
-    for (int bit_index = 0; bit_index < 10; bit_index++)
-      if (seen[9 - bit_index] !== expected[9 - bit_index])
+    expected = rst_n ? ref_outputs() : 11'b0;
+    for (int bit_index = 0; bit_index < 11; bit_index++)
+      if (seen[10 - bit_index] !== expected[10 - bit_index] && (rst_n || bit_index < 10))
         fail($sformatf("%s = %b, model %b (period %0d slot %0d)",
-                       NAMES[bit_index], seen[9 - bit_index],
-                       expected[9 - bit_index], ref_period(), ref_slot()));
+                       NAMES[bit_index], seen[10 - bit_index],
+                       expected[10 - bit_index], ref_period(), ref_slot()));
 
     if (!rst_n)
       return;
 
     slot       = ref_slot();
-    wake       = ref_period() < WAKE_PERIODS;
+    wake       = ref_wake();
     phase1_any = |{en_s1_wake, en_s1_small, en_s1_large, en_seg1, en_seg2, en_seg5};
     phase2_any = |{en_s3_small, en_s3_large, en_s4_small, en_s4_large};
 
@@ -187,6 +211,14 @@ module controller_tb;
       fail("wake part on after wake-up");
     if (en_seg2 && !en_seg1 || en_seg5 && !en_seg2)
       fail("segments out of order");
+    if (slot == 5 && (en_s3_large || en_s4_large))
+      fail("phase 2 started on its large parts");
+    if ((en_s1_large || en_s3_large) && !ref_crossed && ref_small_phases < SMALL_PHASES)
+      fail("large part before the first crossing or the small-phase count");
+    if ((slot == 0 || slot == 4) && !en_strobe)
+      fail("no strobe in a non-overlap slot");
+    if ((slot % 4 == 3 || !ref_run && slot % 4 != 0) && en_strobe)
+      fail($sformatf("strobe enabled in unused slot %0d", slot));
 
     if (en_s1_wake)
       last_wake_period = ref_period();
@@ -194,8 +226,15 @@ module controller_tb;
       first_awake_period = ref_period();
     if (en_seg5)
       covered_seg5++;
-    if (en_s1_large || en_s3_large)
+    if (!en_strobe)
+      covered_strobe_idle++;
+    if (en_s1_large && slot == 1 || en_s3_large && slot == 6) begin
       covered_large++;
+      if (ref_crossed)
+        covered_large_by_crossing++;
+      else
+        covered_large_by_count++;
+    end
   endtask
 
   task automatic check_wake_boundary();
@@ -271,40 +310,42 @@ module controller_tb;
   localparam logic [7:0] P1_OFF         = 8'b0000_1110;
 
   task automatic plan_directed();
-    // Alternation: phase 2 starts above threshold, so the next phase 1 that
-    // starts below must stay off
-    plan.push_back(BOTH_FULL);
-    plan.push_back(P1_FULL_P2_OFF);
-    plan.push_back(BOTH_FULL);
-
     // Hold-off after one and two slots, a skipped period between
     plan.push_back(P1_ONE_SLOT);
     plan.push_back(ALL_ABOVE);
     plan.push_back(P2_TWO_SLOTS);
     plan.push_back(P1_TWO_SLOTS);
+
+    // Phase 2 skipped between two conducting phase 1
+    plan.push_back(P1_FULL_P2_OFF);
+    plan.push_back(BOTH_FULL);
+
+    // Continuous conduction lost and regained
+    plan.push_back(P1_OFF);
+    plan.push_back(BOTH_FULL);
+    plan.push_back(BOTH_FULL);
+    plan.push_back(P1_ONE_SLOT);
+    plan.push_back(BOTH_FULL);
+    plan.push_back(BOTH_FULL);
   endtask
 
-  task automatic plan_segment(input bit directed, input int periods);
+  // Below the threshold from release, the large parts wait for
+  // SMALL_PHASES full phases after the wake-up window; with one crossing
+  // early in the window, they join at the first continuous conduction.
+  task automatic plan_segment(input bit crossing, input int periods);
     plan_base = plan.size();
-    if (directed)
+
+    if (crossing) begin
+      plan.push_back(BOTH_FULL);
+      plan.push_back(ALL_ABOVE);
+      while (plan.size() - plan_base < WAKE_PERIODS - 2)
+        plan.push_back(random_period());
+      repeat (6)
+        plan.push_back(BOTH_FULL);
+    end else begin
+      repeat (WAKE_PERIODS + SMALL_PHASES / 2 + 4)
+        plan.push_back(BOTH_FULL);
       plan_directed();
-
-    // Random up to period 37. Both phases run in full from period 38, so
-    // phase 1 conducts in the last wake period and in the first full one.
-    while (plan.size() - plan_base < WAKE_PERIODS - 2)
-      plan.push_back(random_period());
-    repeat (4)
-      plan.push_back(BOTH_FULL);
-
-    // Heavy set and cleared with full-size parts
-    if (directed) begin
-      plan.push_back(P1_TWO_SLOTS);
-      plan.push_back(P1_OFF);
-      plan.push_back(BOTH_FULL);
-      plan.push_back(P1_FULL_P2_OFF);
-      plan.push_back(BOTH_FULL);
-      plan.push_back(P1_ONE_SLOT);
-      plan.push_back(BOTH_FULL);
     end
 
     repeat (periods)
@@ -333,7 +374,7 @@ module controller_tb;
     // Power-up reset
     repeat (5)
       @(posedge clk);
-    plan_segment(1'b1, RANDOM_PERIODS);
+    plan_segment(1'b0, RANDOM_PERIODS);
     release_reset();
     wait_periods(plan.size() - plan_base);
     check_wake_boundary();
@@ -345,26 +386,30 @@ module controller_tb;
       fail("no phase 1 before the second reset");
     #1.1 rst_n = 1'b0;
     #0.1;
-    if (seen !== 10'b0)
+    if (seen[10:1] !== 10'b0)
       fail($sformatf("outputs %b just after reset", seen));
     repeat (3)
       @(posedge clk);
 
     // Second run from reset
-    plan_segment(1'b0, RANDOM_PERIODS / 3);
+    plan_segment(1'b1, RANDOM_PERIODS / 3);
     release_reset();
     wait_periods(plan.size() - plan_base);
     check_wake_boundary();
 
     // Coverage of the directed cases
-    if (covered_alternation == 0)
-      fail("no phase held off by alternation");
     if (covered_holdoff == 0)
       fail("no hold-off within a phase");
-    if (covered_heavy_set == 0)
-      fail("heavy never set");
-    if (covered_heavy_cleared == 0)
-      fail("heavy never cleared");
+    if (covered_repeat_phase1 == 0)
+      fail("no phase 1 after a skipped phase 2");
+    if (covered_large_by_count == 0)
+      fail("large parts never allowed by the small-phase count");
+    if (covered_large_by_crossing == 0)
+      fail("large parts never allowed by a crossing");
+    if (covered_locked_out == 0)
+      fail("continuous conduction never locked out");
+    if (covered_strobe_idle == 0)
+      fail("strobe never idle");
     if (covered_seg5 == 0)
       fail("seg5 never on");
     if (covered_large == 0)
@@ -380,9 +425,9 @@ module controller_tb;
   end
 
   task automatic finish();
-    $display("covered: alternation %0d, hold-off %0d, heavy set %0d, heavy cleared %0d",
-             covered_alternation, covered_holdoff, covered_heavy_set,
-             covered_heavy_cleared);
+    $display("covered: hold-off %0d, repeated phase 1 %0d, large by count %0d, by crossing %0d, locked out %0d, strobe idle %0d",
+             covered_holdoff, covered_repeat_phase1, covered_large_by_count,
+             covered_large_by_crossing, covered_locked_out, covered_strobe_idle);
     $display("failures = %0d", failures);
     $finish;
   endtask

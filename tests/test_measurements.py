@@ -4,6 +4,7 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -91,3 +92,46 @@ def test_wakeup_never_in_band_fails(tmp_path):
 def test_loadstep_known_answer(tmp_path):
     values, log = run("loadstep", "loadstep_known.cir", tmp_path)
     assert values["undershoot_mv"] == pytest.approx(35.0, abs=0.3), log
+
+
+# ---------------------------------------------------------------------------
+# Regulation activity
+# ---------------------------------------------------------------------------
+
+def activity(case, tmp_path, drop=None):
+    """The regulation bench's measurements, then its activity script."""
+    values, log = run("regulation", case, tmp_path)
+    (tmp_path / "run.log").write_text(log)
+    if drop:
+        raw = tmp_path / "regulation.raw"
+        raw.write_bytes(raw.read_bytes().replace(drop.encode(), b"v(xdut.unused)"))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "regulation_activity.py"), str(tmp_path)],
+                          capture_output=True, text=True, timeout=120)
+    figures = {name: float(value) for name, value in
+               re.findall(rf"(?m)^(\w+) = ({NUMBER})$", done.stdout)}
+    return done.returncode, figures, done.stdout + done.stderr + log
+
+
+@pytest.mark.parametrize("case", ["regulation_activity.cir", "regulation_activity_swapped.cir"])
+def test_regulation_activity_known_answer(case, tmp_path):
+    code, figures, log = activity(case, tmp_path)
+    assert code == 0, log
+    expected = {"phases_1": 9, "slot2_phases_1": 4, "slot3_phases_1": 4, "large_phases_1": 2,
+                "phases_2": 6, "slot2_phases_2": 6, "slot3_phases_2": 0, "large_phases_2": 1}
+    for name, count in expected.items():
+        assert figures[name] == count, (name, figures)
+    assert figures["rise_slot_mv"] == pytest.approx(15.0, abs=0.3), figures
+    assert figures["rise_phase_mv"] == pytest.approx(30.0, abs=0.3), figures
+    assert figures["s1s3_overlap_ns"] == pytest.approx(2.077, abs=0.01), figures
+    assert figures["vox_max_v"] == pytest.approx(3.5, abs=0.01), figures
+    assert figures["vox_thin_v"] == pytest.approx(2.4, abs=0.01), figures
+
+
+def test_regulation_activity_missing_gate_fails(tmp_path):
+    code, figures, log = activity("regulation_activity.cir", tmp_path, drop="v(xdut.g3l)")
+    assert code != 0 and not figures, log
+
+
+def test_regulation_activity_missing_window_fails(tmp_path):
+    code, figures, log = activity("regulation_known.cir", tmp_path)
+    assert code != 0 and not figures, log

@@ -3,6 +3,8 @@
 * VDD 50 uA at 1.2 V, so the efficiency is 1.2 mW / 1.71 mW = 70.18 %.
 .param iload = 1m
 .csparam iload = {iload}
+.csparam t_settled = 2.52u
+.csparam t_end = 3.02u
 bvout  vout   0      v = 1.2 + 0.02*sin(2*3.14159265*20e6*time)
 rvout  vout   0      1k
 vin    vin_s  0      3.3

@@ -7,3 +7,5 @@ vmdd   vdd_s  vdd_p  0
 idd    vdd_p  0      50u
 .param iload = 1m
 .csparam iload = {iload}
+.csparam t_settled = 2.52u
+.csparam t_end = 3.02u
