@@ -22,8 +22,10 @@ xclk   clk     clkin   vaux 0  sg13g2_inv_2
 * VOUT steps between +1 mV and -1 mV at VFB in each reset half, so the
 * strobes alternate between the two inputs and OUT toggles every cycle. The
 * compensated divider passes each step to VFB within the reset half.
+* VOUT is fed through 0.1 ohm because 1 ohm into the 2 nF gave a 2 ns time
+* constant, and the strobe 1.6 ns after the step then saw about a tenth of it.
 vstep  vsteps  0       pulse({(0.9 - vin1)/0.75} {(0.9 + vin1)/0.75} {tclk/4} 100p 100p {tclk - 100p} {2*tclk})
-rout   vsteps  vout    1
+rout   vsteps  vout    0.1
 cout   vout    0       2n
 
 vref   vrefs   0       0.9
@@ -41,19 +43,25 @@ xload  loadout out vaux 0      sg13g2_buf_1
 * ---------------------------------------------------------------------------
 * Strobes 65 and 66 come three time constants of the divider after the
 * start, when the kickback on its nodes has settled; strobe 65 sees +1 mV.
-* The current is averaged over the 16 periods from strobe 65 to strobe 81.
+* Each OUT edge is looked for only within its own clock period, so that a
+* missed or wrong decision fails the run instead of being timed from a later
+* strobe. The current is averaged over the 16 periods from strobe 65 to 81.
 
 .control
 set num_threads=1
 save v(clk) v(out) v(vdd) i(vdut)
-tran 50p 520n
+
+* The 20 ps step limit avoids a timestep failure at clkin at ff_cold, which
+* 50 ps did not.
+tran 20p 520n 0 20p
 let half = mean(v(vdd))/2
 set vhalf = "$&half"
 meas tran tstrobe_up when v(clk)=$vhalf rise=65
 meas tran tstrobe_down when v(clk)=$vhalf rise=66
-meas tran tout_up when v(out)=$vhalf rise=1 from=$&tstrobe_up
-meas tran tout_down when v(out)=$vhalf fall=1 from=$&tstrobe_down
+meas tran tstrobe_next when v(clk)=$vhalf rise=67
 meas tran tstrobe_end when v(clk)=$vhalf rise=81
+meas tran tout_up when v(out)=$vhalf rise=1 from=$&tstrobe_up to=$&tstrobe_down
+meas tran tout_down when v(out)=$vhalf fall=1 from=$&tstrobe_down to=$&tstrobe_next
 meas tran idut avg i(vdut) from=$&tstrobe_up to=$&tstrobe_end
 
 let t_decide_up_ns   = 1e9*(tout_up - tstrobe_up)

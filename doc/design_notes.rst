@@ -104,6 +104,58 @@ moves the trip point by 9 mV). Thirty samples at tt give a 3-sigma band of
 decision past 1 ns. In a scratch run with both inputs at 0.6 V the spread
 fell to 2.55 mV sigma and the current to 40 uA. Not fixed.
 
+Tails that limit the pair's overdrive were tried in a scratch deck that
+holds the comparator alone, drives its inputs through 1 kohm and 2 pF at a
+0.9 V common mode, and finds the trip point by bisection. The trip shift for
+a 10 mV gate shift of one device gives each device's weight at the input,
+and the kit's mismatch coefficients (3.9 mV um for n, 2.2 mV um for p) then
+give its share of the offset. For the present circuit the weights are 0.92
+(input pair), 1.09 (latch NMOS) and 0.35 (latch PMOS), and the latch NMOS
+alone gives 5.9 mV sigma. Thirty seeds of that deck give 7.5 mV sigma,
+against 4.9 mV in the offset bench. The table below lists the candidates at
+tt, with decision time and VDD current from the deck's run at +1 and -1 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail
+     - Latch NMOS weight
+     - Decision, tt / ss_cold
+     - Current, tt
+   * - 8 um switch (present)
+     - 1.09
+     - 0.54 / 0.90 ns
+     - 62 uA
+   * - 2 um switch
+     - 0.69
+     - 0.77 / 1.36 ns
+     - 61 uA
+   * - 1 um switch
+     - 0.52
+     - 1.06 / 2.03 ns
+     - 60 uA
+   * - switch into 390 fF of cap_cmim, reset low, pair 40 um2
+     - 0.59
+     - 2.26 ns / no decision
+     - 32 uA
+   * - as above with 1.5 pF
+     - not run
+     - 0.99 ns / no decision
+     - 61 uA
+   * - 390 fF with a 1 um finishing switch to ground
+     - not run
+     - 1.08 / 2.56 ns
+     - 94 uA
+
+With a tail capacitor the pair's source rises to about 0.43 V before the
+latch NMOS turn on, because the input common mode is 0.9 V, and the latch
+then regenerates near threshold. A pair of 40 um2 on the plain switch costs
+107 to 125 uA, because its channel charge is thrown away on every strobe. A
+weight of 0.39 seen with a wider pair came from reset PMOS too weak to
+restore the pair's drains, so it was memory rather than gain. No candidate
+reaches 4 mV at 3 sigma with a decision within 1 ns at ss_cold, and the
+circuit is unchanged.
+
 2.8 Comparator current
 ----------------------
 The input pair's channel charge, about 110 fC per strobe, is restored from
@@ -120,9 +172,7 @@ inverters now drive a NOR latch.
 ---------------------------------------------
 0.3 um reset PMOS did not restore the latch nodes within the 3.1 ns low
 half at ss_cold, and both latch pairs regenerated near threshold (1.08 ns).
-0.5 um reset devices and a 4 um by 0.13 um PMOS pair give 0.89 ns. The
-speed bench reports 87.8 ns at ff_cold in the whole CI run, a decision
-found whole cycles late; this is not explained yet.
+0.5 um reset devices and a 4 um by 0.13 um PMOS pair give 0.89 ns.
 
 2.11 Divider step
 -----------------
@@ -130,6 +180,22 @@ The comparator input (about 70 fF in the reset half) left the VFB step 3 %
 short 1 ns after a VOUT step. The bottom capacitor is 533 fF instead of
 603 fF, so the top capacitor is three times the bottom capacitor plus the
 comparator input, and the reference filter matches the new total.
+
+2.12 Speed bench stimulus
+-------------------------
+The speed bench reported 87.8 ns at ff_cold. Its VOUT step went through
+1 ohm into the 2 nF output capacitor, a 2 ns time constant, and came 1.6 ns
+before the strobe. The comparator therefore saw about +0.2 and -0.02 mV at
+tt, and +0.4 and +0.2 mV at ff_cold, where the kickback left VFB about
+0.3 mV above VREF. OUT then stayed low for 14 cycles, and the measurement
+timed the next rising edge. VOUT is now fed through 0.1 ohm, and each OUT
+edge must fall within its own clock period or the run fails. A known-answer
+case that decides one cycle late gives 6.65 ns on the old measurement and
+fails on the new one. With 0.1 ohm, ff_cold stopped with "timestep too
+small" at clkin under a 50 ps step limit, and 20 ps runs through. The
+decision times are now 0.52 ns (tt), 0.86 ns (ss_hot), 0.85 ns (ss_cold)
+and 0.32 ns (ff_cold); the four runs took 74 CPU-seconds. Gear integration
+gave 0.30 ns at ff_cold.
 
 3. Controller and co-simulation
 ===============================

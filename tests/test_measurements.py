@@ -91,3 +91,24 @@ def test_wakeup_never_in_band_fails(tmp_path):
 def test_loadstep_known_answer(tmp_path):
     values, log = run("loadstep", "loadstep_known.cir", tmp_path)
     assert values["undershoot_mv"] == pytest.approx(35.0, abs=0.3), log
+
+
+# ---------------------------------------------------------------------------
+# Comparator
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, up, down", [
+    ("comparator_speed_known.cir", 0.4, 0.7),
+    ("comparator_speed_known_swapped.cir", 0.7, 0.4),
+])
+def test_comparator_speed_known_answer(case, up, down, tmp_path):
+    values, log = run("comparator_speed", case, tmp_path)
+    assert values["t_decide_up_ns"] == pytest.approx(up, abs=0.01), log
+    assert values["t_decide_down_ns"] == pytest.approx(down, abs=0.01), log
+    assert values["t_decide_ns"] == pytest.approx(0.7, abs=0.01), log
+    assert values["i_vdd_ua"] == pytest.approx(30.0, rel=0.01), log
+
+
+def test_comparator_speed_late_decision_fails(tmp_path):
+    values, log = run("comparator_speed", "comparator_speed_late.cir", tmp_path)
+    assert "t_decide_ns" not in values, log
