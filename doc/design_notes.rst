@@ -106,55 +106,83 @@ fell to 2.55 mV sigma and the current to 40 uA. Not fixed.
 
 Tails that limit the pair's overdrive were tried in a scratch deck that
 holds the comparator alone, drives its inputs through 1 kohm and 2 pF at a
-0.9 V common mode, and finds the trip point by bisection. The trip shift for
-a 10 mV gate shift of one device gives each device's weight at the input,
-and the kit's mismatch coefficients (3.9 mV um for n, 2.2 mV um for p) then
-give its share of the offset. For the present circuit the weights are 0.92
-(input pair), 1.09 (latch NMOS) and 0.35 (latch PMOS), and the latch NMOS
-alone gives 5.9 mV sigma. Thirty seeds of that deck give 7.5 mV sigma,
-against 4.9 mV in the offset bench. The table below lists the candidates at
-tt, with decision time and VDD current from the deck's run at +1 and -1 mV.
+0.9 V common mode, and finds the trip point by bisection on the third
+strobe. The trip shift for a 20 mV gate shift of one device gives that
+device's weight at the input, and the kit's mismatch coefficients (3.9 mV um
+for n, 2.2 mV um for p) turn the weights into a threshold-only sigma. For
+the present circuit the latch NMOS weight is 1.00 and the estimate is 5.7
+mV. Thirty seeds of the scratch deck give 7.5 mV sigma, and the offset bench
+gives 4.9 mV. The two differ in their input network: the bench's 56 kohm
+sources let the kickback lift both inputs by about 30 mV at the strobe,
+which was not traced further. A static bisection on the bench's own netlist
+reproduced the bench's offset to 0.15 mV in two samples (5.47 against 5.60
+mV, 6.31 against 6.46 mV), so the scratch figures are used only to rank
+candidates. The table below lists the candidates at tt, with decision times
+at +1 and -1 mV from the same deck.
 
 .. list-table::
    :header-rows: 1
 
-   * - Tail
+   * - Tail and sizes
      - Latch NMOS weight
+     - Sigma estimate
      - Decision, tt / ss_cold
      - Current, tt
    * - 8 um switch (present)
-     - 1.09
+     - 1.00
+     - 5.7 mV
      - 0.54 / 0.90 ns
      - 62 uA
    * - 2 um switch
-     - 0.69
+     - 0.61
+     - 3.6 mV
      - 0.77 / 1.36 ns
      - 61 uA
    * - 1 um switch
      - 0.52
+     - 3.1 mV
      - 1.06 / 2.03 ns
      - 60 uA
-   * - switch into 390 fF of cap_cmim, reset low, pair 40 um2
+   * - 4 um switch into 390 fF of cap_cmim, reset low; pair 40 um2
      - 0.59
+     - 3.3 mV
      - 2.26 ns / no decision
      - 32 uA
-   * - as above with 1.5 pF
-     - not run
-     - 0.99 ns / no decision
-     - 61 uA
-   * - 390 fF with a 1 um finishing switch to ground
-     - not run
-     - 1.08 / 2.56 ns
-     - 94 uA
+   * - 8 um switch over a diode-connected 8 um NMOS
+     - 0.31
+     - 2.1 mV
+     - no decision (1.69 ns at ff_cold)
+     - 28 uA
+   * - 8 um switch; pair 40 um2, latch NMOS 8.3 um2
+     - 0.94
+     - 2.2 mV
+     - 1.06 / 1.47 ns
+     - 140 uA
+   * - 2 um switch, then 8 um after a long-channel inverter pair; pair
+       40 um2, latch NMOS 3.1 um2
+     - 0.43
+     - 1.8 mV
+     - 0.77 / 1.18 ns
+     - 154 uA
+   * - as above, 3 um switch and 16 um after a shorter delay
+     - 0.49
+     - 2.0 mV
+     - 0.68 / 1.07 ns
+     - 146 uA
 
-With a tail capacitor the pair's source rises to about 0.43 V before the
-latch NMOS turn on, because the input common mode is 0.9 V, and the latch
-then regenerates near threshold. A pair of 40 um2 on the plain switch costs
-107 to 125 uA, because its channel charge is thrown away on every strobe. A
-weight of 0.39 seen with a wider pair came from reset PMOS too weak to
-restore the pair's drains, so it was memory rather than gain. No candidate
-reaches 4 mV at 3 sigma with a decision within 1 ns at ss_cold, and the
-circuit is unchanged.
+Three kinds of tail were tried: a current-limited switch, a tail that stops
+the pair's source from falling (capacitor or diode), and a two-step tail
+with a Pelgrom-sized pair and latch. With a tail capacitor or diode the
+pair's source stays at 0.3 to 0.45 V, because the input common mode is
+0.9 V. The latch NMOS then regenerate near threshold, and the decision
+misses the 1 ns limit or never comes. With the pair's source pulled to
+ground, gain costs integration time, and each step in the estimate costs
+decision time at ss_cold. A 40 um2 pair also doubles the current, because
+its channel charge is lost on every strobe. No candidate reaches 4 mV at
+3 sigma with a decision within 1 ns at ss_cold, and the circuit is
+unchanged. A first reading of 0.39 for the latch weight with a wider pair
+came from reset PMOS too weak to restore the pair's drains, so it was
+memory rather than gain.
 
 2.8 Comparator current
 ----------------------
