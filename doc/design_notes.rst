@@ -104,6 +104,86 @@ moves the trip point by 9 mV). Thirty samples at tt give a 3-sigma band of
 decision past 1 ns. In a scratch run with both inputs at 0.6 V the spread
 fell to 2.55 mV sigma and the current to 40 uA. Not fixed.
 
+Tails that limit the pair's overdrive were tried in a scratch deck that
+holds the comparator alone, drives its inputs through 1 kohm and 2 pF at a
+0.9 V common mode, and finds the trip point by bisection on the third
+strobe. The trip shift for a 20 mV gate shift of one device gives that
+device's weight at the input, and the kit's mismatch coefficients (3.9 mV um
+for n, 2.2 mV um for p) turn the weights into a threshold-only sigma. For
+the present circuit the latch NMOS weight is 1.00 and the estimate is 5.7
+mV. Thirty seeds of the scratch deck give 7.5 mV sigma, and the offset bench
+gives 4.9 mV. The two differ in their input network: the bench's 56 kohm
+sources let the kickback lift both inputs by about 30 mV at the strobe,
+which was not traced further. A static bisection on the bench's own netlist
+reproduced the bench's offset to 0.15 mV in two samples (5.47 against 5.60
+mV, 6.31 against 6.46 mV), so the scratch figures are used only to rank
+candidates. The table below lists the candidates at tt, with decision times
+at +1 and -1 mV from the same deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail and sizes
+     - Latch NMOS weight
+     - Sigma estimate
+     - Decision, tt / ss_cold
+     - Current, tt
+   * - 8 um switch (present)
+     - 1.00
+     - 5.7 mV
+     - 0.54 / 0.90 ns
+     - 62 uA
+   * - 2 um switch
+     - 0.61
+     - 3.6 mV
+     - 0.77 / 1.36 ns
+     - 61 uA
+   * - 1 um switch
+     - 0.52
+     - 3.1 mV
+     - 1.06 / 2.03 ns
+     - 60 uA
+   * - 4 um switch into 390 fF of cap_cmim, reset low; pair 40 um2
+     - 0.59
+     - 3.3 mV
+     - 2.26 ns / no decision
+     - 32 uA
+   * - 8 um switch over a diode-connected 8 um NMOS
+     - 0.31
+     - 2.1 mV
+     - no decision (1.69 ns at ff_cold)
+     - 28 uA
+   * - 8 um switch; pair 40 um2, latch NMOS 8.3 um2
+     - 0.94
+     - 2.2 mV
+     - 1.06 / 1.47 ns
+     - 140 uA
+   * - 2 um switch, then 8 um after a long-channel inverter pair; pair
+       40 um2, latch NMOS 3.1 um2
+     - 0.43
+     - 1.8 mV
+     - 0.77 / 1.18 ns
+     - 154 uA
+   * - as above, 3 um switch and 16 um after a shorter delay
+     - 0.49
+     - 2.0 mV
+     - 0.68 / 1.07 ns
+     - 146 uA
+
+Three kinds of tail were tried: a current-limited switch, a tail that stops
+the pair's source from falling (capacitor or diode), and a two-step tail
+with a Pelgrom-sized pair and latch. With a tail capacitor or diode the
+pair's source stays at 0.3 to 0.45 V, because the input common mode is
+0.9 V. The latch NMOS then regenerate near threshold, and the decision
+misses the 1 ns limit or never comes. With the pair's source pulled to
+ground, gain costs integration time, and each step in the estimate costs
+decision time at ss_cold. A 40 um2 pair also doubles the current, because
+its channel charge is lost on every strobe. No candidate reaches 4 mV at
+3 sigma with a decision within 1 ns at ss_cold, and the circuit is
+unchanged. A first reading of 0.39 for the latch weight with a wider pair
+came from reset PMOS too weak to restore the pair's drains, so it was
+memory rather than gain.
+
 2.8 Comparator current
 ----------------------
 The input pair's channel charge, about 110 fC per strobe, is restored from
@@ -120,9 +200,7 @@ inverters now drive a NOR latch.
 ---------------------------------------------
 0.3 um reset PMOS did not restore the latch nodes within the 3.1 ns low
 half at ss_cold, and both latch pairs regenerated near threshold (1.08 ns).
-0.5 um reset devices and a 4 um by 0.13 um PMOS pair give 0.89 ns. The
-speed bench reports 87.8 ns at ff_cold in the whole CI run, a decision
-found whole cycles late; this is not explained yet.
+0.5 um reset devices and a 4 um by 0.13 um PMOS pair give 0.89 ns.
 
 2.11 Divider step
 -----------------
@@ -130,6 +208,22 @@ The comparator input (about 70 fF in the reset half) left the VFB step 3 %
 short 1 ns after a VOUT step. The bottom capacitor is 533 fF instead of
 603 fF, so the top capacitor is three times the bottom capacitor plus the
 comparator input, and the reference filter matches the new total.
+
+2.12 Speed bench stimulus
+-------------------------
+The speed bench reported 87.8 ns at ff_cold. Its VOUT step went through
+1 ohm into the 2 nF output capacitor, a 2 ns time constant, and came 1.6 ns
+before the strobe. The comparator therefore saw about +0.2 and -0.02 mV at
+tt, and +0.4 and +0.2 mV at ff_cold, where the kickback left VFB about
+0.3 mV above VREF. OUT then stayed low for 14 cycles, and the measurement
+timed the next rising edge. VOUT is now fed through 0.1 ohm, and each OUT
+edge must fall within its own clock period or the run fails. A known-answer
+case that decides one cycle late gives 6.65 ns on the old measurement and
+fails on the new one. With 0.1 ohm, ff_cold stopped with "timestep too
+small" at clkin under a 50 ps step limit, and 20 ps runs through. The
+decision times are now 0.52 ns (tt), 0.86 ns (ss_hot), 0.85 ns (ss_cold)
+and 0.32 ns (ff_cold); the four runs took 74 CPU-seconds. Gear integration
+gave 0.30 ns at ff_cold.
 
 3. Controller and co-simulation
 ===============================

@@ -135,3 +135,23 @@ def test_regulation_activity_missing_gate_fails(tmp_path):
 def test_regulation_activity_missing_window_fails(tmp_path):
     code, figures, log = activity("regulation_known.cir", tmp_path)
     assert code != 0 and not figures, log
+
+
+# Comparator
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, up, down", [
+    ("comparator_speed_known.cir", 0.4, 0.7),
+    ("comparator_speed_known_swapped.cir", 0.7, 0.4),
+])
+def test_comparator_speed_known_answer(case, up, down, tmp_path):
+    values, log = run("comparator_speed", case, tmp_path)
+    assert values["t_decide_up_ns"] == pytest.approx(up, abs=0.01), log
+    assert values["t_decide_down_ns"] == pytest.approx(down, abs=0.01), log
+    assert values["t_decide_ns"] == pytest.approx(0.7, abs=0.01), log
+    assert values["i_vdd_ua"] == pytest.approx(30.0, rel=0.01), log
+
+
+def test_comparator_speed_late_decision_fails(tmp_path):
+    values, log = run("comparator_speed", "comparator_speed_late.cir", tmp_path)
+    assert "t_decide_ns" not in values, log
