@@ -8,19 +8,20 @@
 vpd    pds     0       pwl(0 {vdd} 20n {vdd} 20.1n 0)
 rpd    pds     pd_p    1k
 
+* The step comes 0.17 us after the wake-up window ends near 2.03 us.
 xdut   vin_p vdd_p 0 vout clk_p pd_p vref_p hake_rail
-iload  vout    0       pwl(0 0.1m 2.32u 0.1m 2.42u 2m)
+iload  vout    0       pwl(0 0.1m 2.2u 0.1m 2.3u 2m)
 
 .ic v(vout)=1.2 v(xdut.top)={vin/2} v(xdut.bot)=0
 
 .control
 set num_threads=1
 save v(vout)
-tran 1n 2.82u
+tran 1n 2.7u
 
 * undershoot below the light-load average
-meas tran vout_light avg v(vout)             from=2.12u to=2.32u
-meas tran vout_low   min v(vout)             from=2.32u to=2.82u
+meas tran vout_light avg v(vout)             from=2.1u to=2.2u
+meas tran vout_low   min v(vout)             from=2.2u to=2.7u
 let undershoot_mv = 1000*(vout_light - vout_low)
 print undershoot_mv
 .endc

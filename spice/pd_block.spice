@@ -15,10 +15,13 @@
 xcs   clks   PD     CLK    VDD VSS sg13g2_nor2b_1
 xcb   CLKG   clks          VDD VSS sg13g2_buf_2
 
-* comparator strobe on the falling CLK edge, mid-slot, in the slots that
-* the controller enables; the gate's latch is open while CLKG is high
+* Comparator strobe on the falling CLK edge, mid-slot, in the slots that
+* the controller enables. STROBE_EN comes from a flop on the rising CLKG
+* edge and settles while clkn is low, so a plain AND gate cannot glitch. The
+* kit's latch-based sg13g2_lgcp_1 stopped the full-circuit runs with
+* "timestep too small" at its first strobe after idle slots.
 xcc   clkn   CLKG          VDD VSS sg13g2_inv_2
-xcg   CMPCLK clkn   STROBE_EN VDD VSS sg13g2_lgcp_1
+xcg   CMPCLK clkn   STROBE_EN VDD VSS sg13g2_and2_1
 
 * ---------------------------------------------------------------------------
 * VDD-good detector, VIN domain
