@@ -14,7 +14,7 @@ all: typical
 
 include $(wildcard mk/*.mk)
 
-build: controller-so
+build: controller-so layout
 
 typical: build
 	signoff sim $(CONFIG) regulation --corner tt --at vin=3.3 --at iload=1e-3 --samples 0

@@ -1,0 +1,324 @@
+# ---------------------------------------------------------------------------
+# hake_core.tcl    drawn core: seg_switch, gate_driver, comparator
+# ---------------------------------------------------------------------------
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/hake_core.tcl
+
+set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file delete -force $out_dir
+file mkdir $out_dir
+cd $out_dir
+
+# ---------------------------------------------------------------------------
+# Drawing helpers, all in um
+# ---------------------------------------------------------------------------
+
+proc g5 {value} { return [expr {round($value * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [g5 $x1]um [g5 $y1]um [g5 $x2]um [g5 $y2]um
+    paint $layer
+}
+
+proc port_label {name layer x1 y1 x2 y2 index} {
+    box [g5 $x1]um [g5 $y1]um [g5 $x2]um [g5 $y2]um
+    label $name c $layer
+    port make $index
+}
+
+# via cut of the minimum 0.2 um, centred
+proc via {layer x y} { rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
+
+# Source and drain stripes sit at centre + (i - nf/2) pitch; the gate rows
+# lie 0.22 um beyond each active edge. The generator centres the device on
+# its bounding box, which is symmetric with gate rows on both sides.
+array set sd_pitch_extra {sg13_hv_nmos 0.38 sg13_hv_pmos 0.38 sg13_lv_nmos 0.38 sg13_lv_pmos 0.38}
+
+proc device {inst type w l nf cx cy} {
+    global dev
+    box 0 0 0 0
+    magic::gencell sg13g2::$type $inst w $w l $l nf $nf guard 0 conn_gates 1 \
+        topc 1 botc 1 doports 0 viagate 0 viasrc 100 viadrn 100 full_metal 1
+    select cell $inst
+    set bb [box values]
+    set half_w [expr {([lindex $bb 2] - [lindex $bb 0]) / 2.0}]
+    set half_h [expr {([lindex $bb 3] - [lindex $bb 1]) / 2.0}]
+    move to [g5 [expr {$cx - $half_w}]]um [g5 [expr {$cy - $half_h}]]um
+    select clear
+    set dev($inst) [list $w $l $nf $cx $cy]
+}
+
+proc stripe_x {inst i} {
+    global dev
+    lassign $dev($inst) w l nf cx cy
+    return [expr {$cx + ($i - $nf / 2.0) * ($l + 0.38)}]
+}
+
+proc active_top {inst} { global dev; lassign $dev($inst) w l nf cx cy; return [expr {$cy + $w / 2.0}] }
+proc active_bottom {inst} { global dev; lassign $dev($inst) w l nf cx cy; return [expr {$cy - $w / 2.0}] }
+proc gate_row_y {inst side} {
+    global dev
+    lassign $dev($inst) w l nf cx cy
+    return [expr {$side eq "top" ? $cy + $w / 2.0 + 0.22 : $cy - $w / 2.0 - 0.22}]
+}
+proc left_edge {inst} { return [stripe_x $inst 0] }
+proc right_edge {inst} { global dev; lassign $dev($inst) w l nf cx cy; return [stripe_x $inst $nf] }
+
+# metal3 strap across a device at y1..y2, with via2 on every stripe of the parity
+proc strap {inst parity y1 y2 {x_left ""} {x_right ""}} {
+    global dev
+    lassign $dev($inst) w l nf cx cy
+    if {$x_left eq ""} { set x_left [expr {[left_edge $inst] - 0.15}] }
+    if {$x_right eq ""} { set x_right [expr {[right_edge $inst] + 0.15}] }
+    rect metal3 $x_left $y1 $x_right $y2
+    for {set i $parity} {$i <= $nf} {incr i 2} {
+        set x [stripe_x $inst $i]
+        rect via2 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]
+    }
+}
+
+# gate row of a device carried sideways in metal1 to x
+proc gate_out {inst side x} {
+    set y [gate_row_y $inst $side]
+    set x1 [expr {min($x, [left_edge $inst])}]
+    set x2 [expr {max($x, [right_edge $inst])}]
+    rect metal1 $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
+}
+
+# substrate or well tap strip, contact centred on y
+# The diffusion is 0.5 um wide so that the thick-oxide marker grown round an
+# hv tap on its own keeps TGO.f (0.86 um).
+proc tap {kind x1 x2 y} {
+    set diff [dict get {p hvpsubdiff n hvnsubdiff lp psubdiff ln nsubdiff} $kind]
+    set cont [dict get {p hvpsubdiffcont n hvnsubdiffcont lp psubdiffcont ln nsubdiffcont} $kind]
+    rect $diff [expr {$x1 - 0.25}] [expr {$y - 0.25}] [expr {$x2 + 0.25}] [expr {$y + 0.25}]
+    rect $cont $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
+    rect metal1 [expr {$x1 - 0.05}] [expr {$y - 0.15}] [expr {$x2 + 0.05}] [expr {$y + 0.15}]
+}
+
+# rppd with 'bar 0' (CntB.h1); returns nothing, ends at cy +- (l/2 + 0.28)
+proc resistor {inst w l cx cy} {
+    global dev
+    box 0 0 0 0
+    magic::gencell sg13g2::rppd $inst w $w l $l guard 0 bar 0 doports 0 vias 1
+    select cell $inst
+    set bb [box values]
+    set half_w [expr {([lindex $bb 2] - [lindex $bb 0]) / 2.0}]
+    set half_h [expr {([lindex $bb 3] - [lindex $bb 1]) / 2.0}]
+    move to [g5 [expr {$cx - $half_w}]]um [g5 [expr {$cy - $half_h}]]um
+    select clear
+    set dev($inst) [list $w $l 1 $cx $cy]
+}
+
+# centre of the metal2 pad at a resistor end
+proc res_end {inst side} {
+    global dev
+    lassign $dev($inst) w l nf cx cy
+    return [expr {$side eq "top" ? $cy + $l / 2.0 + 0.28 : $cy - $l / 2.0 - 0.28}]
+}
+
+proc finish {cell} {
+    gds write $cell.gds
+}
+
+# ---------------------------------------------------------------------------
+# seg_switch: segments 1, 2 and 5 in one row, ballast on the left
+# ---------------------------------------------------------------------------
+
+set seg_w   5.0
+set seg_l   0.45
+set seg1_nf 5
+set seg2_nf 10
+set seg5_nf 25
+set ballast_w 10.0
+set ballast_l 5.5
+
+load seg_switch -force
+edit
+
+set gap 2.0
+set pitch [expr {$seg_l + 0.38}]
+set x0 [expr {$ballast_w + 3.0}]
+set seg1_cx [expr {$x0 + $seg1_nf * $pitch / 2.0}]
+set seg2_cx [expr {$seg1_cx + ($seg1_nf + $seg2_nf) * $pitch / 2.0 + $gap}]
+set seg5_cx [expr {$seg2_cx + ($seg2_nf + $seg5_nf) * $pitch / 2.0 + $gap}]
+device xm1 sg13_hv_nmos $seg_w $seg_l $seg1_nf $seg1_cx 0
+device xm2 sg13_hv_nmos $seg_w $seg_l $seg2_nf $seg2_cx 0
+device xm5 sg13_hv_nmos $seg_w $seg_l $seg5_nf $seg5_cx 0
+resistor xr1 $ballast_w $ballast_l [expr {$ballast_w / 2.0 + 1.0}] 0
+
+# drains to BOT, upper half; sources, lower half
+set bot_y1 0.4
+set bot_y2 2.3
+set src_y1 -2.3
+set src_y2 -0.4
+strap xm1 0 $bot_y1 $bot_y2 [expr {[left_edge xm1] - 0.15}] [expr {[right_edge xm5] + 0.15}]
+strap xm2 0 $bot_y1 $bot_y2
+strap xm5 0 $bot_y1 $bot_y2
+strap xm1 1 $src_y1 $src_y2 [expr {$ballast_w / 2.0 - 1.0}]
+strap xm2 1 $src_y1 $src_y2 [expr {[left_edge xm2] - 0.15}] [expr {[right_edge xm5] + 0.15}]
+strap xm5 1 $src_y1 $src_y2
+
+# n1: segment 1 sources up to the top end of the ballast
+set r_top [res_end xr1 top]
+set r_bot [res_end xr1 bottom]
+set n1_x [expr {$ballast_w / 2.0 + 1.0}]
+rect metal3 [expr {$n1_x - 2.0}] $src_y1 [expr {$n1_x + 2.0}] [expr {$r_top + 0.16}]
+rect via2 [expr {$n1_x - 1.9}] [expr {$r_top - 0.11}] [expr {$n1_x + 1.9}] [expr {$r_top + 0.11}]
+
+# VOUT: under the row from segment 2 to the bottom end of the ballast
+set vout_y [expr {$r_bot}]
+set vout_x1 [expr {$n1_x - 2.0}]
+set vout_x2 [expr {[left_edge xm2] + 1.0}]
+rect metal3 $vout_x1 [expr {-$seg_w / 2.0 - 2.2}] $vout_x2 [expr {-$seg_w / 2.0 - 1.2}]
+rect metal3 [expr {$vout_x2 - 1.2}] [expr {-$seg_w / 2.0 - 2.2}] $vout_x2 $src_y2
+rect metal3 $vout_x1 [expr {-$seg_w / 2.0 - 2.2}] [expr {$n1_x + 2.0}] [expr {$r_bot + 0.16}]
+rect via2 [expr {$n1_x - 1.9}] [expr {$r_bot - 0.11}] [expr {$n1_x + 1.9}] [expr {$r_bot + 0.11}]
+
+# gates, each brought up in metal1 to its port
+set gate_top [expr {$seg_w / 2.0 + 1.4}]
+foreach {inst port} {xm1 GS1 xm2 GS2 xm5 GS5} {
+    set y [gate_row_y $inst top]
+    set xc [lindex $dev($inst) 3]
+    rect metal1 [expr {$xc - 0.5}] [expr {$y - 0.08}] [expr {$xc + 0.5}] $gate_top
+}
+
+# substrate ring
+set ring_x1 -1.0
+set ring_x2 [expr {[right_edge xm5] + 1.5}]
+set ring_y1 [expr {-$seg_w / 2.0 - 3.2}]
+set ring_y2 [expr {$seg_w / 2.0 + 2.0}]
+tap p $ring_x1 $ring_x2 $ring_y1
+tap p $ring_x1 $ring_x2 $ring_y2
+rect hvpsubdiff [expr {$ring_x1 - 0.25}] $ring_y1 [expr {$ring_x1 + 0.25}] $ring_y2
+rect hvpsubdiffcont [expr {$ring_x1 - 0.08}] [expr {$ring_y1 + 0.3}] [expr {$ring_x1 + 0.08}] [expr {$ring_y2 - 0.3}]
+rect metal1 [expr {$ring_x1 - 0.15}] $ring_y1 [expr {$ring_x1 + 0.15}] $ring_y2
+rect hvpsubdiff [expr {$ring_x2 - 0.25}] $ring_y1 [expr {$ring_x2 + 0.25}] $ring_y2
+rect hvpsubdiffcont [expr {$ring_x2 - 0.08}] [expr {$ring_y1 + 0.3}] [expr {$ring_x2 + 0.08}] [expr {$ring_y2 - 0.3}]
+rect metal1 [expr {$ring_x2 - 0.15}] $ring_y1 [expr {$ring_x2 + 0.15}] $ring_y2
+
+# ports
+set bot_x [expr {[right_edge xm5] - 2.0}]
+port_label BOT  metal3 $bot_x $bot_y1 [expr {$bot_x + 1.0}] $bot_y2 1
+port_label VOUT metal3 [expr {$vout_x2 - 1.2}] [expr {-$seg_w / 2.0 - 2.2}] $vout_x2 [expr {-$seg_w / 2.0 - 1.2}] 2
+set index 3
+foreach {inst port} {xm1 GS1 xm2 GS2 xm5 GS5} {
+    set xc [lindex $dev($inst) 3]
+    port_label $port metal1 [expr {$xc - 0.5}] [expr {$gate_top - 0.5}] [expr {$xc + 0.5}] $gate_top $index
+    incr index
+}
+port_label VSS metal1 $ring_x1 [expr {$ring_y1 - 0.15}] [expr {$ring_x1 + 2.0}] [expr {$ring_y1 + 0.15}] 6
+
+finish seg_switch
+
+# ---------------------------------------------------------------------------
+# gate_driver: NMOS row below, PMOS row above, one column per stage
+# ---------------------------------------------------------------------------
+
+# finger width, fingers: stage 1 to the final stage
+set drv_n_l 0.6
+set drv_p_l 0.5
+set drv_n {1.2 1  2.0 1  2.0 4  2.0 8}
+set drv_p {1.0 1  2.0 2  2.0 5  2.0 17}
+set slew_w 4.0
+set slew_l 5.2
+
+load gate_driver -force
+edit
+
+# PMOS actives end at p_top, NMOS actives start at 0
+set p_top  6.6
+set col_gap 2.0
+set n_pitch [expr {$drv_n_l + 0.38}]
+set p_pitch [expr {$drv_p_l + 0.38}]
+set col_x 0.0
+set columns {}
+for {set k 0} {$k < 4} {incr k} {
+    lassign [lrange $drv_n [expr {2 * $k}] [expr {2 * $k + 1}]] nw nnf
+    lassign [lrange $drv_p [expr {2 * $k}] [expr {2 * $k + 1}]] pw pnf
+    device xn[expr {$k + 1}] sg13_hv_nmos $nw $drv_n_l $nnf \
+        [expr {$col_x + $nnf * $n_pitch / 2.0}] [expr {$nw / 2.0}]
+    device xp[expr {$k + 1}] sg13_hv_pmos $pw $drv_p_l $pnf \
+        [expr {$col_x + $pnf * $p_pitch / 2.0}] [expr {$p_top - $pw / 2.0}]
+    set col_right [expr {$col_x + max($nnf * $n_pitch, $pnf * $p_pitch)}]
+    lappend columns [list $col_x $col_right]
+    set col_x [expr {$col_right + $col_gap}]
+}
+set last_right [lindex $columns end 1]
+set res_cx [expr {$last_right + 3.0 + $slew_w / 2.0}]
+resistor xr $slew_w $slew_l $res_cx [expr {$p_top / 2.0}]
+
+# supply straps: sources on even stripes
+set first_x [lindex $columns 0 0]
+set rail_x1 [expr {$first_x - 3.0}]
+set vss_y1 0.06
+set vss_y2 0.36
+set vin_y1 [expr {$p_top - 0.36}]
+set vin_y2 [expr {$p_top - 0.06}]
+for {set k 1} {$k <= 4} {incr k} {
+    strap xn$k 0 $vss_y1 $vss_y2 [expr {$rail_x1 + 0.2}]
+    strap xp$k 0 $vin_y1 $vin_y2 [expr {$rail_x1 + 0.2}]
+}
+
+# taps and well
+set vss_rail -1.2
+set vin_rail [expr {$p_top + 1.2}]
+set rail_x2 [expr {$res_cx + $slew_w / 2.0 + 1.0}]
+tap p $rail_x1 $rail_x2 $vss_rail
+tap n $rail_x1 [expr {$last_right + 1.0}] $vin_rail
+rect nwell [expr {$rail_x1 - 0.9}] 3.8 [expr {$last_right + 1.9}] [expr {$vin_rail + 0.9}]
+
+# straps down and up to the rails
+set stack_x [expr {$rail_x1 + 0.45}]
+rect metal2 [expr {$stack_x - 0.25}] [expr {$vss_rail - 0.15}] [expr {$stack_x + 0.25}] $vss_y2
+rect via1 [expr {$stack_x - 0.1}] [expr {$vss_rail - 0.1}] [expr {$stack_x + 0.1}] [expr {$vss_rail + 0.1}]
+rect via2 [expr {$stack_x - 0.1}] [expr {$vss_y1 + 0.05}] [expr {$stack_x + 0.1}] [expr {$vss_y2 - 0.05}]
+rect metal2 [expr {$stack_x - 0.25}] $vin_y1 [expr {$stack_x + 0.25}] [expr {$vin_rail + 0.15}]
+rect via1 [expr {$stack_x - 0.1}] [expr {$vin_rail - 0.1}] [expr {$stack_x + 0.1}] [expr {$vin_rail + 0.1}]
+rect via2 [expr {$stack_x - 0.1}] [expr {$vin_y1 + 0.05}] [expr {$stack_x + 0.1}] [expr {$vin_y2 - 0.05}]
+
+# stage gates: metal1 riser left of each column
+for {set k 1} {$k <= 4} {incr k} {
+    set x [lindex $columns [expr {$k - 1}] 0]
+    set riser_x1 [expr {$x - 1.2}]
+    set riser_x2 [expr {$x - 0.7}]
+    gate_out xn$k top $riser_x1
+    gate_out xp$k bottom $riser_x1
+    rect metal1 $riser_x1 [expr {[gate_row_y xn$k top] - 0.08}] $riser_x2 [expr {[gate_row_y xp$k bottom] + 0.08}]
+}
+
+# stage outputs: drain straps on odd stripes, metal2 riser in the next gap
+set mid_y [expr {$p_top / 2.0}]
+for {set k 1} {$k <= 4} {incr k} {
+    set right [lindex $columns [expr {$k - 1}] 1]
+    set riser_x1 [expr {$right + 0.8}]
+    set riser_x2 [expr {$right + 1.3}]
+    set n_y2 [expr {[active_top xn$k] - 0.06}]
+    set p_y1 [expr {[active_bottom xp$k] + 0.06}]
+    strap xn$k 1 [expr {$n_y2 - 0.3}] $n_y2 "" $riser_x2
+    strap xp$k 1 $p_y1 [expr {$p_y1 + 0.3}] "" $riser_x2
+    set riser_y1 [expr {$k < 4 ? $n_y2 - 0.3 : [res_end xr bottom] - 0.2}]
+    rect metal2 $riser_x1 $riser_y1 $riser_x2 [expr {$p_y1 + 0.3}]
+    set cx [expr {($riser_x1 + $riser_x2) / 2.0}]
+    rect via2 [expr {$cx - 0.1}] [expr {$n_y2 - 0.25}] [expr {$cx + 0.1}] [expr {$n_y2 - 0.05}]
+    rect via2 [expr {$cx - 0.1}] [expr {$p_y1 + 0.05}] [expr {$cx + 0.1}] [expr {$p_y1 + 0.25}]
+    if {$k < 4} {
+        rect via1 [expr {$cx - 0.1}] [expr {$mid_y - 0.1}] [expr {$cx + 0.1}] [expr {$mid_y + 0.1}]
+    }
+}
+
+# final stage into the slew resistor
+set r_bot [res_end xr bottom]
+set r_top [res_end xr top]
+rect metal2 [expr {$last_right + 0.8}] [expr {$r_bot - 0.2}] $res_cx [expr {$r_bot + 0.1}]
+rect metal2 [expr {$res_cx - 1.0}] [expr {$r_top - 0.15}] [expr {$res_cx + 1.0}] [expr {$r_top + 0.15}]
+
+# ports
+set in_x [expr {$first_x - 1.2}]
+port_label IN  metal1 $in_x [expr {$mid_y - 0.25}] [expr {$in_x + 0.5}] [expr {$mid_y + 0.25}] 1
+port_label OUT metal2 [expr {$res_cx - 1.0}] [expr {$r_top - 0.15}] [expr {$res_cx + 1.0}] [expr {$r_top + 0.15}] 2
+port_label VIN metal1 $rail_x1 [expr {$vin_rail - 0.15}] [expr {$rail_x1 + 1.0}] [expr {$vin_rail + 0.15}] 3
+port_label VSS metal1 $rail_x1 [expr {$vss_rail - 0.15}] [expr {$rail_x1 + 1.0}] [expr {$vss_rail + 0.15}] 4
+
+finish gate_driver
+
+quit -noprompt

@@ -1,0 +1,26 @@
+# ---------------------------------------------------------------------------
+# layout.mk    drawn core cells from the Magic script
+# ---------------------------------------------------------------------------
+
+LAYOUT_BUILD  := $(BUILD)/layout
+LAYOUT_SCRIPT := layout/hake_core.tcl
+LAYOUT_CELLS  := seg_switch gate_driver
+LAYOUT_GDS    := $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds)
+MAGIC_RC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PY    ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout
+layout: $(LAYOUT_GDS)
+
+# Magic stays at its prompt after a script error, so stdin is closed and
+# every cell's GDS is checked for. Magic writes rppd without EXTBlock (111/0),
+# which extblock.py adds.
+
+$(LAYOUT_GDS) &: $(LAYOUT_SCRIPT) layout/extblock.py
+	@mkdir -p $(BUILD)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $(LAYOUT_SCRIPT) \
+	    < /dev/null > $(BUILD)/layout.log 2>&1
+	@for gds in $(LAYOUT_GDS); do \
+	    test -s $$gds || { tail -20 $(BUILD)/layout.log; echo "layout: $$gds not written"; exit 1; }; \
+	done
+	$(KLAYOUT_PY) layout/extblock.py $(LAYOUT_GDS)
