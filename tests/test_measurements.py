@@ -91,3 +91,33 @@ def test_wakeup_never_in_band_fails(tmp_path):
 def test_loadstep_known_answer(tmp_path):
     values, log = run("loadstep", "loadstep_known.cir", tmp_path)
     assert values["undershoot_mv"] == pytest.approx(35.0, abs=0.3), log
+
+
+# ---------------------------------------------------------------------------
+# Drawn cells
+# ---------------------------------------------------------------------------
+
+def test_switch_resistance_known_answer(tmp_path):
+    values, log = run("switch_resistance", "switch_resistance_known.cir", tmp_path)
+    assert values["r_on_ohm"] == pytest.approx(35.0, rel=1e-3), log
+
+
+def test_switch_resistance_missing_sense_fails(tmp_path):
+    values, log = run("switch_resistance", "switch_resistance_missing.cir", tmp_path)
+    assert "r_on_ohm" not in values, log
+
+
+@pytest.mark.parametrize("case, rise, fall", [
+    ("driver_edge_known.cir", 0.4, 0.2),
+    ("driver_edge_swapped.cir", 0.2, 0.4),
+])
+def test_driver_edge_known_answer(case, rise, fall, tmp_path):
+    values, log = run("driver_edge", case, tmp_path)
+    assert values["t_rise_ns"] == pytest.approx(rise, abs=0.01), log
+    assert values["t_fall_ns"] == pytest.approx(fall, abs=0.01), log
+    assert values["t_edge_ns"] == pytest.approx(max(rise, fall), abs=0.01), log
+
+
+def test_driver_edge_stuck_gate_fails(tmp_path):
+    values, log = run("driver_edge", "driver_edge_stuck.cir", tmp_path)
+    assert "t_edge_ns" not in values and "t_fall_ns" not in values, log
