@@ -186,3 +186,86 @@ rows are reported as not measured. In a scratch copy of the tt, 2.7 V,
 ``method=gear`` passed the failing point and reached 0.7 us. Neither has
 been run over the whole configuration yet, so the configuration still uses
 the plain trapezoidal rule.
+
+5. Layout
+=========
+
+The core cells are drawn by ``layout/hake_core.tcl`` with Magic's own
+SG13G2 device generators, placed and wired in plain Tcl; ``make layout``
+writes ``build/layout/CELL.gds``, and ``layout/extblock.py`` adds the
+EXTBlock layer that Magic leaves out over rppd. Each cell has an analog
+sign-off configuration (``signoff/CELL_layout.toml``) with DRC in the kit's
+KLayout deck, LVS, capacitance-only extraction and one row on the extracted
+netlist at tt, ss_hot and ff_cold. The figures below are from those runs.
+
+.. table:: Drawn cells, extracted figures
+
+   ============= ========= ========== ========================================
+   Cell          Area      Wiring C   Row on the extracted netlist
+   ============= ========= ========== ========================================
+   seg_switch    604 um2   81.8 fF    BOT to VOUT, all segments on, 2.7 V:
+                                      14.5 to 38.5 ohm (at most 40), met
+   gate_driver   422 um2   42.7 fF    edge into the 125 um segment: 0.25 to
+                                      0.38 ns (at most 1 ns), met
+   comparator    1062 um2  147.6 fF   decision for 1 mV: 1.12 ns at tt, none
+                                      at ss_hot and ff_cold (at most 1 ns)
+   ============= ========= ========== ========================================
+
+``doc/core_layout.png`` shows the three cells (``layout/snapshot.py``).
+
+5.1 Thick-oxide marker over a lone tap
+--------------------------------------
+The first substrate ring of seg_switch used 0.3 um of tap diffusion. The
+thick-oxide marker that Magic grows round it came out 0.84 um wide, against
+0.86 um (TGO.f). Every hv tap is now 0.5 um wide.
+
+5.2 rppd without EXTBlock
+-------------------------
+LVS found no resistor in seg_switch, because Magic writes rppd without the
+EXTBlock layer (111/0). ``layout/extblock.py`` adds it over each rppd cell,
+0.18 um beyond the poly, which is the margin of Magic's own output rule.
+
+5.3 Via too short to get a cut
+------------------------------
+The via2 onto each head of the ballast was drawn 0.18 um tall, below the
+0.2 um that holds a cut, so no cut was written and both resistor ends stayed
+open in LVS. They are now 0.22 um.
+
+5.4 Well tap enclosure in the driver
+------------------------------------
+The n-well over the driver's PMOS row enclosed its VIN tap by 0.35 um, where
+a tap in thick oxide needs 0.62 um (NW.e1). The well now reaches 0.65 um
+past the tap diffusion.
+
+5.5 Comparator rules
+--------------------
+The first comparator had four kinds of error. A single-finger lv gate row
+is shorter than the Metal1 minimum area (M1.d), so both gate rows are carried
+out to the gate riser. Risers that start at a via1 need 0.05 um of Metal2
+end cap (M2.c1). The substrate tap contacts merged with the contacts of the
+NOR cells' own rails into illegal contact bars (CntB), so the tap diffusion
+now stops short of those cells. The n-well taps missed their VDD via, which
+left the PMOS wells open in LVS.
+
+5.6 Comparator wiring imbalance
+-------------------------------
+The comparator is one row mirrored about the input pair (dummy, A B B A,
+dummy, with the tail halves outside), with every net on one metal3 track
+above the row. It passes DRC and LVS, but its wiring unbalances the
+StrongARM. With the first track order, dp carried 3.95 fF to tail and dn
+1.10 fF, and the extracted comparator never decided for 1 mV at tt or ss_hot
+(OUT stayed still), where the schematic decides in 0.61 ns at tt. A track
+order mirrored about tail lets it decide at tt, in 1.12 ns against 1 ns,
+but at ss_hot and ff_cold OUT still stays still (dp to tail 4.54 fF, dn to
+tail 2.63 fF). An
+order with dp next to dn was worse (no decision at tt or ss_hot again), with
+dp to tail still 2.19 fF against 0.90 fF. The cause is the A B B A pair
+under one track per net: dp runs one pair finger further along tail than dn.
+Not fixed. The remedy is to route dp and dn as mirror images (each on its
+own side of the axis, crossing once at the centre), or to place the pair as
+a two-dimensional common centroid with equal drain runs.
+
+Run for these figures: ``signoff run`` on each of the three layout
+configurations; the schematic comparator figure is ``signoff sim
+signoff/comparator_layout.toml comparator_decision --corner tt
+--schematic``. No full-circuit bench has been run with the extracted cells.

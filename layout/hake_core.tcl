@@ -321,4 +321,186 @@ port_label VSS metal1 $rail_x1 [expr {$vss_rail - 0.15}] [expr {$rail_x1 + 1.0}]
 
 finish gate_driver
 
+# ---------------------------------------------------------------------------
+# comparator: one row mirrored about the input pair, nets on metal3 tracks
+# ---------------------------------------------------------------------------
+
+# total width, length, fingers (spice/comparator.spice)
+set cmp_tail  {8.0  0.13 2}
+set cmp_pair  {14.0 1.43 2}
+set cmp_latn  {4.0  0.26 2}
+set cmp_latp  {4.0  0.13 1}
+set cmp_reset {0.5  0.13 1}
+set cmp_invn  {1.0  0.13 1}
+set cmp_invp  {0.6  0.13 1}
+
+gds readonly true
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+load comparator -force
+edit
+
+# Tail and pair are split into single fingers: the pair is placed
+# dummy A B B A dummy with the tail halves outside, so that both inputs share
+# one centroid. Right-hand devices repeat the left ones mirrored, with their
+# stripe nets swapped.
+proc finger {spec} { lassign $spec w l nf; return [list [expr {$w / $nf}] $l 1] }
+proc fingers {spec} { lassign $spec w l nf; return [list [expr {$w / $nf}] $l $nf] }
+set row [list \
+    nor  xnoutb {A set B OUT Y outb} \
+    n xsetn  [fingers $cmp_invn]  {VSS set}   lp \
+    p xsetp  [fingers $cmp_invp]  {VDD set}   lp \
+    p xrlp   [fingers $cmp_reset] {VDD lp}    CLK \
+    p xrdp   [fingers $cmp_reset] {VDD dp}    CLK \
+    p xlpp   [fingers $cmp_latp]  {VDD lp}    ln \
+    n xlnp   [fingers $cmp_latn]  {dp lp}     ln \
+    n xtail1 [finger $cmp_tail]   {VSS tail}  CLK \
+    n xdum1  [finger $cmp_pair]   {VSS VSS}   VSS \
+    n xinp1  [finger $cmp_pair]   {tail dp}   INP \
+    n xinn1  [finger $cmp_pair]   {tail dn}   INN \
+    n xinn2  [finger $cmp_pair]   {dn tail}   INN \
+    n xinp2  [finger $cmp_pair]   {dp tail}   INP \
+    n xdum2  [finger $cmp_pair]   {VSS VSS}   VSS \
+    n xtail2 [finger $cmp_tail]   {tail VSS}  CLK \
+    n xlnn   [fingers $cmp_latn]  {dn ln}     lp \
+    p xlpn   [fingers $cmp_latp]  {ln VDD}    lp \
+    p xrdn   [fingers $cmp_reset] {dn VDD}    CLK \
+    p xrln   [fingers $cmp_reset] {ln VDD}    CLK \
+    p xclrp  [fingers $cmp_invp]  {clr VDD}   ln \
+    n xclrn  [fingers $cmp_invn]  {clr VSS}   ln \
+    nor  xnout  {A clr B outb Y OUT} \
+]
+
+# Track order is mirrored about tail, so that dp and dn, lp and ln, set and
+# clr each have partner nets as neighbours. The inputs sit lowest, where
+# their gate risers cross no other track. The A B B A pair still leaves dp
+# with a longer run beside tail than dn.
+set tracks {INP INN CLK VSS outb set lp dp tail dn ln clr OUT VDD}
+set track_y0    4.5
+set track_pitch 0.6
+set rail_y     -5.0
+set ntap_y     -3.0
+set stubs {}
+
+proc track_y {net} {
+    global tracks track_y0 track_pitch
+    return [expr {$track_y0 + [lsearch -exact $tracks $net] * $track_pitch}]
+}
+
+# metal2 riser from a via1 centred on y (or a stripe) up to the net's track
+proc stub {net x y} {
+    global stubs
+    set top [track_y $net]
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$top + 0.15}]
+    via via2 $x $top
+    lappend stubs $net $x
+}
+
+# placement
+set cursor 0.0
+set last ""
+set islands {}
+set index 0
+while {$index < [llength $row]} {
+    set kind [lindex $row $index]
+    if {$kind eq "nor"} {
+        lassign [lrange $row [expr {$index + 1}] [expr {$index + 2}]] inst pins
+        incr index 3
+        if {$last ne ""} { set cursor [expr {$cursor + 2.0}] }
+        box 0 0 0 0
+        getcell sg13g2_nor2_1 child 0 0 parent [g5 $cursor]um [g5 $rail_y]um
+        set nor_x $cursor
+        # pins: A and Y straight up, B jogs left between them
+        set a_x [expr {$nor_x + 0.515}]
+        set b_x [expr {$nor_x + 0.98}]
+        set y_x [expr {$nor_x + 1.41}]
+        set pin_y [expr {$rail_y + 1.685}]
+        via via1 $a_x $pin_y
+        via via1 $y_x $pin_y
+        rect metal2 [expr {$b_x - 0.1}] [expr {$pin_y - 0.15}] [expr {$y_x + 0.15}] [expr {$pin_y + 0.15}]
+        via via1 $y_x [expr {$rail_y + 2.8}]
+        stub [dict get $pins A] $a_x $pin_y
+        stub [dict get $pins B] $b_x $pin_y
+        stub [dict get $pins Y] $y_x [expr {$rail_y + 2.8}]
+        # VDD rail carried out to the left
+        set vdd_y [expr {$rail_y + 3.78}]
+        rect metal1 [expr {$nor_x - 0.5}] [expr {$vdd_y - 0.22}] [expr {$nor_x + 0.2}] [expr {$vdd_y + 0.22}]
+        via via1 [expr {$nor_x - 0.3}] $vdd_y
+        stub VDD [expr {$nor_x - 0.3}] $vdd_y
+        set cursor [expr {$nor_x + 1.92}]
+        set last nor
+        continue
+    }
+    lassign [lrange $row [expr {$index + 1}] [expr {$index + 4}]] inst size nets gate
+    incr index 5
+    lassign $size w l nf
+    set pitch [expr {$l + 0.38}]
+    if {$last eq "nor"} {
+        set cursor [expr {$cursor + 2.0}]
+    } elseif {$last ne "" && $last ne $kind} {
+        set cursor [expr {$cursor + 3.0}]
+    } elseif {$last ne ""} {
+        set cursor [expr {$cursor + 1.2}]
+    }
+    if {$kind eq "p" && $last ne "p"} { lappend islands $cursor }
+    if {$kind ne "p" && $last eq "p"} { lappend islands $previous_right }
+    device $inst [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}] $w $l $nf \
+        [expr {$cursor + $nf * $pitch / 2.0}] 0
+    for {set i 0} {$i <= $nf} {incr i} {
+        stub [lindex $nets [expr {$i % 2}]] [stripe_x $inst $i] 0.15
+    }
+    set gate_x [expr {$cursor - 0.65}]
+    gate_out $inst top [expr {$gate_x - 0.1}]
+    gate_out $inst bottom [expr {$gate_x - 0.1}]
+    set gate_y [gate_row_y $inst top]
+    rect metal1 [expr {$gate_x - 0.15}] [expr {$gate_y - 0.15}] [expr {$gate_x + 0.15}] [expr {$gate_y + 0.15}]
+    via via1 $gate_x $gate_y
+    stub $gate $gate_x $gate_y
+    set cursor [expr {$cursor + $nf * $pitch}]
+    set previous_right $cursor
+    set last $kind
+}
+set row_right $cursor
+
+# wells: each PMOS island has its own tap strip, tied up to VDD
+foreach {left right} $islands {
+    set x1 [expr {$left - 2.0}]
+    set x2 [expr {$right + 1.0}]
+    rect nwell $x1 [expr {$ntap_y - 0.6}] $x2 2.8
+    tap ln [expr {$x1 + 0.5}] [expr {$x2 - 0.6}] $ntap_y
+    via via1 [expr {$left - 1.25}] $ntap_y
+    stub VDD [expr {$left - 1.25}] $ntap_y
+}
+
+# substrate rail under the whole row, tied up to VSS at the right end
+# The tap diffusion stops short of the NOR cells, whose own rail contacts
+# would otherwise merge with it into illegal contact bars.
+set rail_x1 -1.0
+set rail_x2 [expr {$row_right + 1.5}]
+tap lp [expr {1.92 + 0.6}] [expr {$row_right - 1.92 - 0.6}] $rail_y
+rect metal1 $rail_x1 [expr {$rail_y - 0.15}] $rail_x2 [expr {$rail_y + 0.15}]
+via via1 [expr {$row_right + 0.9}] $rail_y
+stub VSS [expr {$row_right + 0.9}] $rail_y
+
+# tracks
+foreach net $tracks {
+    set xs {}
+    foreach {name x} $stubs { if {$name eq $net} { lappend xs $x } }
+    set xs [lsort -real $xs]
+    set y [track_y $net]
+    rect metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.15}]
+}
+
+# ports on the tracks
+set index 1
+foreach net {INP INN CLK OUT VDD VSS} {
+    set xs {}
+    foreach {name x} $stubs { if {$name eq $net} { lappend xs $x } }
+    set x [lindex [lsort -real $xs] 0]
+    set y [track_y $net]
+    port_label $net metal3 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}] $index
+    incr index
+}
+
+finish comparator
+
 quit -noprompt

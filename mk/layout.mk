@@ -4,7 +4,7 @@
 
 LAYOUT_BUILD  := $(BUILD)/layout
 LAYOUT_SCRIPT := layout/hake_core.tcl
-LAYOUT_CELLS  := seg_switch gate_driver
+LAYOUT_CELLS  := seg_switch gate_driver comparator
 LAYOUT_GDS    := $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds)
 MAGIC_RC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY    ?= $(or $(PYTHON_EXE),python3)
