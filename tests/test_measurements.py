@@ -121,3 +121,19 @@ def test_driver_edge_known_answer(case, rise, fall, tmp_path):
 def test_driver_edge_stuck_gate_fails(tmp_path):
     values, log = run("driver_edge", "driver_edge_stuck.cir", tmp_path)
     assert "t_edge_ns" not in values and "t_fall_ns" not in values, log
+
+
+@pytest.mark.parametrize("case, up, down", [
+    ("comparator_decision_known.cir", 0.3, 0.6),
+    ("comparator_decision_swapped.cir", 0.6, 0.3),
+])
+def test_comparator_decision_known_answer(case, up, down, tmp_path):
+    values, log = run("comparator_decision", case, tmp_path)
+    assert values["t_up_ns"] == pytest.approx(up, abs=0.005), log
+    assert values["t_down_ns"] == pytest.approx(down, abs=0.005), log
+    assert values["t_decide_ns"] == pytest.approx(max(up, down), abs=0.005), log
+
+
+def test_comparator_decision_stuck_output_fails(tmp_path):
+    values, log = run("comparator_decision", "comparator_decision_stuck.cir", tmp_path)
+    assert "t_decide_ns" not in values and "t_down_ns" not in values, log
