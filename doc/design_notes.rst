@@ -191,27 +191,33 @@ the plain trapezoidal rule.
 =========
 
 The core cells are drawn by ``layout/hake_core.tcl`` with Magic's own
-SG13G2 device generators, placed and wired in plain Tcl; ``make layout``
-writes ``build/layout/CELL.gds``, and ``layout/extblock.py`` adds the
-EXTBlock layer that Magic leaves out over rppd. Each cell has an analog
-sign-off configuration (``signoff/CELL_layout.toml``) with DRC in the kit's
-KLayout deck, LVS, capacitance-only extraction and one row on the extracted
-netlist at tt, ss_hot and ff_cold. The figures below are from those runs.
+SG13G2 device generators and the kit's ``sg13g2_nor2_1`` (read with ``gds
+readonly true``), placed and wired in plain Tcl. ``make layout`` writes
+``build/layout/CELL.gds``, and ``layout/extblock.py`` adds the EXTBlock layer
+that Magic leaves out over rppd. Each cell has an analog sign-off
+configuration (``signoff/CELL_layout.toml``): DRC in the kit's KLayout deck,
+LVS, capacitance-only extraction and one row on the extracted netlist at tt,
+ss_hot and ff_cold. The table below gives the figures of those runs.
 
 .. table:: Drawn cells, extracted figures
 
    ============= ========= ========== ========================================
    Cell          Area      Wiring C   Row on the extracted netlist
    ============= ========= ========== ========================================
-   seg_switch    604 um2   81.8 fF    BOT to VOUT, all segments on, 2.7 V:
-                                      14.5 to 38.5 ohm (at most 40), met
+   seg_switch    604 um2   81.8 fF    BOT to VOUT, all segments on, 2.7 V,
+                                      2 mA: 14.5 to 38.5 ohm (at most 40)
    gate_driver   422 um2   42.7 fF    edge into the 125 um segment: 0.25 to
-                                      0.38 ns (at most 1 ns), met
-   comparator    1062 um2  147.6 fF   decision for 1 mV: 1.12 ns at tt, none
-                                      at ss_hot and ff_cold (at most 1 ns)
+                                      0.38 ns (at most 1 ns)
+   comparator    1710 um2  110.6 fF   decision for 1 mV: 0.87 ns at tt,
+                                      0.57 ns at ff_cold, none at ss_hot
+                                      (at most 1 ns)
    ============= ========= ========== ========================================
 
-``doc/core_layout.png`` shows the three cells (``layout/snapshot.py``).
+The switch and the driver are rows of multi-finger devices whose stripes
+are strapped on metal3, with a substrate ring or tap rails. The comparator is
+one row mirrored about its input pair, with the NOR latch above a channel of
+metal3 tracks. ``doc/core_layout.png`` shows the three cells
+(``layout/snapshot.py``).
 
 5.1 Thick-oxide marker over a lone tap
 --------------------------------------
@@ -243,29 +249,41 @@ The first comparator had four kinds of error. A single-finger lv gate row
 is shorter than the Metal1 minimum area (M1.d), so both gate rows are carried
 out to the gate riser. Risers that start at a via1 need 0.05 um of Metal2
 end cap (M2.c1). The substrate tap contacts merged with the contacts of the
-NOR cells' own rails into illegal contact bars (CntB), so the tap diffusion
-now stops short of those cells. The n-well taps missed their VDD via, which
-left the PMOS wells open in LVS.
+NOR cells' own rails into illegal contact bars (CntB). The n-well taps missed
+their VDD via, which left the PMOS wells open in LVS.
 
-5.6 Comparator wiring imbalance
--------------------------------
-The comparator is one row mirrored about the input pair (dummy, A B B A,
-dummy, with the tail halves outside), with every net on one metal3 track
-above the row. It passes DRC and LVS, but its wiring unbalances the
-StrongARM. With the first track order, dp carried 3.95 fF to tail and dn
-1.10 fF, and the extracted comparator never decided for 1 mV at tt or ss_hot
-(OUT stayed still), where the schematic decides in 0.61 ns at tt. A track
-order mirrored about tail lets it decide at tt, in 1.12 ns against 1 ns,
-but at ss_hot and ff_cold OUT still stays still (dp to tail 4.54 fF, dn to
-tail 2.63 fF). An
-order with dp next to dn was worse (no decision at tt or ss_hot again), with
-dp to tail still 2.19 fF against 0.90 fF. The cause is the A B B A pair
-under one track per net: dp runs one pair finger further along tail than dn.
-Not fixed. The remedy is to route dp and dn as mirror images (each on its
-own side of the axis, crossing once at the centre), or to place the pair as
-a two-dimensional common centroid with equal drain runs.
+5.6 Comparator wiring
+---------------------
+The first comparator passed DRC and LVS but never decided 1 mV after
+extraction: OUT stayed still at tt and ss_hot, where the schematic decides
+in 0.61 ns at tt. Each net had one metal3 track, and the A B B A pair made
+dp run beside tail further than dn (3.95 against 1.10 fF in the first track
+order, 2.2 against 0.9 fF in the best of two others). Four changes, each
+checked on the extracted netlist, brought the decision back:
+
+* The right half of the channel is now the mirror of the left half on the
+  partner nets, and dp and dn, lp and ln, outb and OUT, INP and INN change
+  tracks at the axis. dp and dn then differ by 0.02 fF in 11 fF.
+* Each input device is two units of two half-width fingers with the drain
+  in the middle, and the dummies are shorted to tail. With the dummies on
+  VSS, the INN riser ran between two tail stripes and the INP riser did not,
+  which gave INN 0.8 fF more to tail; the kickback of the tail edge through
+  it held the decision on one side for 1 mV.
+* The NOR cells sit side by side above the channel. At the two ends of the
+  row they gave outb and OUT 21 fF of wiring each; now 4.4 fF.
+* Supply stripes drop to the tap rails below the row instead of rising to
+  the top tracks, and the latch nodes have the lowest tracks. This took lp
+  from 26 to 17.9 fF.
+
+At ss_hot the extracted comparator still gives no decision for 1 mV: dp and
+dn are restored only to 0.99 V of 1.08 V within the 3.1 ns reset half, and
+the previous decision wins. It resolves 3 mV in 1.36 ns. With 1 um reset
+PMOS in place of 0.5 um (an edit of the extracted netlist alone) it resolves
+1 mV in 1.43 ns. The schematic needs 0.96 ns at ss_hot, so the 1 ns row
+leaves no room for wiring there, and the comparator itself must gain speed.
 
 Run for these figures: ``signoff run`` on each of the three layout
-configurations; the schematic comparator figure is ``signoff sim
-signoff/comparator_layout.toml comparator_decision --corner tt
---schematic``. No full-circuit bench has been run with the extracted cells.
+configurations (about 12 to 20 s of wall time and 24 to 56 CPU-seconds
+each), and ``signoff sim signoff/comparator_layout.toml comparator_decision``
+at single corners while the comparator was changed. No full-circuit bench
+has been run with the extracted cells.

@@ -322,7 +322,7 @@ port_label VSS metal1 $rail_x1 [expr {$vss_rail - 0.15}] [expr {$rail_x1 + 1.0}]
 finish gate_driver
 
 # ---------------------------------------------------------------------------
-# comparator: one row mirrored about the input pair, nets on metal3 tracks
+# comparator: one row mirrored about the input pair, NOR latch above
 # ---------------------------------------------------------------------------
 
 # total width, length, fingers (spice/comparator.spice)
@@ -339,164 +339,241 @@ gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gd
 load comparator -force
 edit
 
-# Tail and pair are split into single fingers: the pair is placed
-# dummy A B B A dummy with the tail halves outside, so that both inputs share
-# one centroid. Right-hand devices repeat the left ones mirrored, with their
-# stripe nets swapped.
+# The tail is split into its two fingers and each input device into two
+# units of two half-width fingers, drain in the middle. They are placed
+# tail, dummy, A B, axis, B A, dummy, tail, so that both inputs share one
+# centroid and every drain stripe lies between two tail stripes. The dummies
+# are shorted to tail, so that the risers of INP and INN both run between tail
+# stripes: a dummy on VSS gave INN 0.8 fF more to tail than INP, and the
+# kickback of the tail edge through it outweighed 1 mV. Right-hand devices
+# repeat the left ones mirrored, on the partner nets.
 proc finger {spec} { lassign $spec w l nf; return [list [expr {$w / $nf}] $l 1] }
 proc fingers {spec} { lassign $spec w l nf; return [list [expr {$w / $nf}] $l $nf] }
+proc unit {spec} { lassign $spec w l nf; return [list [expr {$w / $nf / 2.0}] $l 2] }
 set row [list \
-    nor  xnoutb {A set B OUT Y outb} \
     n xsetn  [fingers $cmp_invn]  {VSS set}   lp \
     p xsetp  [fingers $cmp_invp]  {VDD set}   lp \
     p xrlp   [fingers $cmp_reset] {VDD lp}    CLK \
-    p xrdp   [fingers $cmp_reset] {VDD dp}    CLK \
     p xlpp   [fingers $cmp_latp]  {VDD lp}    ln \
+    p xrdp   [fingers $cmp_reset] {VDD dp}    CLK \
     n xlnp   [fingers $cmp_latn]  {dp lp}     ln \
     n xtail1 [finger $cmp_tail]   {VSS tail}  CLK \
-    n xdum1  [finger $cmp_pair]   {VSS VSS}   VSS \
-    n xinp1  [finger $cmp_pair]   {tail dp}   INP \
-    n xinn1  [finger $cmp_pair]   {tail dn}   INN \
-    n xinn2  [finger $cmp_pair]   {dn tail}   INN \
-    n xinp2  [finger $cmp_pair]   {dp tail}   INP \
-    n xdum2  [finger $cmp_pair]   {VSS VSS}   VSS \
+    n xdum1  [unit $cmp_pair]     {tail tail} tail \
+    n xinp1  [unit $cmp_pair]     {tail dp}   INP \
+    n xinn1  [unit $cmp_pair]     {tail dn}   INN \
+    axis \
+    n xinn2  [unit $cmp_pair]     {tail dn}   INN \
+    n xinp2  [unit $cmp_pair]     {tail dp}   INP \
+    n xdum2  [unit $cmp_pair]     {tail tail} tail \
     n xtail2 [finger $cmp_tail]   {tail VSS}  CLK \
     n xlnn   [fingers $cmp_latn]  {dn ln}     lp \
-    p xlpn   [fingers $cmp_latp]  {ln VDD}    lp \
     p xrdn   [fingers $cmp_reset] {dn VDD}    CLK \
+    p xlpn   [fingers $cmp_latp]  {ln VDD}    lp \
     p xrln   [fingers $cmp_reset] {ln VDD}    CLK \
     p xclrp  [fingers $cmp_invp]  {clr VDD}   ln \
     n xclrn  [fingers $cmp_invn]  {clr VSS}   ln \
-    nor  xnout  {A clr B outb Y OUT} \
 ]
 
-# Track order is mirrored about tail, so that dp and dn, lp and ln, set and
-# clr each have partner nets as neighbours. The inputs sit lowest, where
-# their gate risers cross no other track. The A B B A pair still leaves dp
-# with a longer run beside tail than dn.
-set tracks {INP INN CLK VSS outb set lp dp tail dn ln clr OUT VDD}
+# Each track holds a left and a right net. The right half of the channel is
+# the mirror of the left half on the partner nets, so a net that runs on both
+# sides changes track with its partner at the axis. Matching rests on this:
+# with one track per net, dp had up to 2.9 fF more than dn to tail and 1 mV
+# was never resolved. The latch nodes lie lowest, where risers are shortest.
+set tracks {
+    {lp ln} {ln lp} {dp dn} {dn dp} {tail tail} {INP INN} {INN INP}
+    {CLK CLK} {VSS VSS} {set clr} {outb OUT} {OUT outb} {VDD VDD}
+}
 set track_y0    4.5
-set track_pitch 0.6
+set track_pitch 0.9
 set rail_y     -5.0
 set ntap_y     -3.0
 set stubs {}
 
-proc track_y {net} {
-    global tracks track_y0 track_pitch
-    return [expr {$track_y0 + [lsearch -exact $tracks $net] * $track_pitch}]
+proc track_y {net x} {
+    global tracks track_y0 track_pitch axis
+    set side [expr {$x < $axis ? 0 : 1}]
+    set index 0
+    foreach pair $tracks {
+        if {[lindex $pair $side] eq $net} { return [expr {$track_y0 + $index * $track_pitch}] }
+        incr index
+    }
+    error "no track for $net"
 }
 
-# metal2 riser from a via1 centred on y (or a stripe) up to the net's track
+# metal2 riser from a via1 centred on y (or a stripe) up to the net's track;
+# drawn once the axis is known
 proc stub {net x y} {
     global stubs
-    set top [track_y $net]
-    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$top + 0.15}]
-    via via2 $x $top
-    lappend stubs $net $x
+    lappend stubs [list $net $x $y]
 }
 
-# placement
+# placement; devices right of the axis are mirror images, with their gate
+# risers, ties and NOR pins on the right
 set cursor 0.0
 set last ""
+set mirrored 0
 set islands {}
 set index 0
 while {$index < [llength $row]} {
     set kind [lindex $row $index]
-    if {$kind eq "nor"} {
-        lassign [lrange $row [expr {$index + 1}] [expr {$index + 2}]] inst pins
-        incr index 3
-        if {$last ne ""} { set cursor [expr {$cursor + 2.0}] }
-        box 0 0 0 0
-        getcell sg13g2_nor2_1 child 0 0 parent [g5 $cursor]um [g5 $rail_y]um
-        set nor_x $cursor
-        # pins: A and Y straight up, B jogs left between them
-        set a_x [expr {$nor_x + 0.515}]
-        set b_x [expr {$nor_x + 0.98}]
-        set y_x [expr {$nor_x + 1.41}]
-        set pin_y [expr {$rail_y + 1.685}]
-        via via1 $a_x $pin_y
-        via via1 $y_x $pin_y
-        rect metal2 [expr {$b_x - 0.1}] [expr {$pin_y - 0.15}] [expr {$y_x + 0.15}] [expr {$pin_y + 0.15}]
-        via via1 $y_x [expr {$rail_y + 2.8}]
-        stub [dict get $pins A] $a_x $pin_y
-        stub [dict get $pins B] $b_x $pin_y
-        stub [dict get $pins Y] $y_x [expr {$rail_y + 2.8}]
-        # VDD rail carried out to the left
-        set vdd_y [expr {$rail_y + 3.78}]
-        rect metal1 [expr {$nor_x - 0.5}] [expr {$vdd_y - 0.22}] [expr {$nor_x + 0.2}] [expr {$vdd_y + 0.22}]
-        via via1 [expr {$nor_x - 0.3}] $vdd_y
-        stub VDD [expr {$nor_x - 0.3}] $vdd_y
-        set cursor [expr {$nor_x + 1.92}]
-        set last nor
+    if {$kind eq "axis"} {
+        set axis [expr {$cursor + 0.6}]
+        set mirrored 1
+        incr index
         continue
     }
+    set side [expr {$mirrored ? -1 : 1}]
     lassign [lrange $row [expr {$index + 1}] [expr {$index + 4}]] inst size nets gate
     incr index 5
     lassign $size w l nf
     set pitch [expr {$l + 0.38}]
-    if {$last eq "nor"} {
-        set cursor [expr {$cursor + 2.0}]
-    } elseif {$last ne "" && $last ne $kind} {
+    if {$last ne "" && $last ne $kind} {
         set cursor [expr {$cursor + 3.0}]
     } elseif {$last ne ""} {
         set cursor [expr {$cursor + 1.2}]
     }
-    if {$kind eq "p" && $last ne "p"} { lappend islands $cursor }
-    if {$kind ne "p" && $last eq "p"} { lappend islands $previous_right }
+    if {$kind eq "p" && $last ne "p"} { set island_left $cursor }
+    if {$kind ne "p" && $last eq "p"} { lappend islands [list $island_left $previous_right $mirrored] }
     device $inst [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}] $w $l $nf \
         [expr {$cursor + $nf * $pitch / 2.0}] 0
     for {set i 0} {$i <= $nf} {incr i} {
-        stub [lindex $nets [expr {$i % 2}]] [stripe_x $inst $i] 0.15
+        set net [lindex $nets [expr {$i % 2}]]
+        set x [stripe_x $inst $i]
+        if {$net in {VDD VSS}} {
+            # supply stripes drop to the tap below, across the gate row
+            set tie_y [expr {$net eq "VDD" ? $ntap_y : $rail_y}]
+            rect metal2 [expr {$x - 0.1}] [expr {$tie_y - 0.15}] [expr {$x + 0.1}] 0.0
+            via via1 $x $tie_y
+        } else {
+            stub $net $x 0.15
+        }
     }
-    set gate_x [expr {$cursor - 0.65}]
-    gate_out $inst top [expr {$gate_x - 0.1}]
-    gate_out $inst bottom [expr {$gate_x - 0.1}]
+    set right [expr {$cursor + $nf * $pitch}]
+    set gate_x [expr {$mirrored ? $right + 0.65 : $cursor - 0.65}]
+    gate_out $inst top [expr {$gate_x - 0.1 * $side}]
+    gate_out $inst bottom [expr {$gate_x - 0.1 * $side}]
     set gate_y [gate_row_y $inst top]
     rect metal1 [expr {$gate_x - 0.15}] [expr {$gate_y - 0.15}] [expr {$gate_x + 0.15}] [expr {$gate_y + 0.15}]
     via via1 $gate_x $gate_y
     stub $gate $gate_x $gate_y
-    set cursor [expr {$cursor + $nf * $pitch}]
+    set cursor $right
     set previous_right $cursor
     set last $kind
 }
 set row_right $cursor
 
-# wells: each PMOS island has its own tap strip, tied up to VDD
-foreach {left right} $islands {
-    set x1 [expr {$left - 2.0}]
-    set x2 [expr {$right + 1.0}]
+# wells: each PMOS island has its own tap strip, tied up to VDD on its outer side
+foreach island $islands {
+    lassign $island left right mirrored
+    set x1 [expr {$left - ($mirrored ? 1.0 : 2.0)}]
+    set x2 [expr {$right + ($mirrored ? 2.0 : 1.0)}]
+    set tie_x [expr {$mirrored ? $right + 1.25 : $left - 1.25}]
     rect nwell $x1 [expr {$ntap_y - 0.6}] $x2 2.8
-    tap ln [expr {$x1 + 0.5}] [expr {$x2 - 0.6}] $ntap_y
-    via via1 [expr {$left - 1.25}] $ntap_y
-    stub VDD [expr {$left - 1.25}] $ntap_y
+    tap ln [expr {$x1 + ($mirrored ? 0.6 : 0.5)}] [expr {$x2 - ($mirrored ? 0.5 : 0.6)}] $ntap_y
+    via via1 $tie_x $ntap_y
+    stub VDD $tie_x $ntap_y
 }
 
-# substrate rail under the whole row, tied up to VSS at the right end
-# The tap diffusion stops short of the NOR cells, whose own rail contacts
-# would otherwise merge with it into illegal contact bars.
-set rail_x1 -1.0
-set rail_x2 [expr {$row_right + 1.5}]
-tap lp [expr {1.92 + 0.6}] [expr {$row_right - 1.92 - 0.6}] $rail_y
-rect metal1 $rail_x1 [expr {$rail_y - 0.15}] $rail_x2 [expr {$rail_y + 0.15}]
-via via1 [expr {$row_right + 0.9}] $rail_y
-stub VSS [expr {$row_right + 0.9}] $rail_y
+# substrate rail under the whole row, tied up to VSS at both ends
+tap lp -0.3 [expr {$row_right + 0.3}] $rail_y
+rect metal1 -2.0 [expr {$rail_y - 0.15}] [expr {$row_right + 2.0}] [expr {$rail_y + 0.15}]
+foreach x [list -1.6 [expr {$row_right + 1.6}]] {
+    via via1 $x $rail_y
+    stub VSS $x $rail_y
+}
 
-# tracks
-foreach net $tracks {
-    set xs {}
-    foreach {name x} $stubs { if {$name eq $net} { lappend xs $x } }
-    set xs [lsort -real $xs]
-    set y [track_y $net]
-    rect metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.15}]
+# SR latch: both NOR cells side by side above the channel, either side of
+# the axis, so that outb and OUT stay short. Pins drop to their tracks; Y
+# steps outwards first to clear B.
+set nor_y [expr {$track_y0 + [llength $tracks] * $track_pitch + 0.9}]
+foreach {mirrored pins} {0 {A set B OUT Y outb} 1 {A clr B outb Y OUT}} {
+    set side [expr {$mirrored ? -1 : 1}]
+    set nor_x [expr {$mirrored ? $axis + 0.6 : $axis - 0.6 - 1.92}]
+    box 0 0 0 0
+    getcell sg13g2_nor2_1 child 0 0 parent [g5 $nor_x]um [g5 $nor_y]um
+    if {$mirrored} { sideways }
+    select clear
+    set base [expr {$mirrored ? $nor_x + 1.92 : $nor_x}]
+    set a_x [expr {$base + $side * 0.515}]
+    set b_x [expr {$base + $side * 1.41}]
+    set y_x [expr {$base + $side * 1.41}]
+    set y_drop [expr {$base + $side * 1.86}]
+    set pin_y [expr {$nor_y + 1.685}]
+    set out_y [expr {$nor_y + 2.8}]
+    via via1 $a_x $pin_y
+    via via1 $b_x $pin_y
+    via via1 $y_x $out_y
+    rect metal2 [expr {min($y_x - 0.15 * $side, $y_drop + 0.1 * $side)}] [expr {$out_y - 0.15}] \
+        [expr {max($y_x - 0.15 * $side, $y_drop + 0.1 * $side)}] [expr {$out_y + 0.15}]
+    stub [dict get $pins A] $a_x $pin_y
+    stub [dict get $pins B] $b_x $pin_y
+    stub [dict get $pins Y] $y_drop $out_y
+    # rails carried away from the axis and dropped to VSS and VDD
+    set outer [expr {$mirrored ? $nor_x + 1.92 : $nor_x}]
+    set away [expr {-$side}]
+    foreach {net rail_at reach} [list VSS $nor_y 0.3 VDD [expr {$nor_y + 3.78}] 0.8] {
+        rect metal1 [expr {min($outer, $outer + $away * ($reach + 0.2))}] [expr {$rail_at - 0.22}] \
+            [expr {max($outer, $outer + $away * ($reach + 0.2))}] [expr {$rail_at + 0.22}]
+        via via1 [expr {$outer + $away * $reach}] $rail_at
+        stub $net [expr {$outer + $away * $reach}] $rail_at
+    }
+}
+
+# risers
+foreach item $stubs {
+    lassign $item net x y
+    set top [track_y $net $x]
+    rect metal2 [expr {$x - 0.1}] [expr {min($y, $top) - 0.15}] [expr {$x + 0.1}] [expr {max($y, $top) + 0.15}]
+    via via2 $x $top
+}
+
+# tracks, each half reaching as far as the farther of its two nets
+proc reach {net side} {
+    global stubs axis
+    set far 0.0
+    foreach item $stubs {
+        lassign $item name x
+        if {$name eq $net && ($x < $axis) == ($side == 0)} { set far [expr {max($far, abs($x - $axis))}] }
+    }
+    return $far
+}
+set index 0
+foreach pair $tracks {
+    lassign $pair left right
+    set y [expr {$track_y0 + $index * $track_pitch}]
+    set far [expr {max([reach $left 0], [reach $right 1]) + 0.3}]
+    if {$left eq $right} {
+        rect metal3 [expr {$axis - $far}] [expr {$y - 0.15}] [expr {$axis + $far}] [expr {$y + 0.15}]
+    } elseif {[lsearch -exact [join $tracks] $right] >= 0 && [lsearch -exact [lindex $tracks [expr {$index + 1}]] $left] == 1} {
+        # crossover with the track above: the left net steps up on metal3 at
+        # the axis, the right net bridges down on metal4 around the step
+        set above [expr {$y + $track_pitch}]
+        set far_above [expr {max([reach $right 0], [reach $left 1], 0.6) + 0.3}]
+        rect metal3 [expr {$axis - $far}] [expr {$y - 0.15}] [expr {$axis + 0.15}] [expr {$y + 0.15}]
+        rect metal3 [expr {$axis - 0.15}] [expr {$y - 0.15}] [expr {$axis + 0.15}] [expr {$above + 0.15}]
+        rect metal3 [expr {$axis - 0.15}] [expr {$above - 0.15}] [expr {$axis + $far_above}] [expr {$above + 0.15}]
+        rect metal3 [expr {$axis - $far_above}] [expr {$above - 0.15}] [expr {$axis - 0.45}] [expr {$above + 0.15}]
+        rect metal3 [expr {$axis + 0.45}] [expr {$y - 0.15}] [expr {$axis + $far}] [expr {$y + 0.15}]
+        rect metal4 [expr {$axis - 0.75}] [expr {$y - 0.15}] [expr {$axis - 0.45}] [expr {$above + 0.15}]
+        rect metal4 [expr {$axis - 0.75}] [expr {$y - 0.15}] [expr {$axis + 0.75}] [expr {$y + 0.15}]
+        via via3 [expr {$axis - 0.6}] $above
+        via via3 [expr {$axis + 0.6}] $y
+    } elseif {[lsearch -exact [lindex $tracks [expr {$index - 1}]] $right] == 0} {
+        # upper half of a crossover, drawn with the lower one
+    } else {
+        rect metal3 [expr {$axis - $far}] [expr {$y - 0.15}] [expr {$axis - 0.45}] [expr {$y + 0.15}]
+        rect metal3 [expr {$axis + 0.45}] [expr {$y - 0.15}] [expr {$axis + $far}] [expr {$y + 0.15}]
+    }
+    incr index
 }
 
 # ports on the tracks
 set index 1
 foreach net {INP INN CLK OUT VDD VSS} {
     set xs {}
-    foreach {name x} $stubs { if {$name eq $net} { lappend xs $x } }
+    foreach item $stubs { if {[lindex $item 0] eq $net} { lappend xs [lindex $item 1] } }
     set x [lindex [lsort -real $xs] 0]
-    set y [track_y $net]
+    set y [track_y $net $x]
     port_label $net metal3 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}] $index
     incr index
 }

@@ -113,6 +113,7 @@ The table below gives the layout of the repository.
 | `rtl/` | the controller and its co-simulation wrapper |
 | `tb/` | the controller's self-checking bench and reset test |
 | `benches/` | ngspice benches, one per figure group |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | Magic script of the drawn core (seg_switch, gate_driver, comparator) and its GDS post-step |
+| `signoff/` | the sign-off configuration, the analog configurations of the drawn cells, the locked limits and the pending list |
 | `tests/` | known-answer tests of the benches' measurements, and planted faults |
 | `doc/` | design review and design notes |
