@@ -3,10 +3,9 @@
 # ---------------------------------------------------------------------------
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/hake_core.tcl
 
-set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-file delete -force $out_dir
-file mkdir $out_dir
-cd $out_dir
+file delete -force build/layout
+file mkdir build/layout
+cd build/layout
 
 # ---------------------------------------------------------------------------
 # Drawing helpers, all in um
@@ -31,7 +30,6 @@ proc via {layer x y} { rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x
 # Source and drain stripes sit at centre + (i - nf/2) pitch; the gate rows
 # lie 0.22 um beyond each active edge. The generator centres the device on
 # its bounding box, which is symmetric with gate rows on both sides.
-array set sd_pitch_extra {sg13_hv_nmos 0.38 sg13_hv_pmos 0.38 sg13_lv_nmos 0.38 sg13_lv_pmos 0.38}
 
 proc device {inst type w l nf cx cy} {
     global dev
@@ -95,7 +93,7 @@ proc tap {kind x1 x2 y} {
     rect metal1 [expr {$x1 - 0.05}] [expr {$y - 0.15}] [expr {$x2 + 0.05}] [expr {$y + 0.15}]
 }
 
-# rppd with 'bar 0' (CntB.h1); returns nothing, ends at cy +- (l/2 + 0.28)
+# rppd with 'bar 0' (CntB.h1), centred on cx cy
 proc resistor {inst w l cx cy} {
     global dev
     box 0 0 0 0
@@ -124,20 +122,20 @@ proc finish {cell} {
 # seg_switch: segments 1, 2 and 5 in one row, ballast on the left
 # ---------------------------------------------------------------------------
 
-set seg_w   5.0
-set seg_l   0.45
-set seg1_nf 5
-set seg2_nf 10
-set seg5_nf 25
+set seg_w     5.0
+set seg_l     0.45
+set seg1_nf   5
+set seg2_nf   10
+set seg5_nf   25
 set ballast_w 10.0
 set ballast_l 5.5
 
 load seg_switch -force
 edit
 
-set gap 2.0
+set gap   2.0
 set pitch [expr {$seg_l + 0.38}]
-set x0 [expr {$ballast_w + 3.0}]
+set x0    [expr {$ballast_w + 3.0}]
 set seg1_cx [expr {$x0 + $seg1_nf * $pitch / 2.0}]
 set seg2_cx [expr {$seg1_cx + ($seg1_nf + $seg2_nf) * $pitch / 2.0 + $gap}]
 set seg5_cx [expr {$seg2_cx + ($seg2_nf + $seg5_nf) * $pitch / 2.0 + $gap}]
@@ -166,7 +164,6 @@ rect metal3 [expr {$n1_x - 2.0}] $src_y1 [expr {$n1_x + 2.0}] [expr {$r_top + 0.
 rect via2 [expr {$n1_x - 1.9}] [expr {$r_top - 0.11}] [expr {$n1_x + 1.9}] [expr {$r_top + 0.11}]
 
 # VOUT: under the row from segment 2 to the bottom end of the ballast
-set vout_y [expr {$r_bot}]
 set vout_x1 [expr {$n1_x - 2.0}]
 set vout_x2 [expr {[left_edge xm2] + 1.0}]
 rect metal3 $vout_x1 [expr {-$seg_w / 2.0 - 2.2}] $vout_x2 [expr {-$seg_w / 2.0 - 1.2}]
@@ -217,16 +214,16 @@ finish seg_switch
 # finger width, fingers: stage 1 to the final stage
 set drv_n_l 0.6
 set drv_p_l 0.5
-set drv_n {1.2 1  2.0 1  2.0 4  2.0 8}
-set drv_p {1.0 1  2.0 2  2.0 5  2.0 17}
-set slew_w 4.0
-set slew_l 5.2
+set drv_n   {1.2 1  2.0 1  2.0 4  2.0 8}
+set drv_p   {1.0 1  2.0 2  2.0 5  2.0 17}
+set slew_w  4.0
+set slew_l  5.2
 
 load gate_driver -force
 edit
 
 # PMOS actives end at p_top, NMOS actives start at 0
-set p_top  6.6
+set p_top   6.6
 set col_gap 2.0
 set n_pitch [expr {$drv_n_l + 0.38}]
 set p_pitch [expr {$drv_p_l + 0.38}]
