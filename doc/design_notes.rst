@@ -280,3 +280,104 @@ rows are reported as not measured. In a scratch copy of the tt, 2.7 V,
 ``method=gear`` passed the failing point and reached 0.7 us. Neither has
 been run over the whole configuration yet, so the configuration still uses
 the plain trapezoidal rule.
+
+5. Layout
+=========
+
+The core cells are drawn by ``layout/hake_core.tcl`` with Magic's own
+SG13G2 device generators and the kit's ``sg13g2_nor2_1`` (read with ``gds
+readonly true``), placed and wired in plain Tcl. ``make layout`` writes
+``build/layout/CELL.gds``, and ``layout/extblock.py`` adds the EXTBlock layer
+that Magic leaves out over rppd. Each cell has an analog sign-off
+configuration (``signoff/CELL_layout.toml``): DRC in the kit's KLayout deck,
+LVS, capacitance-only extraction and one row on the extracted netlist at tt,
+ss_hot and ff_cold. The table below gives the figures of those runs.
+
+.. table:: Drawn cells, extracted figures
+
+   ============= ========= ========== ========================================
+   Cell          Area      Wiring C   Row on the extracted netlist
+   ============= ========= ========== ========================================
+   seg_switch    604 um2   81.8 fF    BOT to VOUT, all segments on, 2.7 V,
+                                      2 mA: 14.5 to 38.5 ohm (at most 40)
+   gate_driver   422 um2   42.7 fF    edge into the 125 um segment: 0.25 to
+                                      0.38 ns (at most 1 ns)
+   comparator    1710 um2  110.6 fF   decision for 1 mV: 0.87 ns at tt,
+                                      0.57 ns at ff_cold, none at ss_hot
+                                      (at most 1 ns)
+   ============= ========= ========== ========================================
+
+The switch and the driver are rows of multi-finger devices whose stripes
+are strapped on metal3, with a substrate ring or tap rails. The comparator is
+one row mirrored about its input pair, with the NOR latch above a channel of
+metal3 tracks. ``doc/core_layout.png`` shows the three cells
+(``layout/snapshot.py``).
+
+5.1 Thick-oxide marker over a lone tap
+--------------------------------------
+The first substrate ring of seg_switch used 0.3 um of tap diffusion. The
+thick-oxide marker that Magic grows round it came out 0.84 um wide, against
+0.86 um (TGO.f). Every hv tap is now 0.5 um wide.
+
+5.2 rppd without EXTBlock
+-------------------------
+LVS found no resistor in seg_switch, because Magic writes rppd without the
+EXTBlock layer (111/0). ``layout/extblock.py`` adds it over each rppd cell,
+0.18 um beyond the poly, which is the margin of Magic's own output rule.
+
+5.3 Via too short to get a cut
+------------------------------
+The via2 onto each head of the ballast was drawn 0.18 um tall, below the
+0.2 um that holds a cut, so no cut was written and both resistor ends stayed
+open in LVS. They are now 0.22 um.
+
+5.4 Well tap enclosure in the driver
+------------------------------------
+The n-well over the driver's PMOS row enclosed its VIN tap by 0.35 um, where
+a tap in thick oxide needs 0.62 um (NW.e1). The well now reaches 0.65 um
+past the tap diffusion.
+
+5.5 Comparator rules
+--------------------
+The first comparator had four kinds of error. A single-finger lv gate row
+is shorter than the Metal1 minimum area (M1.d), so both gate rows are carried
+out to the gate riser. Risers that start at a via1 need 0.05 um of Metal2
+end cap (M2.c1). The substrate tap contacts merged with the contacts of the
+NOR cells' own rails into illegal contact bars (CntB). The n-well taps missed
+their VDD via, which left the PMOS wells open in LVS.
+
+5.6 Comparator wiring
+---------------------
+The first comparator passed DRC and LVS but never decided 1 mV after
+extraction: OUT stayed still at tt and ss_hot, where the schematic decides
+in 0.61 ns at tt. Each net had one metal3 track, and the A B B A pair made
+dp run beside tail further than dn (3.95 against 1.10 fF in the first track
+order, 2.2 against 0.9 fF in the best of two others). Four changes, each
+checked on the extracted netlist, brought the decision back:
+
+* The right half of the channel is now the mirror of the left half on the
+  partner nets, and dp and dn, lp and ln, outb and OUT, INP and INN change
+  tracks at the axis. dp and dn then differ by 0.02 fF in 11 fF.
+* Each input device is two units of two half-width fingers with the drain
+  in the middle, and the dummies are shorted to tail. With the dummies on
+  VSS, the INN riser ran between two tail stripes and the INP riser did not,
+  which gave INN 0.8 fF more to tail; the kickback of the tail edge through
+  it held the decision on one side for 1 mV.
+* The NOR cells sit side by side above the channel. At the two ends of the
+  row they gave outb and OUT 21 fF of wiring each; now 4.4 fF.
+* Supply stripes drop to the tap rails below the row instead of rising to
+  the top tracks, and the latch nodes have the lowest tracks. This took lp
+  from 26 to 17.9 fF.
+
+At ss_hot the extracted comparator still gives no decision for 1 mV: dp and
+dn are restored only to 0.99 V of 1.08 V within the 3.1 ns reset half, and
+the previous decision wins. It resolves 3 mV in 1.36 ns. With 1 um reset
+PMOS in place of 0.5 um (an edit of the extracted netlist alone) it resolves
+1 mV in 1.43 ns. The schematic needs 0.96 ns at ss_hot, so the 1 ns row
+leaves no room for wiring there, and the comparator itself must gain speed.
+
+Run for these figures: ``signoff run`` on each of the three layout
+configurations (about 12 to 20 s of wall time and 24 to 56 CPU-seconds
+each), and ``signoff sim signoff/comparator_layout.toml comparator_decision``
+at single corners while the comparator was changed. No full-circuit bench
+has been run with the extracted cells.
