@@ -25,10 +25,18 @@ test: build unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/ (the included limits file is none), each
+# run whole; any that fails fails the target after all have run
+CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+
 signoff: build
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
-	signoff run $(CONFIG)
+	@failed=""; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 clean:
 	rm -rf $(BUILD)

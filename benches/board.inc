@@ -5,9 +5,10 @@
 * VIN and i(vmdd) for VDD, both positive while the macro draws current.
 
 * Full-circuit integration settings. They follow the configuration's own
-* options in the deck, so they apply to the full circuit alone; the
-* trapezoidal rule stops on the full circuit, see the design notes.
-.option method=gear reltol=3e-3 chgtol=1e-13 klu
+* options in the deck, so they apply to the full circuit alone. cshunt puts
+* 0.1 fF on every node; without it runs stopped with "timestep too small" at
+* controller output events, see the design notes.
+.option method=gear reltol=3e-3 chgtol=1e-13 cshunt=1e-16 klu
 
 * VIN from a 100 nF board bypass through the bond wire (1 nH, 0.5 ohm)
 vsup   vsup    0       {vin}
