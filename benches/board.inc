@@ -8,7 +8,7 @@
 * options in the deck, so they apply to the full circuit alone. cshunt puts
 * 0.1 fF on every node; without it runs stopped with "timestep too small" at
 * controller output events, see the design notes.
-.option method=gear reltol=3e-3 chgtol=1e-13 cshunt=1e-16 klu
+.option klu
 
 * VIN from a 100 nF board bypass through the bond wire (1 nH, 0.5 ohm)
 vsup   vsup    0       {vin}

@@ -247,6 +247,51 @@ When hold-off ends phase 1 on the same edge at which segment 2 or 5 joins,
 that enable can show a runt as short as the skew between two flops. It stays
 inside phase 1 and is filtered by the level shifter; it is not removed.
 
+3.4 Alternation withdrawn
+-------------------------
+The first controller let a phase conduct only if the last conducting phase
+was of the other kind. That skipped a phase 1 which began with VOUT below the
+threshold after a skipped phase 2, which the specified controller does not
+do. The rule is gone; a phase is skipped only when the comparator sees VOUT
+above the threshold in its non-overlap slot. The planted fault that removed
+alternation went with it, and ``phase2_large_first`` replaces it.
+
+3.5 Heavy flag and the large parts
+----------------------------------
+A full phase 1 set a heavy flag that brought the large S3 and S4 parts into
+the next phase 2 from its first slot, which released the flying
+capacitor's excess charge in about one slot (+45 mV at tt, 3.3 V, 1 mA).
+Phase 2 now starts on its small parts in every case. The large parts of
+both phases join only in continuous conduction, when the two phases before
+both ran to their last slot, and in phase 2 only from slot 2. They stay
+out after release until VOUT has crossed the threshold once or the small
+parts alone have run 16 phases to their last slot after the wake-up window;
+the large parts joining at the end of the window with VOUT still low gave
+39.1 mA of in-rush at ss_hot, 3.6 V.
+
+3.6 Comparator strobe gating
+----------------------------
+The comparator strobed in every slot and took 61 uA at tt. The controller
+now gives a strobe enable for the non-overlap slot of every phase and for
+the slots of a conducting phase whose decision is used. The enable comes
+from a flop on the rising clock edge and settles while CLKG is high, so one
+``sg13g2_nor2_2`` (CLKG and the inverted enable) gates the strobe without a
+glitch. The kit's ``sg13g2_lgcp_1``, and an ``sg13g2_and2_1`` after the
+clock inverter, both delayed the strobe edge by about 0.3 ns, onto the
+controller's output events, and the full-circuit runs stopped there (see
+4.5).
+
+3.7 Late comparator decisions at the sampling edge
+--------------------------------------------------
+At tt, 3.6 V, 2 mA the comparator's latch nodes sat at 0.56 V through a
+whole evaluation half and resolved only when the reset began, on the clock
+edge at which the controller samples ``cmp``. The co-simulated controller
+then saw its clock and ``cmp`` change together, and ngspice stopped with
+"timestep too small" at the controller's output event. A ``sg13g2_dlhq_1``
+in pd_block now passes the comparator output to the controller only while
+the comparator evaluates, so a decision that settles during reset waits for
+the next strobe.
+
 4. Simulation time
 ==================
 
@@ -271,15 +316,63 @@ takes about 920 time points instead of 2650.
 
 4.4 Trapezoidal integration stops
 ---------------------------------
-With ``method=trap`` several full-circuit runs stop with "timestep too
-small" with no node named, most between 0.5 and 1 us (for example tt,
-2.7 V, 0.1 mA at 0.48 us; ff_cold and ss_cold at 3.3 V, 1 mA near 0.95 us)
-and one mismatch sample at 3.0 us. Their
-rows are reported as not measured. In a scratch copy of the tt, 2.7 V,
-0.1 mA run, both ``method=trap xmu=0.4`` (damped trapezoidal rule) and
-``method=gear`` passed the failing point and reached 0.7 us. Neither has
-been run over the whole configuration yet, so the configuration still uses
-the plain trapezoidal rule.
+With ``method=trap`` several full-circuit runs stopped with "timestep too
+small" with no node named (for example tt, 2.7 V, 0.1 mA at 0.48 us;
+ff_cold and ss_cold at 3.3 V, 1 mA near 0.95 us). On the present circuit
+the trapezoidal rule stopped at tt, 3.3 V, 1 mA at 85 ns, and with
+``xmu=0.4`` at 44 ns, at a controller output event. The full-circuit benches
+use Gear integration, set in ``benches/board.inc`` so that the block
+benches keep the configuration's own options.
+
+4.5 Stops at the controller's events
+------------------------------------
+Gear integration also stopped, at tt, 3.3 V, 1 mA (0.45 us and 1.46 us),
+tt, 3.6 V, 2 mA (0.54 us), ss_hot, 2.7 V, 2 mA (0.67 us) and in the wake-up
+bench at ss_hot, 3.6 V (0.14 us and 0.32 us), each with a step of
+1.25e-21 s and no node named. Every stop fell 0.3 to 0.75 ns after a clock
+edge, which is when the co-simulated controller answers it (its input
+bridge, its 300 ps output delay), and the comparator's strobe or reset edge
+fell there too once its clock was gated through an AND gate or
+``sg13g2_lgcp_1`` (section 3.6). With the strobe back to one gate after
+CLKG, the wake-up deck that stopped at 54 ns ran through 600 ns. Adding
+``cshunt``, a hysteresis on the controller's input bridge or a 250 ps step
+limit did not help; a 90 ps output edge or a 290 ps controller delay moved
+the stop to another edge.
+
+4.6 Integration settings and run time
+-------------------------------------
+The table below gives the CPU time of 200 ns of the full circuit at tt,
+3.3 V, 1 mA, from the same starting point, on this machine.
+
+.. table:: Full-circuit settings, 200 ns at tt
+
+   ========================================== ============ ==========
+   Settings                                   Time points  CPU time
+   ========================================== ============ ==========
+   trap, reltol 1e-3                          2296         63 s
+   trap, reltol 3e-3, chgtol 1e-13            1102         47 s
+   gear, reltol 5e-3, chgtol 1e-13            1207         58 s
+   gear, reltol 3e-3, chgtol 1e-13            1089         51 s
+   gear, reltol 3e-3, chgtol 1e-13, xtrtol 20 1022         49 s
+   ========================================== ============ ==========
+
+Looser tolerances brought more Newton iterations per point (6 to 18), so
+the time per microsecond falls by less than the points do. KLU in place of
+Sparse 1.3 saved 5 %, and ``bypass`` did nothing for the OSDI devices. 85 %
+of the time is device evaluation, 4.9 ms for each Newton iteration of the
+664 MOS. The benches use Gear, reltol 3e-3, chgtol 1e-13 and KLU.
+
+4.7 Extracted cells in the full circuit
+---------------------------------------
+Magic extracts every finger as a device of its own, so the drawn
+gate_driver unit becomes 38 devices instead of 8 and the segmented switch 40
+instead of 3. The full circuit uses the unit driver seven times, and with
+all three drawn cells extracted each full-circuit run grows by about 300
+devices, some 40 % more time on a run that already takes 10 to 15
+CPU-minutes. The full-circuit benches therefore simulate the extracted
+seg_switch, whose wiring and fingers set the output resistance, and the
+schematics of the gate driver and the comparator. Those two are judged on
+their extracted netlists in their own analog configurations.
 
 5. Layout
 =========

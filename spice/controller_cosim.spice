@@ -39,7 +39,7 @@ Aout [s1_wake_d s1_small_d s1_large_d seg1_d seg2_d seg5_d
 + fall_delay = 10p
 .model controller_logic d_cosim
 + simulation = "$ROOT/build/controller/controller_cosim.so"
-+ delay      = 300p
++ delay      = 1n
 .model controller_out dac_bridge
 + out_low    = 0
 + out_high   = {vdd}

@@ -10,7 +10,7 @@
 xpd    PD CLK VOUT VIN VDD VSS ph1 ph2
 +      en_s1w en_s1s en_s1l en_seg1 en_seg2 en_seg5 en_s3s en_s3l en_s4s en_s4l
 +      a_s1w  a_s1s  a_s1l  a_seg1  a_seg2  a_seg5  a_s3s  a_s3l  a_s4s  a_s4l
-+      strobe_en clkg cmpclk rst_n off pd_block
++      strobe_en clkg cmpclk rst_n off cmp_raw cmp pd_block
 
 xpg    clkg rst_n ph1 ph2 nov VDD VSS phase_gen
 
@@ -22,7 +22,7 @@ xctl   clkg rst_n cmp
 * Feedback
 * ---------------------------------------------------------------------------
 xdiv   VOUT VREF vfb vref_f VSS divider
-xcmp   vfb vref_f cmpclk cmp VDD VSS comparator
+xcmp   vfb vref_f cmpclk cmp_raw VDD VSS comparator
 
 * ---------------------------------------------------------------------------
 * Level shifters

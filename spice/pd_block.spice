@@ -5,7 +5,7 @@
 .subckt pd_block PD CLK VOUT VIN VDD VSS PH1 PH2
 + EN_S1W EN_S1S EN_S1L EN_SEG1 EN_SEG2 EN_SEG5 EN_S3S EN_S3L EN_S4S EN_S4L
 + A_S1W A_S1S A_S1L A_SEG1 A_SEG2 A_SEG5 A_S3S A_S3L A_S4S A_S4L
-+ STROBE_EN CLKG CMPCLK RST_N OFF
++ STROBE_EN CLKG CMPCLK RST_N OFF CMPOUT CMP
 
 * ---------------------------------------------------------------------------
 * Clock stop and distribution
@@ -17,11 +17,19 @@ xcb   CLKG   clks          VDD VSS sg13g2_buf_2
 
 * Comparator strobe on the falling CLK edge, mid-slot, in the slots that
 * the controller enables. STROBE_EN comes from a flop on the rising CLKG
-* edge and settles while clkn is low, so a plain AND gate cannot glitch. The
-* kit's latch-based sg13g2_lgcp_1 stopped the full-circuit runs with
-* "timestep too small" at its first strobe after idle slots.
-xcc   clkn   CLKG          VDD VSS sg13g2_inv_2
-xcg   CMPCLK clkn   STROBE_EN VDD VSS sg13g2_and2_1
+* edge and settles while CLKG is high, so one NOR gate applies it without a
+* glitch and the strobe keeps a single gate delay from CLKG. Gating through
+* an AND or the kit's latch-based sg13g2_lgcp_1 put the strobe edge 0.3 ns
+* after CLKG, onto the controller's own output events, and the full-circuit
+* runs stopped there with "timestep too small".
+xcc   strobe_n STROBE_EN   VDD VSS sg13g2_inv_1
+xcg   CMPCLK CLKG  strobe_n VDD VSS sg13g2_nor2_2
+
+* Comparator output to the controller through a latch that is open only
+* while the comparator evaluates. A decision still unresolved when the
+* strobe ends settles during reset, on the edge where the controller
+* samples; the latch keeps it away from that edge.
+xcl   CMP    CMPOUT CMPCLK VDD VSS sg13g2_dlhq_1
 
 * ---------------------------------------------------------------------------
 * VDD-good detector, VIN domain
