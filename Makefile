@@ -16,8 +16,20 @@ include $(wildcard mk/*.mk)
 
 build: controller-so
 
+# signoff sim exits non-zero when a row misses; that is reported, not a
+# build failure. The target fails only when no figure came back.
+TYPICAL := $(BUILD)/signoff/$(basename $(notdir $(CONFIG))).sim.regulation/spec
+
 typical: build
-	signoff sim $(CONFIG) regulation --corner tt --at vin=3.3 --at iload=1e-3 --samples 0
+	@rm -rf $(dir $(TYPICAL))
+	@signoff sim $(CONFIG) regulation --corner tt --at vin=3.3 --at iload=1e-3 --samples 0 \
+	    || echo "typical: signoff sim exited with status $$?"
+	@awk -F, 'NR > 1 && $$3 != "" { found = 1 } END { exit !found }' $(TYPICAL)/values.csv 2>/dev/null \
+	    || { echo "typical: the simulation gave no figure"; exit 1; }
+	@if grep -q 'not measured' $(TYPICAL)/table.md; then \
+	    cat $(TYPICAL)/table.md; echo "typical: a row was not measured"; exit 1; fi
+	@echo
+	@cat $(TYPICAL)/table.md
 
 # CI: unit tests of the project's own measurements, then the sign-off
 test: build unit signoff

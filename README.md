@@ -92,7 +92,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the controller's co-simulation library and simulates the whole circuit at the typical corner (3.3 V, 1 mA) |
+| `make` | builds the controller's co-simulation library, simulates the whole circuit at the typical corner (3.3 V, 1 mA) and prints each row with met or missed; it fails only when the run gave no figure |
 | `make test` | what CI runs: the measurement tests, then `signoff run signoff/hake_rail.toml` |
 
 `.ci/run` installs what these use and calls `make test`.
