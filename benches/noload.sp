@@ -10,21 +10,58 @@ rpd    pds     pd_p    1k
 
 xdut   vin_p vdd_p 0 vout clk_p pd_p vref_p hake_rail
 
-* Start at the regulated output; only the divider loads it.
-.ic v(vout)=1.2 v(xdut.top)={vin/2} v(xdut.bot)=0
+* VOUT starts below the threshold, so the wake-up window brings it to its
+* operating point and the refreshes after the window are the idle ones.
+.ic v(vout)=1.19 v(xdut.top)={vin/2} v(xdut.bot)=0
 
 .control
 set num_threads=1
-save v(vout) i(vmin) i(vmdd)
-tran 1n 3.02u
+save v(vout) v(vin_p) i(vmin) i(vmdd) v(xdut.gs1) v(xdut.g4s)
+tran 1n 24u
 
-* 10 whole switching periods after the wake-up window
-let i_vin = 1e6*i(vmin)
-let i_vdd = 1e6*i(vmdd)
-meas tran i_vin_ua avg i_vin                 from=2.52u to=3.02u
-meas tran i_vdd_ua avg i_vdd                 from=2.52u to=3.02u
-meas tran vout_nl  avg v(vout)               from=2.52u to=3.02u
-let i_total_ua = i_vin_ua + i_vdd_ua
-print i_total_ua
+* Conducting phases: segment 1 on in phase 1, the small S4 part in phase 2
+let gate_half = mean(v(vin_p)) / 2
+let conducting = ((v(xdut.gs1) gt gate_half) + (v(xdut.g4s) gt gate_half)) gt 0
+let last = length(conducting) - 1
+let phases = floor(mean(conducting[1,last] gt conducting[0,last-1]) * last + 0.5)
+
+* A refresh starts with a conducting phase after at least 1 us (20 periods)
+* with none. Counting begins after the 40-period wake-up window.
+let t_count = 2.1e-6
+let quiet = 1e-6
+let starts = vector(4) * 0
+let found = 0
+let t_fall = -1
+let k = 1
+while k le phases
+  meas tran t_rise when conducting=0.5 rise=$&k
+  if t_rise gt t_count
+    if t_fall lt 0 | t_rise - t_fall ge quiet
+      if found lt 4
+        let starts[found] = t_rise
+        let found = found + 1
+      end
+    end
+  end
+  meas tran t_fall when conducting=0.5 fall=$&k
+  let k = k + 1
+end
+print found
+
+* VIN and VDD current over three whole refresh cycles
+if found eq 4
+  let t_first = starts[0]
+  let t_fourth = starts[3]
+  meas tran q_vin  integ i(vmin) from=$&t_first to=$&t_fourth
+  meas tran q_vdd  integ i(vmdd) from=$&t_first to=$&t_fourth
+  meas tran vout_nl avg v(vout) from=$&t_first to=$&t_fourth
+  let cycle_us = 1e6 * (t_fourth - t_first) / 3
+  let i_vin_ua = 1e6 * q_vin / (t_fourth - t_first)
+  let i_vdd_ua = 1e6 * q_vdd / (t_fourth - t_first)
+  let i_total_ua = i_vin_ua + i_vdd_ua
+  print cycle_us i_vin_ua i_vdd_ua i_total_ua
+else
+  echo "noload: $&found refresh starts after the wake-up window, 4 needed"
+end
 .endc
 .end

@@ -59,13 +59,40 @@ def test_regulation_missing_vout_fails(tmp_path):
 
 def test_noload_known_answer(tmp_path):
     values, log = run("noload", "noload_known.cir", tmp_path)
-    assert values["i_total_ua"] == pytest.approx(70.0, rel=0.02), log
+    assert values["cycle_us"] == pytest.approx(1.9, abs=0.001), log
+    assert values["i_vin_ua"] == pytest.approx(1 + 90 / 5.7, rel=0.005), log
+    assert values["i_total_ua"] == pytest.approx(81 + 90 / 5.7, rel=0.005), log
+
+
+def test_noload_three_refreshes_fail(tmp_path):
+    values, log = run("noload", "noload_three.cir", tmp_path)
+    assert "i_total_ua" not in values, log
 
 
 def test_powerdown_known_answer(tmp_path):
     values, log = run("powerdown", "powerdown_known.cir", tmp_path)
     assert values["t_discharge_us"] == pytest.approx(2.36, abs=0.02), log
     assert values["i_total_ua"] == pytest.approx(2.0, rel=0.01), log
+
+
+# ---------------------------------------------------------------------------
+# Power sequencing
+# ---------------------------------------------------------------------------
+
+def test_powerseq_known_answer(tmp_path):
+    values, log = run("powerseq", "powerseq_known.cir", tmp_path)
+    assert values["overlap_ns_vin_first_pd_high"] == pytest.approx(5.0, abs=0.2), log
+    assert values["overlap_ns_vdd_first_pd_low"] == pytest.approx(20.0, abs=0.2), log
+    assert values["s1s3_overlap_ns"] == pytest.approx(20.0, abs=0.2), log
+    assert values["i_after_ua_vdd_first_pd_high"] == pytest.approx(300, rel=0.01), log
+    assert values["i_after_ua"] == pytest.approx(700, rel=0.01), log
+    assert values["vout_max_v"] == pytest.approx(1.25, abs=0.005), log
+
+
+def test_powerseq_missing_gate_fails(tmp_path):
+    values, log = run("powerseq", "powerseq_missing.cir", tmp_path)
+    for name in ("s1s3_overlap_ns", "i_after_ua", "vout_max_v"):
+        assert name not in values, log
 
 
 # ---------------------------------------------------------------------------
@@ -91,3 +118,22 @@ def test_wakeup_never_in_band_fails(tmp_path):
 def test_loadstep_known_answer(tmp_path):
     values, log = run("loadstep", "loadstep_known.cir", tmp_path)
     assert values["undershoot_mv"] == pytest.approx(35.0, abs=0.3), log
+
+
+# ---------------------------------------------------------------------------
+# Co-simulated controller
+# ---------------------------------------------------------------------------
+
+def test_cosim_overlap_known_answer(tmp_path):
+    values, log = run("cosim", "cosim_overlap.cir", tmp_path)
+    assert values["s1s3_overlap_ns"] == pytest.approx(16.24, abs=0.3), log
+
+
+def test_cosim_no_overlap_is_zero(tmp_path):
+    values, log = run("cosim", "cosim_clear.cir", tmp_path)
+    assert values["s1s3_overlap_ns"] == 0, log
+
+
+def test_cosim_missing_enable_fails(tmp_path):
+    values, log = run("cosim", "cosim_missing.cir", tmp_path)
+    assert "s1s3_overlap_ns" not in values, log
