@@ -1,4 +1,7 @@
 * hake-rail enabled no-load current
+* ---------------------------------------------------------------------------
+* noload.sp    enabled no-load current over whole refresh cycles
+* ---------------------------------------------------------------------------
 
 .param vin   = 3.3
 .param vdd   = 1.2
@@ -12,6 +15,7 @@ xdut   vin_p vdd_p 0 vout clk_p pd_p vref_p hake_rail
 
 * VOUT starts below the threshold, so the wake-up window brings it to its
 * operating point and the refreshes after the window are the idle ones.
+* Refreshes lie 2.4 to 6 us apart at tt, hence the length of the run.
 .ic v(vout)=1.19 v(xdut.top)={vin/2} v(xdut.bot)=0
 
 .control

@@ -52,6 +52,44 @@ race of this flop style, and released reset one slot early. A reset in the
 last stage also captured on its own release. The kit's ``sg13g2_dfrbp_1``
 is used in both places.
 
+1.6 VDD-good detector during the VIN ramp
+-----------------------------------------
+The power-sequencing bench at ss_cold, with VIN ramped from 0 to 2.7 V in
+1 us and VDD held at 0, shows GOOD following VIN and OFF at 0 V from
+VIN = 0.8 V to about 1.75 V, so the level shifters are not forced off for
+about 350 ns of the ramp. The 0.3 um by 60 um PMOS cannot lift DET while
+VIN is below its threshold, and DET then sits 0.27 to 0.53 V below ground
+until the PMOS takes over; the GOOD inverter, 120 times stronger, follows
+VIN at once. The level shifters happened to settle with OUTB high, so no
+switch turned on (S1 gates at VIN, S3 and segment gates at 0 V). Not fixed.
+A detector output that defaults to "bad" while VIN is low (for example a
+capacitor from DET to VIN or a pull-up on DET that is not gated by the
+PMOS threshold) is the candidate.
+
+1.7 Reset undefined below 0.9 V VDD at ss_cold
+----------------------------------------------
+BAD, the VDD-domain copy of the detector, is an hv inverter, and at ss_cold
+its PMOS (threshold near 0.77 V) cannot pull BAD to VDD while VDD is below
+about 0.9 V. With PD low, RSTB_A and RST_N then sit near 0.3 V while VDD
+passes 0.6 to 0.75 V, and the synchroniser flops resolve from mid-rail. In
+both orders with PD low the transient stopped there with "timestep too
+small" (VDD 0.66 and 0.74 V). The level shifters stay forced off by OFF in
+the VIN-first order, and the clock is stopped, so no switch moved. Gear with
+``reltol=1e-4`` and a 1 ns step runs through (section 4.5). Not fixed.
+
+1.8 S1 and S3 gates at low VIN
+------------------------------
+At ff_cold, with VDD up first and VIN ramped from 0 to 3.6 V in 1 us, the
+S1 gates fall 0.40 to 0.43 V below VIN while the S3 gates follow VIN, for
+8.8 ns with PD high and 8.6 ns with PD low, at VIN = 0.78 to 0.81 V. The
+gate-driver chains are not defined below about 0.8 V of VIN, and the
+VDD-good detector, which only watches VDD, cannot hold them. No charge
+moved: TOP stayed below 0.28 V and VOUT below 2 mV, and the VIN pin
+current peaked at 0.56 mA as the chains resolved. The ``powerseq_overlap``
+row misses at ff_cold. Not fixed. A VIN-domain power-on hold of the drivers,
+or keepers that hold each S1 gate at VIN and each S3 gate at VOUT, is the
+candidate.
+
 2. Level shifter and gate driver
 ================================
 
@@ -186,3 +224,130 @@ rows are reported as not measured. In a scratch copy of the tt, 2.7 V,
 ``method=gear`` passed the failing point and reached 0.7 us. Neither has
 been run over the whole configuration yet, so the configuration still uses
 the plain trapezoidal rule.
+
+4.5 Power-sequencing runs
+-------------------------
+The power-sequencing bench stops the clock and ramps the supplies, so
+nothing switches and the trapezoidal rule's usual cost does not apply. At
+ss_cold both integration rules stopped at the detector flip and at the
+synchroniser flops (notes 1.6 and 1.7) with a 10 ns step, so the bench sets
+``method=gear reltol=1e-4`` and a 1 ns step. The clock pulse source is
+altered to a period of 2 s rather than to zero amplitude, because a pulse
+source keeps its breakpoints at every edge whatever its amplitude (10466
+time points in one 2.6 us sequence).
+
+The table below gives the worst of the four sequences at each corner run.
+The rows hold ss_cold and ff_cold; tt and ss_hot were run once for
+comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner, VIN
+     - S1 and S3 overlap (ns)
+     - Current after the ramps (uA)
+     - Largest VOUT (mV)
+     - CPU (s)
+   * - ss_cold, 2.7 V
+     - 0
+     - 5.45
+     - 0.61
+     - 271
+   * - ff_cold, 3.6 V
+     - 8.84
+     - 6.74
+     - 2.02
+     - 205
+   * - tt, 3.3 V
+     - 0
+     - 6.53
+     - 1.78
+     - 192
+   * - ss_hot, 2.7 V
+     - 0
+     - 5.24
+     - 1.64
+     - 188
+
+4.6 No-load refresh interval
+----------------------------
+The first no-load bench averaged over 2.52 to 3.02 us, a window that held no
+conducting phase, so VIN's share was not counted. The bench now finds the
+conducting phases (segment 1 or the small S4 part above VIN/2), takes a
+refresh to start with a conducting phase after at least 1 us without one,
+and averages VIN and VDD current from the first refresh start after the
+wake-up window to the fourth, over three whole cycles.
+
+At tt, 3.3 V, with no load but the divider, VOUT falls by 2.0 mV/us between
+refreshes and a refresh starts when VOUT reaches about 1.2013 V. In a 24 us
+run started from VOUT = 1.19 V, the first phases lifted VOUT to 1.213 V,
+and the refreshes after the wake-up window started at 6.44 and 8.81 us,
+lifting VOUT by 4.1 and 11.9 mV. Refreshes therefore lie 2.4 to 6 us apart,
+and three whole cycles need a run of about 20 us. The full circuit runs at
+4.2 to 5.2 CPU-minutes per simulated microsecond on this machine, so one
+no-load run costs 100 to 125 CPU-minutes, more than CI can give one bench.
+A start closer to the idle state (VOUT just above the threshold, CFLY at its
+idle charge) would save a few microseconds and has not been tried.
+
+5. Crossings
+============
+
+The level-shifter and command-path benches were run once outside CI at the
+crossings of the specification's ranges. Each run is a ``run.sp`` that
+``signoff sim`` wrote for a configured corner, with its ``.lib`` and
+``.temp`` lines edited by hand and rerun in ngspice with
+``SPICE_USERINIT_DIR`` set to that build's ``spice/`` folder. The slow, cold
+and high-supply crossing is the configured ss_cold corner at 3.6 V. The
+table below gives the figures, all from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Crossing
+     - Level shifter delay (ns)
+     - Static current (nA)
+     - Command path (ns)
+   * - ss, -40 C, VDD 1.08 V, VIN 3.6 V, res and cap wcs
+     - 0.831
+     - 0.133
+     - 1.319
+   * - ff, 125 C, VDD 1.32 V, VIN 2.7 V, res and cap bcs
+     - 0.609
+     - 95.0
+     - 1.319
+   * - ff, 125 C, VDD 1.32 V, VIN 3.6 V, res and cap bcs
+     - 0.522
+     - 95.3
+     - 1.040
+   * - ss, 125 C, VDD 1.08 V, VIN 2.7 V, res and cap bcs
+     - 1.043
+     - 2.91
+     - 1.882
+   * - ss, 125 C, VDD 1.08 V, VIN 3.6 V, res and cap bcs
+     - 1.089
+     - 2.97
+     - 1.769
+   * - ss, -40 C, VDD 1.08 V, VIN 2.7 V, res and cap bcs
+     - 0.805
+     - 0.107
+     - 1.424
+   * - ss, -40 C, VDD 1.08 V, VIN 3.6 V, res and cap bcs
+     - 0.831
+     - 0.133
+     - 1.312
+   * - ff, -40 C, VDD 1.32 V, VIN 2.7 V, res and cap wcs
+     - 0.434
+     - 0.906
+     - 0.946
+   * - ff, -40 C, VDD 1.32 V, VIN 3.6 V, res and cap wcs
+     - 0.366
+     - 0.939
+     - 0.727
+
+Every crossing meets the rows (1.5 ns, 100 nA, 2 ns). The static current at
+ff and 125 C, 95 nA for one level shifter, is the closest, and ten level
+shifters take about 1 uA of the 5 uA power-down row. The level shifter has
+no passives, so its figures do not move with res and cap. Each run took 3
+to 6 CPU-seconds. The other blocks' benches were not run at the crossings.

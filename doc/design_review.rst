@@ -53,7 +53,8 @@ stands in ``signoff/pending`` until it exists.
      - VIN-domain VDD-good detector forces every level shifter off; the
        controller and phase generator reset from PD or a bad VDD through a
        two-flop synchroniser.
-     - ``powerseq`` rows (pending); ``reset`` bench.
+     - ``powerseq_overlap``, ``powerseq_current`` and ``powerseq_vout``
+       rows at ss_cold and ff_cold; ``reset`` bench.
    * - R6
      - ff_cold, 3.6 V, first wake-up pulse: node parasitics charged through
        fast edges give 29 to 50 mA at the pin.
@@ -85,7 +86,7 @@ stands in ``signoff/pending`` until it exists.
      - medium
      - The controller keeps its own slot count; each enable is ANDed with
        PH1 or PH2 in the VDD domain ahead of the level shifters.
-     - ``logic`` bench; ``cosim`` bench prints S1 and S3 overlap.
+     - ``logic`` bench; ``cosim_overlap`` row at every corner.
    * - R11
      - 3.6 V, 2 mA: the average rises about half the ripple above the
        threshold, so a large ripple moves ``vout_avg`` too.
@@ -154,3 +155,42 @@ case, its state in the design and the test that covers it.
        conducting phase and times the discharge before it measures the
        power-down current.
      - ``powerdown_discharge`` row.
+
+3. Review of the first landing
+==============================
+
+The first whole run of the transistor-level circuit was reviewed against
+the specification. The table below gives the cases that the benches and
+the build now cover, with the test or run for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run
+   * - L5
+     - tt, 3.3 V, no load: 100.9 uA against 100 uA, taken over a 500 ns
+       window that held no conducting phase, so VIN's share was not
+       counted.
+     - The no-load bench averages VIN and VDD current over three whole
+       refresh cycles, from the first refresh start after the wake-up
+       window to the fourth.
+     - ``noload_current`` row; known-answer tests of the refresh window,
+       including a case with three refreshes that must fail.
+   * - L7
+     - Fresh clone: ``make`` ended with "Error 1" because the typical run
+       missed the ripple row.
+     - ``make`` prints the typical run's table with each row met or
+       missed, and ends with status 0 when the run gave figures; it fails
+       when no figure came back or a row was not measured.
+     - ``make`` on a fresh clone.
+   * - L12
+     - ``benches/cosim.sp`` was run by no configuration, while this review
+       named it as the run that covers R10.
+     - The bench has an entry in the controller configuration and a row
+       that holds the overlap of phase-1 and phase-2 enables to 0 ns.
+     - ``cosim_overlap`` row at every corner; known-answer tests of the
+       overlap, with no overlap, and with a missing enable.
