@@ -290,6 +290,12 @@ no-load run costs 100 to 125 CPU-minutes, more than CI can give one bench.
 A start closer to the idle state (VOUT just above the threshold, CFLY at its
 idle charge) would save a few microseconds and has not been tried.
 
+That run stopped with "timestep too small" at 14.22 us (trapezoidal rule,
+note 4.4), with VOUT at 1.2022 V and no switch moving, after 75
+CPU-minutes, so the bench has not yet given its figure. Over the one whole
+cycle that it holds (6.44 to 8.81 us) the current was 108.8 uA, 7.0 uA from
+VIN and 101.7 uA from VDD, against the 100 uA row.
+
 5. Crossings
 ============
 
