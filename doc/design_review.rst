@@ -30,15 +30,16 @@ stands in ``signoff/pending`` until it exists.
      - ff_cold, 3.6 V, 0.1 mA: phase 2 skipped on its own lets phase-1
        packets pile charge onto CFLY, and the next phase 2 dumps 48 mV.
      - high
-     - Conducting phases alternate; a phase still skips while VOUT is above
-       threshold at its start.
-     - ``logic`` bench (alternation sequence); ``ripple`` row.
+     - Conducting phases alternated at first; the rule is withdrawn (V5).
+       Phase 2 starts on its small parts, which bound the release of any
+       charge piled on CFLY.
+     - ``ripple`` row at ff_cold, 3.6 V, 0.1 mA.
    * - R3
      - 3.3 V, 1 mA: the gate charge of every switch at every period caps
        efficiency near 48 %.
      - high
      - S1, S3 and S4 split into small and large parts; the large parts join
-       only after a phase that reached slot 3; S3 gates return to VOUT.
+       only in continuous conduction (L1); S3 gates return to VOUT.
      - ``efficiency`` row at every corner.
    * - R4
      - ss_hot, 2.7 V, 2 mA: the exact periodic output resistance exceeds the
@@ -53,7 +54,8 @@ stands in ``signoff/pending`` until it exists.
      - VIN-domain VDD-good detector forces every level shifter off; the
        controller and phase generator reset from PD or a bad VDD through a
        two-flop synchroniser.
-     - ``powerseq`` rows (pending); ``reset`` bench.
+     - ``powerseq_overlap``, ``powerseq_current`` and ``powerseq_vout``
+       rows at ss_cold and ff_cold; ``reset`` bench.
    * - R6
      - ff_cold, 3.6 V, first wake-up pulse: node parasitics charged through
        fast edges give 29 to 50 mA at the pin.
@@ -72,7 +74,9 @@ stands in ``signoff/pending`` until it exists.
      - medium
      - L of at least 0.6 um (n) and 0.5 um (p) wherever the full VIN can
        reach the oxide; S3 gates low at VOUT; segments stay at 0.45 um.
-     - Device sizes in the netlists; no oxide-voltage figure is printed yet.
+     - The regulation bench prints the largest gate-oxide voltage of the
+       power switches (``vox_max_v``, and ``vox_thin_v`` for the 0.45 um
+       devices).
    * - R9
      - ss_cold, VDD 1.08 V, VIN 3.6 V: a level shifter sized at 2.7 V stalls.
      - medium
@@ -85,7 +89,7 @@ stands in ``signoff/pending`` until it exists.
      - medium
      - The controller keeps its own slot count; each enable is ANDed with
        PH1 or PH2 in the VDD domain ahead of the level shifters.
-     - ``logic`` bench; ``cosim`` bench prints S1 and S3 overlap.
+     - ``logic`` bench; ``cosim_overlap`` row at every corner.
    * - R11
      - 3.6 V, 2 mA: the average rises about half the ripple above the
        threshold, so a large ripple moves ``vout_avg`` too.
@@ -225,8 +229,9 @@ made and the test or run that covers it.
      - ``make`` ended with "Error 1" on a fresh clone because the typical
        run missed the ripple row.
      - medium
-     - The main target ends with status 0 once the simulation has run and
-       prints each figure as met or missed.
+     - ``make`` prints the typical run's table with each row met or
+       missed, and ends with status 0 when the run gave figures; it fails
+       when no figure came back or a row was not measured.
      - ``make`` on a fresh clone.
    * - L8
      - ff_cold: the comparator speed bench reported 87.8 ns.
@@ -257,8 +262,10 @@ made and the test or run that covers it.
    * - L12
      - ``benches/cosim.sp`` was run by no configuration.
      - medium
-     - The bench has its own entry and a project row.
-     - ``cosim_overlap`` row at every corner.
+     - The bench has an entry in the controller configuration and a row
+       that holds the overlap of phase-1 and phase-2 enables to 0 ns.
+     - ``cosim_overlap`` row at every corner; known-answer tests of the
+       overlap, with no overlap, and with a missing enable.
 
 4. Review of the revised plan
 =============================
@@ -306,3 +313,4 @@ table below gives each finding and how the design answers it.
      - ``logic`` bench (a phase 1 after a skipped phase 2), planted fault
        ``seg5_early`` and ``phase2_large_first``; ``ripple`` at ff_cold,
        3.6 V, 0.1 mA.
+
