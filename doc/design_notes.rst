@@ -187,7 +187,8 @@ memory rather than gain.
 2.8 Comparator current
 ----------------------
 The input pair's channel charge, about 110 fC per strobe, is restored from
-VDD on every reset: 61 uA at tt against the 50 uA row. Not fixed.
+VDD on every reset: 61 uA at tt against the 50 uA row. Not fixed. With the extracted comparator of
+5.7 the speed bench gives 86.4 uA at tt.
 
 2.9 SR latch hysteresis
 -----------------------
@@ -200,7 +201,9 @@ inverters now drive a NOR latch.
 ---------------------------------------------
 0.3 um reset PMOS did not restore the latch nodes within the 3.1 ns low
 half at ss_cold, and both latch pairs regenerated near threshold (1.08 ns).
-0.5 um reset devices and a 4 um by 0.13 um PMOS pair give 0.89 ns.
+0.5 um reset devices and a 4 um by 0.13 um PMOS pair give 0.89 ns. On
+the extracted layout 0.5 um left dp and dn at 0.99 V at ss_hot, and the
+reset devices are now 1 um (5.7).
 
 2.11 Divider step
 -----------------
@@ -208,6 +211,11 @@ The comparator input (about 70 fF in the reset half) left the VFB step 3 %
 short 1 ns after a VOUT step. The bottom capacitor is 533 fF instead of
 603 fF, so the top capacitor is three times the bottom capacitor plus the
 comparator input, and the reference filter matches the new total.
+
+The 28 um by 0.72 um pair of 5.7 adds 13 fF (45.6 to 58.6 fF into INP of
+the extracted comparator, CLK low, for a 10 mV step at tt), so the input is
+now taken as 83 fF and the bottom capacitor and the last reference unit are
+522 fF (18.6 um). The VFB step itself was not simulated again.
 
 2.12 Speed bench stimulus
 -------------------------
@@ -302,15 +310,15 @@ ss_hot and ff_cold. The table below gives the figures of those runs.
                                       2 mA: 14.5 to 38.5 ohm (at most 40)
    gate_driver   422 um2   42.7 fF    edge into the 125 um segment: 0.25 to
                                       0.38 ns (at most 1 ns)
-   comparator    1710 um2  110.6 fF   decision for 1 mV: 0.87 ns at tt,
-                                      0.57 ns at ff_cold, none at ss_hot
+   comparator    1574 um2  125.1 fF   decision for 1 mV: 0.55 ns at tt,
+                                      0.90 ns at ss_hot, 0.36 ns at ff_cold
                                       (at most 1 ns)
    ============= ========= ========== ========================================
 
 The switch and the driver are rows of multi-finger devices whose stripes
 are strapped on metal3, with a substrate ring or tap rails. The comparator is
-one row mirrored about its input pair, with the NOR latch above a channel of
-metal3 tracks. ``doc/core_layout.png`` shows the three cells
+one row mirrored about its latch, with the input pair split between the two
+ends and the NOR latch above a channel of metal3 tracks. ``doc/core_layout.png`` shows the three cells
 (``layout/snapshot.py``).
 
 5.1 Thick-oxide marker over a lone tap
@@ -381,3 +389,120 @@ configurations (about 12 to 20 s of wall time and 24 to 56 CPU-seconds
 each), and ``signoff sim signoff/comparator_layout.toml comparator_decision``
 at single corners while the comparator was changed. No full-circuit bench
 has been run with the extracted cells.
+
+5.7 Comparator speed after extraction
+-------------------------------------
+The comparator of 5.6 made no decision for 1 mV at ss_hot, and none for
+-1 mV at ss_cold in the speed bench, once its wiring was extracted. Scratch
+runs of the decision bench on the extracted netlist, with single groups of
+wiring capacitors removed, showed where the time went. With 1 um reset PMOS
+at ss_cold the extracted comparator took 1.44 ns, and 0.84 ns with no wiring
+at all. Of the difference, the wiring on lp and ln cost 0.34 ns, the set,
+clr, outb and OUT wiring 0.26 ns and the wiring on dp and dn 0.12 ns. A
+larger latch, tail or inverter alone gained 0.04 to 0.07 ns each, because the
+latch regenerates near threshold and the fixed wiring dilutes any gain in
+transconductance. Latch NMOS of 0.13 um instead of 0.26 um, at the same or
+twice the width, were slower (1.67 and 1.56 against 1.33 ns at ss_cold).
+
+Three changes, each checked on the extracted netlist, bring the decision
+within 1 ns:
+
+* The row now runs tail, dummy, A B, dummy, latch and inverter from each end
+  to the axis, so the latch nodes and set and clr stay beside the NOR cells.
+  With 1 um reset PMOS this took the decision at ss_hot from 1.44 to 1.34 ns
+  and lp and ln from 18 to 14 fF.
+* The input pair is 28 um by 0.72 um instead of 14 um by 1.43 um, the same
+  20 um2. Twice the W/L gained 0.21 ns at ss_hot alone and 0.25 ns
+  together with the larger devices below, in the scratch runs.
+* The tail is 12 um, the latch devices 8 um, and the inverters 2 um (NMOS)
+  and 1.8 um (PMOS). The reset PMOS stay at 1 um, which restores dp and dn
+  to VDD within the low half at every corner.
+
+The dummies are one finger each with their gate and outer stripe on VSS.
+Four two-finger dummies shorted to tail cost 10 uA at tt (81.3 against 71.5
+uA in a scratch run), because the tail is charged to about 0.6 V through the
+pair on every reset.
+
+The table below gives the decision for 1 mV, the slower of both signs, on
+the extracted comparator before and after these changes. The decision bench
+is ``comparator_decision`` of ``signoff/comparator_layout.toml``; the speed
+bench is ``comparator_speed`` of ``signoff/hake_rail.toml``, which also gives
+the supply current at 160 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Decision bench, before / after
+     - Speed bench, before / after
+     - Current, speed bench, before / after
+   * - tt
+     - 0.87 / 0.55 ns
+     - 0.77 / 0.51 ns
+     - 76.8 / 86.4 uA
+   * - ss_hot
+     - none / 0.90 ns
+     - none / 0.86 ns
+     - not measured / 83.1 uA
+   * - ss_cold
+     - not in the configuration
+     - none for -1 mV / 0.91 ns
+     - not measured / 71.1 uA
+   * - ff_cold
+     - 0.57 / 0.36 ns
+     - 0.49 / 0.31 ns
+     - 82.5 / 92.9 uA
+
+The supply current at tt rose by 9.6 uA, and the 50 uA row stays missed. In
+a scratch run at tt, 70.5 of the 87.8 uA came through the four reset PMOS,
+which restore dp, dn, lp and ln and, through the pair, the tail. The pair's
+channel charge is set mostly by its area. How much of the rise comes from
+the shorter channel and how much from the larger latch was not measured
+separately. Smaller latch devices, a narrower tail or
+smaller inverters each saved 1 to 3 uA at a cost of 0.05 to 0.09 ns at
+ss_cold, where only 0.09 ns of margin is left, so they were not taken.
+
+Thirty mismatch samples at tt (``comparator``, through the divider) give a
+3-sigma band of -13.1 to +13.7 mV (4.47 mV sigma) after the changes. The
+extracted comparator of 5.6 gave -18.5 to +20.7 mV (6.54 mV sigma) in the
+same bench, and its schematic -15.3 to +14.1 mV. The latch NMOS now have
+twice the area, which alone would narrow their share of the spread by a
+factor of 1.4; the split between latch and pair was not measured. The 5 mV
+row stays missed.
+
+The speed bench was also run once at the crossings of the ranges, outside
+CI, from its own ``run.sp`` with the ``.lib`` and ``.temp`` lines edited, as
+the following table shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, temperature, VDD, passives
+     - Decision
+     - Current
+   * - ss, -40 C, 1.08 V, res and cap bcs
+     - 0.91 ns
+     - 70.9 uA
+   * - ff, 125 C, 1.32 V, res and cap wcs
+     - 0.40 ns
+     - 110.3 uA
+
+Runs for these figures: ``signoff run signoff/comparator_layout.toml`` (37
+to 41 CPU-seconds each), ``signoff sim signoff/hake_rail.toml
+comparator_speed`` at each corner before and after (27 to 45 CPU-seconds
+each), the two crossings (34 and 37 CPU-seconds), ``signoff sim
+signoff/hake_rail.toml comparator --samples 30`` at tt before and after
+(1181 and 1241 CPU-seconds), and scratch runs of the decision bench on
+edited extracted netlists. The figures after the changes are from runs with
+the divider of 2.11; the speed bench and the crossings gave the same
+figures to 0.001 ns and 0.1 uA with the earlier divider. No full-circuit
+bench has been run with the new comparator.
+
+5.8 Mirrored two-finger PMOS
+----------------------------
+The first layout with the new sizes made no decision at any corner. The
+right-hand latch PMOS had kept the stripe order of a one-finger device
+(ln, VDD, ln instead of VDD, ln, VDD), which LVS accepts, and gave ln
+0.48 fF more than lp to CLK. The CLK edge then pushed the decision one way
+for both signs of 1 mV. With an even number of fingers the mirror keeps the
+stripe order, and lp and ln now differ by less than 0.01 fF to every net.

@@ -323,13 +323,13 @@ finish gate_driver
 # ---------------------------------------------------------------------------
 
 # total width, length, fingers (spice/comparator.spice)
-set cmp_tail  {8.0  0.13 2}
-set cmp_pair  {14.0 1.43 2}
-set cmp_latn  {4.0  0.26 2}
-set cmp_latp  {4.0  0.13 1}
-set cmp_reset {0.5  0.13 1}
-set cmp_invn  {1.0  0.13 1}
-set cmp_invp  {0.6  0.13 1}
+set cmp_tail  {12.0 0.13 2}
+set cmp_pair  {28.0 0.72 2}
+set cmp_latn  {8.0  0.26 2}
+set cmp_latp  {8.0  0.13 2}
+set cmp_reset {1.0  0.13 1}
+set cmp_invn  {2.0  0.13 1}
+set cmp_invp  {1.8  0.13 1}
 
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
@@ -337,38 +337,45 @@ load comparator -force
 edit
 
 # The tail is split into its two fingers and each input device into two
-# units of two half-width fingers, drain in the middle. They are placed
-# tail, dummy, A B, axis, B A, dummy, tail, so that both inputs share one
-# centroid and every drain stripe lies between two tail stripes. The dummies
-# are shorted to tail, so that the risers of INP and INN both run between tail
-# stripes: a dummy on VSS gave INN 0.8 fF more to tail than INP, and the
-# kickback of the tail edge through it outweighed 1 mV. Right-hand devices
-# repeat the left ones mirrored, on the partner nets.
+# units of two half-width fingers, drain in the middle. Each half of the row
+# runs tail, dummy, A B, dummy, latch, inverter from its end to the axis, so
+# that both inputs share one centroid and lp, ln, set and clr stay short
+# beside the axis. With the latch at the ends of the row and the pair in the
+# middle, lp and ln carried 18 fF of wiring each and the wiring alone cost
+# 0.6 ns at ss_cold. The dummies are one finger, gate and outer stripe on
+# VSS, so that the risers of INP and INN both run between tail stripes: a
+# dummy with VSS next to a riser gave INN 0.8 fF more to tail than INP, and
+# the kickback of the tail edge through it outweighed 1 mV. Right-hand
+# devices repeat the left ones mirrored, on the partner nets; with an even
+# number of fingers the stripe order is the same on both sides.
 proc finger {spec} { lassign $spec w l nf; return [list [expr {$w / $nf}] $l 1] }
 proc fingers {spec} { lassign $spec w l nf; return [list [expr {$w / $nf}] $l $nf] }
 proc unit {spec} { lassign $spec w l nf; return [list [expr {$w / $nf / 2.0}] $l 2] }
+proc dummy {spec} { lassign $spec w l nf; return [list [expr {$w / $nf / 2.0}] $l 1] }
 set row [list \
-    n xsetn  [fingers $cmp_invn]  {VSS set}   lp \
-    p xsetp  [fingers $cmp_invp]  {VDD set}   lp \
-    p xrlp   [fingers $cmp_reset] {VDD lp}    CLK \
-    p xlpp   [fingers $cmp_latp]  {VDD lp}    ln \
-    p xrdp   [fingers $cmp_reset] {VDD dp}    CLK \
-    n xlnp   [fingers $cmp_latn]  {dp lp}     ln \
     n xtail1 [finger $cmp_tail]   {VSS tail}  CLK \
-    n xdum1  [unit $cmp_pair]     {tail tail} tail \
+    n xdum1  [dummy $cmp_pair]    {VSS tail}  VSS \
     n xinp1  [unit $cmp_pair]     {tail dp}   INP \
     n xinn1  [unit $cmp_pair]     {tail dn}   INN \
+    n xdum3  [dummy $cmp_pair]    {tail VSS}  VSS \
+    n xlnp   [fingers $cmp_latn]  {dp lp}     ln \
+    p xrdp   [fingers $cmp_reset] {VDD dp}    CLK \
+    p xlpp   [fingers $cmp_latp]  {VDD lp}    ln \
+    p xrlp   [fingers $cmp_reset] {VDD lp}    CLK \
+    p xsetp  [fingers $cmp_invp]  {VDD set}   lp \
+    n xsetn  [fingers $cmp_invn]  {VSS set}   lp \
     axis \
+    n xclrn  [fingers $cmp_invn]  {clr VSS}   ln \
+    p xclrp  [fingers $cmp_invp]  {clr VDD}   ln \
+    p xrln   [fingers $cmp_reset] {ln VDD}    CLK \
+    p xlpn   [fingers $cmp_latp]  {VDD ln}    lp \
+    p xrdn   [fingers $cmp_reset] {dn VDD}    CLK \
+    n xlnn   [fingers $cmp_latn]  {dn ln}     lp \
+    n xdum4  [dummy $cmp_pair]    {VSS tail}  VSS \
     n xinn2  [unit $cmp_pair]     {tail dn}   INN \
     n xinp2  [unit $cmp_pair]     {tail dp}   INP \
-    n xdum2  [unit $cmp_pair]     {tail tail} tail \
+    n xdum2  [dummy $cmp_pair]    {tail VSS}  VSS \
     n xtail2 [finger $cmp_tail]   {tail VSS}  CLK \
-    n xlnn   [fingers $cmp_latn]  {dn ln}     lp \
-    p xrdn   [fingers $cmp_reset] {dn VDD}    CLK \
-    p xlpn   [fingers $cmp_latp]  {ln VDD}    lp \
-    p xrln   [fingers $cmp_reset] {ln VDD}    CLK \
-    p xclrp  [fingers $cmp_invp]  {clr VDD}   ln \
-    n xclrn  [fingers $cmp_invn]  {clr VSS}   ln \
 ]
 
 # Each track holds a left and a right net. The right half of the channel is

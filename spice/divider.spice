@@ -17,14 +17,16 @@ xrbot2   bot1  bot2  VSS  rppd  w=0.5u  l=36.3u  b=3
 xrbot3   bot2  VSS   VSS  rppd  w=0.5u  l=36.3u  b=3
 
 * Compensation: three 603 fF units across the top resistor, and across the
-* bottom three 533 fF, which with the 70 fF that the comparator input adds
+* bottom three 522 fF, which with the 83 fF that the comparator input adds
 * in the reset half makes the capacitive ratio equal the resistive one, so
 * VFB follows a VOUT step within 0.1 % after 1 ns (a full 603 fF unit left it
 * 3 % short). The bottom plates of the top units sit on VOUT, the stiff node.
+* The input was 70 fF until the pair became 28 um by 0.72 um, which added 13
+* fF in the extracted comparator; the bottom unit went from 18.8 to 18.6 um.
 xctop1   VFB   VOUT       cap_cmim  w=20u    l=20u
 xctop2   VFB   VOUT       cap_cmim  w=20u    l=20u
 xctop3   VFB   VOUT       cap_cmim  w=20u    l=20u
-xcbot    VFB   VSS        cap_cmim  w=18.8u  l=18.8u
+xcbot    VFB   VSS        cap_cmim  w=18.6u  l=18.6u
 
 * ---------------------------------------------------------------------------
 * Reference filter
@@ -41,6 +43,6 @@ xrref4   ref2    VREF  VSS  rppd  w=0.5u  l=36.3u  b=3
 xcref1   VREF  VSS        cap_cmim  w=20u    l=20u
 xcref2   VREF  VSS        cap_cmim  w=20u    l=20u
 xcref3   VREF  VSS        cap_cmim  w=20u    l=20u
-xcref4   VREF  VSS        cap_cmim  w=18.8u  l=18.8u
+xcref4   VREF  VSS        cap_cmim  w=18.6u  l=18.6u
 
 .ends divider
