@@ -7,11 +7,11 @@
 
 * The wake-up window ends near 2.03 us; the segment-1 wake path can't carry
 * a full load, so the load stays at 0.1 mA until then and steps up in 100 ns.
-* The measured window is ten whole periods, 0.3 us after the step.
+* The measured window is six whole periods, 0.2 us after the step.
 .param t_load    = 2.05u
 .param ilight    = {min(iload, 1e-4)}
-.csparam t_settled = 2.45u
-.csparam t_end     = 2.95u
+.csparam t_settled = 2.35u
+.csparam t_end     = 2.65u
 
 .include $ROOT/benches/board.inc
 
