@@ -6,12 +6,14 @@
 .csparam iload = {iload}
 
 * The wake-up window ends near 2.03 us; the segment-1 wake path can't carry
-* a full load, so the load stays at 0.1 mA until then and steps up in 100 ns.
-* The measured window is six whole periods, 0.2 us after the step.
-.param t_load    = 2.05u
+* a full load, so the load stays at 0.1 mA until just before then and steps
+* up in 100 ns. The measured window is four whole periods, 0.15 us after the
+* step; at an operating point below the threshold (no hold-off) VOUT settles
+* with R_out COUT, near 0.2 us, and may still be settling there.
+.param t_load    = 2.0u
 .param ilight    = {min(iload, 1e-4)}
-.csparam t_settled = 2.35u
-.csparam t_end     = 2.65u
+.csparam t_settled = 2.25u
+.csparam t_end     = 2.45u
 
 .include $ROOT/benches/board.inc
 

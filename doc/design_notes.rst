@@ -90,6 +90,20 @@ row misses at ff_cold. Not fixed. A VIN-domain power-on hold of the drivers,
 or keepers that hold each S1 gate at VIN and each S3 gate at VOUT, is the
 candidate.
 
+1.9 Output resistance at ss_hot, 2.7 V, 2 mA
+--------------------------------------------
+The first regulation bench drew its full load from release, and the
+segment-1 wake path cannot carry 2 mA: at ss_hot, 2.7 V, 2 mA VOUT fell from
+1.2 V to 0.23 V over the 40 wake-up periods and was still rising through the
+measured window (0.98 V average from 2.52 to 3.02 us, 1.08 V at 3.0 us, with
+the present controller). The 1.100 V of the first whole run, read as an
+output resistance near 125 ohm, was taken during that recovery, which is
+where the 31 ohm that the slot-ordered calculation could not explain went.
+A periodic calculation with the slot order, the phase-2 small parts in slot
+1 and CFLY at 0.9 of nominal gives 93 ohm at ss_hot. The bench now holds the
+load at 0.1 mA through the wake-up window and steps it to the row's value in
+100 ns, 0.3 us before the measured window.
+
 2. Level shifter and gate driver
 ================================
 
@@ -365,25 +379,27 @@ takes about 920 time points instead of 2650.
 With ``method=trap`` several full-circuit runs stopped with "timestep too
 small" with no node named (for example tt, 2.7 V, 0.1 mA at 0.48 us;
 ff_cold and ss_cold at 3.3 V, 1 mA near 0.95 us). On the present circuit
-the trapezoidal rule stopped at tt, 3.3 V, 1 mA at 85 ns, and with
-``xmu=0.4`` at 44 ns, at a controller output event. The full-circuit benches
-use Gear integration, set in ``benches/board.inc`` so that the block
-benches keep the configuration's own options.
+the trapezoidal rule with ``xmu=0.4``, reltol 3e-3 and chgtol 1e-13 stopped
+at tt, 3.3 V, 1 mA at 44 ns.
 
-4.5 Stops at the controller's events
-------------------------------------
-Gear integration also stopped, at tt, 3.3 V, 1 mA (0.45 us and 1.46 us),
-tt, 3.6 V, 2 mA (0.54 us), ss_hot, 2.7 V, 2 mA (0.67 us) and in the wake-up
-bench at ss_hot, 3.6 V (0.14 us and 0.32 us), each with a step of
-1.25e-21 s and no node named. Every stop fell 0.3 to 0.75 ns after a clock
-edge, which is when the co-simulated controller answers it (its input
-bridge, its 300 ps output delay), and the comparator's strobe or reset edge
-fell there too once its clock was gated through an AND gate or
-``sg13g2_lgcp_1`` (section 3.6). With the strobe back to one gate after
-CLKG, the wake-up deck that stopped at 54 ns ran through 600 ns. Adding
-``cshunt``, a hysteresis on the controller's input bridge or a 250 ps step
-limit did not help; a 90 ps output edge or a 290 ps controller delay moved
-the stop to another edge.
+4.5 Stops at the clock edges
+----------------------------
+Gear integration with reltol 2e-3 or 3e-3 and chgtol 1e-13 stopped in
+almost every full-circuit run, each with a step of 1.25e-21 s and no node
+named, between 0.05 and 1.5 us. Every stop fell 0.35 ns after a clock edge
+at tt and 0.6 ns after it at ss_hot and ss_cold, whatever the controller's
+output delay (0.3 or 1 ns) or its input bridge delay (1 to 200 ps). With
+every node saved, the last step before a stop at ss_cold was 256 ps long and
+crossed the whole clock-tree transition (the flops' internal clock nodes
+went from 1.08 to 0.30 V within it): the loose charge tolerance let the step
+double across the edge, and no step after it converged. With chgtol at its
+default of 1e-14 the same deck ran through 700 ns at 10 points a
+nanosecond, but at 27 CPU-minutes for a 3 us run, and a gear run at tt still
+stopped at 0.86 us. Neither ``cshunt``, a hysteresis on the controller's
+input bridge, a 250 ps step limit nor the strobe gate changed this. The
+configuration of the first landing (trapezoidal rule, reltol 1e-3, default
+charge tolerance, ``xtrtol=7``) ran the longest without a stop in the same
+test and stays in use; runs that stop still give "not measured".
 
 4.6 Integration settings and run time
 -------------------------------------
@@ -392,8 +408,7 @@ The table below gives the CPU time of 200 ns of the full circuit at tt,
 
 .. table:: Full-circuit settings, 200 ns at tt
 
-   ========================================== ============ ===
-
+   ========================================== ============ ==========
    Settings                                   Time points  CPU time
    ========================================== ============ ==========
    trap, reltol 1e-3                          2296         63 s
@@ -404,10 +419,15 @@ The table below gives the CPU time of 200 ns of the full circuit at tt,
    ========================================== ============ ==========
 
 Looser tolerances brought more Newton iterations per point (6 to 18), so
-the time per microsecond falls by less than the points do. KLU in place of
-Sparse 1.3 saved 5 %, and ``bypass`` did nothing for the OSDI devices. 85 %
-of the time is device evaluation, 4.9 ms for each Newton iteration of the
-664 MOS. The benches use Gear, reltol 3e-3, chgtol 1e-13 and KLU.
+the time per microsecond falls by less than the points do, and the charge
+tolerance that gave the largest saving made the runs stop (4.5). KLU in
+place of Sparse 1.3 saved 5 %, and ``bypass`` did nothing for the OSDI
+devices. 85 % of the time is device evaluation, 4.9 ms for each Newton
+iteration of the 664 MOS. A 2.65 us regulation run takes about 17
+CPU-minutes, so the whole configuration's 60 full-circuit runs need about
+900 CPU-minutes when none stops; the load-step and no-load benches are left
+out of the CI run for that reason (their rows are a stretch row and an open
+item).
 
 4.7 Extracted cells in the full circuit
 ---------------------------------------
@@ -415,11 +435,13 @@ Magic extracts every finger as a device of its own, so the drawn
 gate_driver unit becomes 38 devices instead of 8 and the segmented switch 40
 instead of 3. The full circuit uses the unit driver seven times, and with
 all three drawn cells extracted each full-circuit run grows by about 300
-devices, some 40 % more time on a run that already takes 10 to 15
-CPU-minutes. The full-circuit benches therefore simulate the extracted
-seg_switch, whose wiring and fingers set the output resistance, and the
-schematics of the gate driver and the comparator. Those two are judged on
-their extracted netlists in their own analog configurations.
+devices, some 40 % more time on a run that already takes about 15
+CPU-minutes. With the whole configuration already near the CI run's limit,
+the full-circuit benches simulate the schematics of the three drawn cells,
+which are judged on their extracted netlists in their own analog
+configurations. A merged extraction, one device per finger group with the
+extracted junction areas and wiring capacitance, is the way to bring them
+into the full circuit.
 
 4.8 Power-sequencing runs
 -------------------------
