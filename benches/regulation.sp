@@ -46,7 +46,25 @@ let pw_vdd = v(vdd_p)*i(vmdd)
 meas tran p_vin    avg pw_vin                from=$&t_settled to=$&t_end
 meas tran p_vdd    avg pw_vdd                from=$&t_settled to=$&t_end
 let ripple_mv      = 1000*(vout_max - vout_min)
-let efficiency_pct = 100*vout_avg*iload/(p_vin + p_vdd)
+
+* Energy that COUT (2 nF), CFLY (300 pF) and the on-chip VIN decoupling
+* (100 pF) took up over the window, from their nominal values: over a few
+* periods after a load step it does not average out, and it would otherwise
+* count as input power or as output.
+* The run ends at t_end, where a find would fall off the last point.
+meas tran vout_start find v(vout)            at=$&t_settled
+let vfly = v(xdut.top) - v(xdut.bot)
+meas tran vfly_start find vfly               at=$&t_settled
+meas tran vin_start  find v(vin_p)           at=$&t_settled
+let last = length(vfly) - 1
+let vout_end = v(vout)[last]
+let vfly_end = vfly[last]
+let vin_end = v(vin_p)[last]
+let e_stored = 1e-9*(vout_end*vout_end - vout_start*vout_start)
++ + 150e-12*(vfly_end*vfly_end - vfly_start*vfly_start)
++ + 50e-12*(vin_end*vin_end - vin_start*vin_start)
+let p_stored = e_stored/(t_end - t_settled)
+let efficiency_pct = 100*vout_avg*iload/(p_vin + p_vdd - p_stored)
 print ripple_mv efficiency_pct
 
 * controller activity and switch stress, read by regulation_activity.py

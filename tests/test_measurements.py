@@ -48,6 +48,15 @@ def test_regulation_known_answer(tmp_path):
     assert average and float(average[1]) == pytest.approx(1.2, abs=1e-4), log
 
 
+@pytest.mark.parametrize("case, efficiency", [
+    ("regulation_stored.cir", 100 * 1.2 / (1.71 - 0.096)),
+    ("regulation_stored_down.cir", 100 * 1.2 / (1.71 + 0.168)),
+])
+def test_regulation_stored_energy_taken_out(case, efficiency, tmp_path):
+    values, log = run("regulation", case, tmp_path)
+    assert values["efficiency_pct"] == pytest.approx(efficiency, abs=0.05), log
+
+
 def test_regulation_missing_vout_fails(tmp_path):
     values, log = run("regulation", "regulation_missing.cir", tmp_path)
     assert "ripple_mv" not in values and "efficiency_pct" not in values, log
