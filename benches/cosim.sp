@@ -35,8 +35,8 @@ Xcmp    cmp      cmp_in  vdd 0 sg13g2_buf_1
 * ---------------------------------------------------------------------------
 
 Xdut    clk rst_n cmp en_s1_wake en_s1_small en_s1_large en_seg1 en_seg2
-+       en_seg5 en_s3_small en_s3_large en_s4_small en_s4_large vdd 0
-+       controller_cosim
++       en_seg5 en_s3_small en_s3_large en_s4_small en_s4_large en_strobe
++       vdd 0 controller_cosim
 
 * inv_1 per enable: the gate load of a switch driver input
 Xl_s1_wake   l_s1_wake   en_s1_wake   vdd 0 sg13g2_inv_1
@@ -49,6 +49,7 @@ Xl_s3_small  l_s3_small  en_s3_small  vdd 0 sg13g2_inv_1
 Xl_s3_large  l_s3_large  en_s3_large  vdd 0 sg13g2_inv_1
 Xl_s4_small  l_s4_small  en_s4_small  vdd 0 sg13g2_inv_1
 Xl_s4_large  l_s4_large  en_s4_large  vdd 0 sg13g2_inv_1
+Xl_strobe    l_strobe    en_strobe    vdd 0 sg13g2_inv_1
 
 * ---------------------------------------------------------------------------
 * Measurements

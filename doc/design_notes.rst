@@ -104,6 +104,35 @@ A periodic calculation with the slot order, the phase-2 small parts in slot
 load at 0.1 mA through the wake-up window and steps it to the row's value in
 100 ns, 0.3 us before the measured window.
 
+1.10 Efficiency over a short window
+-----------------------------------
+The measured window of the regulation bench holds four periods right after
+the load step, and the energy that COUT and CFLY take up or give back in it
+does not average out. At tt, 3.6 V, 2 mA the plain ratio of output to input
+power read 77.9 %, above the 72.7 % that the 2:1 ratio allows at 3.3 V and
+far above it at 3.6 V; CFLY alone fell from 1.75 to 1.39 V across the
+window. The bench now takes the change of energy in COUT, CFLY and the
+on-chip VIN decoupling, from their nominal values, out of the input power.
+On the raw file of that run the figure becomes 59.3 %, and at ss_hot,
+3.3 V, 1 mA 57.0 % instead of 64.0 %.
+
+1.11 Ripple at 3.6 V and 2 mA
+-----------------------------
+The ripple row at 2 mA is the one the plan expected to miss. The attempts
+so far, each from a full-circuit run:
+
+* Heavy flag after a full phase, large parts of the next phase from its
+  first slot (first landing): 98 mV at tt and 109 mV at ss_hot, 3.6 V,
+  2 mA.
+* Phase 2 on its small parts, large parts only in continuous conduction
+  (present controller): 123 mV at ss_hot, 3.6 V, 2 mA, where the weak
+  small parts of phase 2 run to their last slot, continuous conduction
+  follows and a full phase 1 with the large S1 lifts VOUT by 40 mV in one
+  slot (gear, reltol 3e-3, chgtol 1e-13, 10 periods from 2.45 us). The
+  whole run of the present circuit gives its own figure.
+* Large parts only after four full phases in a row: written and passed by
+  the logic bench, not yet run in the full circuit.
+
 2. Level shifter and gate driver
 ================================
 
@@ -428,6 +457,31 @@ CPU-minutes, so the whole configuration's 60 full-circuit runs need about
 900 CPU-minutes when none stops; the load-step and no-load benches are left
 out of the CI run for that reason (their rows are a stretch row and an open
 item).
+
+The table below gives the CPU time of one run of each bench on this
+machine, from the runs named beside it.
+
+.. table:: CPU time of one run of each bench
+
+   ===================== ============ ==========================================
+   Bench                 CPU time     Run
+   ===================== ============ ==========================================
+   regulation            15 to 19 min tt, 3.6 V, 2 mA; 2.95 us, trapezoidal rule
+   wakeup                12 to 17 min band reached at 2.0 to 2.7 us
+   powerdown             about 15 min 6.04 us, mostly in power-down
+   powerseq              3 to 4.5 min four sequences, gear, reltol 1e-4
+   cosim                 0.7 min      controller and kit buffers only
+   comparator (offset)   0.7 min      one of 30 samples
+   comparator_speed      0.5 to 0.8 m one corner
+   level_shifter         4 s          one corner
+   command_path          4 s          one corner
+   noload (by hand)      100 min      24 us, not in the CI run
+   ===================== ============ ==========================================
+
+The whole CI run of this configuration took 562 CPU-minutes and 74 minutes
+on 8 cores, with 12 of the 49 full-circuit runs stopped early. The 200
+CPU-minutes that a 2-core machine allows within CI's time are not reached;
+with every run complete the full-circuit runs alone need about 700.
 
 4.7 Extracted cells in the full circuit
 ---------------------------------------

@@ -35,7 +35,88 @@ slots of a conducting phase whose decision the controller uses.
 
 ## 2 Results
 
-RESULTS
+The table below is the specification table that `signoff run
+signoff/hake_rail.toml` wrote (build/signoff/hake_rail/spec/table.md) in one
+whole CI run (`bash .ci/run` on a clean clone, 8 cores, 74 minutes of wall
+time, 562 CPU-minutes). Every figure comes from the schematic: transistor
+netlists in ngspice with the controller in the loop through d_cosim and
+Verilator. The drawn cells are judged on their extracted layouts in their own
+configurations (comparator_layout, gate_driver_layout and seg_switch_layout
+ended SIGNOFF PASS in that run), and the full circuit simulates their
+schematics. "Not measured" means that at least one run of the row stopped
+with ngspice's "timestep too small" (doc/design_notes.rst 4.5), or that its
+bench is not built or is left out of the CI run. The run ended SIGNOFF FAIL:
+its list of open items was written ahead of it, and the co-simulation bench
+still used the controller's previous port list. Since then the open items
+follow its report, the co-simulation bench has the strobe port (0 ns of
+overlap at all four corners in `signoff sim`), point rows were added, and
+the efficiency takes out the energy stored over the window; the whole run
+has not been repeated.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| cycle-averaged VOUT at 3.3 V and 1 mA, typical corner alone | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
+| cycle-averaged VOUT at 3.3 V and 1 mA, every corner | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
+| cycle-averaged VOUT, 0.1 to 2 mA, VIN 2.7 to 3.6 V | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
+| cycle-averaged VOUT under mismatch, 0.1 to 2 mA, VIN 2.7 to 3.6 V | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
+| VOUT ripple peak-to-peak at 0.1 and 2 mA | at most 40 |  | mV |  |  |  | not measured |
+| efficiency at 3.3 V and 1 mA, VIN and control-rail power of the transistor blocks | at least 55 |  | % |  |  |  | not measured |
+| power-down release to VOUT within 4 % under a 1 mA load | at most 10 |  | us |  |  |  | not measured |
+| peak VIN current during wake-up | at most 25 |  | mA |  |  |  | not measured |
+| power-down current of the transistor blocks, VIN plus control rail | at most 5 | 4.4265 | uA | ff_cold temp=125 vin=3.6 | 4.4265 | 4.4265 | met on the schematic |
+| enabled no-load current of the transistor blocks, VIN plus control rail | at most 100 |  | uA |  |  |  | not measured |
+| untrimmed comparator input offset, mean plus and minus 3 sigma | at least -5, at most 5 | -13.191 | mV | tt, 3sigma of 30 samples | -13.191 | 12.137 | missed on the schematic |
+| model against transistors, efficiency at 3.3 V and 1 mA | at most 4 |  | pts |  |  |  | not measured |
+| self-checking controller bench, failed checks | at most 0 | 0 | count | tt | 0 | 0 | met |
+| controller outputs unknown after reset in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
+| routed controller, worst setup slack at the slow corner with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| routed controller, worst hold slack at the fast corner with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| routed controller, router and DRC violations | at most 0 |  | count |  |  |  | not measured |
+| VOUT undershoot for a 0.1 to 2 mA step with a 100 ns edge | at most 50 |  | mV |  |  |  | not measured (stretch) |
+| model efficiency at 0.1 mA and 3.3 V | at least 50 |  | % |  |  |  | not measured (stretch) |
+| CLK rise to OUT for +1 mV and -1 mV, the slower of the two | at most 1 | 0.6877 | ns | ss_cold | 0.2568 | 0.6877 | met on the schematic |
+| average VDD current at 160 MHz, OUT toggling every cycle | at most 50 | 78.367 | uA | tt | 78.367 | 78.367 | missed on the schematic |
+| level shifter delay, larger of both edges and both outputs | at most 1.5 | 1.0888 | ns | ss_hot vin=3.6 | 0.36563 | 1.0888 | met on the schematic |
+| level shifter delay under mismatch; the latch must flip in every sample | at most 1.5 | 0.6493 | ns | tt vin=2.7 sample 1 | 0.58144 | 0.6493 | met on the schematic |
+| level shifter VIN plus VDD current with IN held high or low | at most 100 | 2.9114 | nA | ss_hot | 0.10708 | 2.9114 | met on the schematic |
+| CLK edge at the enable gate to the 125 um segment switch on or off | at most 2 | 1.8936 | ns | ss_hot vin=2.7 | 0.71713 | 1.8936 | met on the schematic |
+| phase-1 and phase-2 enables of the co-simulated controller high together | at most 0 |  | ns |  |  |  | not measured |
+| PD asserted inside a conducting phase to VOUT below 50 mV, no load | at most 5 | 2.3968 | us | ff_cold temp=125 vin=3.6 | 2.3968 | 2.3968 | met on the schematic |
+| S1 and S3 gates on together while VIN and VDD ramp in either order, PD high or low | at most 0 | 8.8348 | ns | ff_cold | 0 | 8.8348 | missed on the schematic |
+| largest VIN plus VDD current once both supplies have ramped, CLK held low | at most 1000 | 6.7107 | uA | ff_cold | 5.4533 | 6.7107 | met on the schematic |
+| largest VOUT while VIN and VDD ramp in either order, PD high or low | at most 1.32 | 0.002027 | V | ff_cold | 0.00061652 | 0.002027 | met on the schematic |
+
+The table below gives the regulation runs behind the folded rows, one for
+each corner and point, from the same run.
+
+| Corner | VIN | Load | VOUT average | Ripple |
+|---|---|---|---|---|
+| ff_cold | 2.7 V | 0.1 mA | 1.201 V | 8.0 mV |
+| ff_cold | 3.6 V | 0.1 mA | 1.225 V | 11.6 mV |
+| ff_cold | 3.3 V | 1 mA | stopped at 0.17 us |  |
+| ff_cold | 2.7 V | 2 mA | 1.181 V | 66.6 mV |
+| ff_cold | 3.6 V | 2 mA | 1.194 V | 72.8 mV |
+| ss_cold | 2.7 V | 0.1 mA | stopped at 0.07 us |  |
+| ss_cold | 3.6 V | 0.1 mA | 1.214 V | 9.4 mV |
+| ss_cold | 3.3 V | 1 mA | stopped at 0.06 us |  |
+| ss_cold | 2.7 V | 2 mA | stopped at 0.07 us |  |
+| ss_cold | 3.6 V | 2 mA | 1.200 V | 49.4 mV |
+| ss_hot | 2.7 V | 0.1 mA | 1.199 V | 3.2 mV |
+| ss_hot | 3.6 V | 0.1 mA | 1.207 V | 9.4 mV |
+| ss_hot | 3.3 V | 1 mA | 1.198 V | 24.9 mV |
+| ss_hot | 2.7 V | 2 mA | 1.147 V | 21.5 mV |
+| ss_hot | 3.6 V | 2 mA | 1.192 V | 50.9 mV |
+| tt | 2.7 V | 0.1 mA | 1.201 V | 6.0 mV |
+| tt | 3.6 V | 0.1 mA | 1.204 V | 16.2 mV |
+| tt | 3.3 V | 1 mA | stopped at 2.12 us |  |
+| tt | 2.7 V | 2 mA | 1.189 V | 15.2 mV |
+| tt | 3.6 V | 2 mA | 1.191 V | 58.9 mV |
+
+Further figures of the same run: the wake-up bench gave 2.03 to 2.74 us and
+11.2 to 24.0 mA at the pin at seven of its eight points (ff_cold, 3.6 V
+stopped); the mismatch samples at tt gave 1.189 to 1.214 V in 14 of 20 runs
+(six stopped at 2.7 V); the efficiency at ss_hot, 3.3 V, 1 mA is 57.0 % with
+the stored energy taken out of the window (64.0 % as that run printed it).
 
 ## 3 Set-up and use
 
