@@ -27,6 +27,16 @@ proc port_label {name layer x1 y1 x2 y2 index} {
 # via cut of the minimum 0.2 um, centred
 proc via {layer x y} { rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
 
+# generated cell moved so that its bounding box is centred on cx cy
+proc centre_on {inst cx cy} {
+    select cell $inst
+    set bb [box values]
+    set half_w [expr {([lindex $bb 2] - [lindex $bb 0]) / 2.0}]
+    set half_h [expr {([lindex $bb 3] - [lindex $bb 1]) / 2.0}]
+    move to [g5 [expr {$cx - $half_w}]]um [g5 [expr {$cy - $half_h}]]um
+    select clear
+}
+
 # Source and drain stripes sit at centre + (i - nf/2) pitch; the gate rows
 # lie 0.22 um beyond each active edge. The generator centres the device on
 # its bounding box, which is symmetric with gate rows on both sides.
@@ -36,12 +46,7 @@ proc device {inst type w l nf cx cy} {
     box 0 0 0 0
     magic::gencell sg13g2::$type $inst w $w l $l nf $nf guard 0 conn_gates 1 \
         topc 1 botc 1 doports 0 viagate 0 viasrc 100 viadrn 100 full_metal 1
-    select cell $inst
-    set bb [box values]
-    set half_w [expr {([lindex $bb 2] - [lindex $bb 0]) / 2.0}]
-    set half_h [expr {([lindex $bb 3] - [lindex $bb 1]) / 2.0}]
-    move to [g5 [expr {$cx - $half_w}]]um [g5 [expr {$cy - $half_h}]]um
-    select clear
+    centre_on $inst $cx $cy
     set dev($inst) [list $w $l $nf $cx $cy]
 }
 
@@ -98,12 +103,7 @@ proc resistor {inst w l cx cy} {
     global dev
     box 0 0 0 0
     magic::gencell sg13g2::rppd $inst w $w l $l guard 0 bar 0 doports 0 vias 1
-    select cell $inst
-    set bb [box values]
-    set half_w [expr {([lindex $bb 2] - [lindex $bb 0]) / 2.0}]
-    set half_h [expr {([lindex $bb 3] - [lindex $bb 1]) / 2.0}]
-    move to [g5 [expr {$cx - $half_w}]]um [g5 [expr {$cy - $half_h}]]um
-    select clear
+    centre_on $inst $cx $cy
     set dev($inst) [list $w $l 1 $cx $cy]
 }
 
