@@ -133,6 +133,18 @@ so far, each from a full-circuit run:
 * Large parts only after four full phases in a row: written and passed by
   the logic bench, not yet run in the full circuit.
 
+1.12 Gate-oxide voltage of the 0.45 um switches
+-----------------------------------------------
+The segments and S3 use L 0.45 um on the expectation that their oxide sees
+at most VIN - VOUT (2.4 V). The regulation bench's activity script reads up
+to 3.22 V across them at tt, 3.6 V, 0.1 mA and 2.96 V at ss_hot, 3.3 V,
+1 mA (largest gate-to-source or gate-to-drain voltage in the measured
+window), against 3.62 and 3.56 V for the devices at L 0.5 and 0.6 um. A
+segment gate that rises before S1 has lifted BOT, or an S3 gate at VOUT with
+TOP at VIN, puts close to the full VIN across the oxide for a moment. The
+lengths are not changed yet; the case is open for the next change of the
+power stage.
+
 2. Level shifter and gate driver
 ================================
 
