@@ -127,7 +127,10 @@ Two commands do all the set-up on a fresh machine:
 | `make` | builds the controller's co-simulation library and the drawn cells, simulates the whole circuit at the typical corner (3.3 V, 1 mA) and prints each row with met or missed; it fails only when the run gave no figure or a row was not measured |
 | `make test` | what CI runs: the measurement tests, then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs what these use and calls `make test`.
+`.ci/run` installs what these use and calls `make test`. At present the
+typical run stops with ngspice's "timestep too small" at 2.12 us, before its
+measured window (doc/design_notes.rst 4.5), so `make` ends with status 1 and
+says that the simulation gave no figure.
 
 The project needs these tools on PATH: ngspice 45 with XSPICE d_cosim,
 Verilator, Icarus Verilog, Magic, KLayout's Python module, Python 3 with
