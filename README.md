@@ -118,6 +118,25 @@ stopped); the mismatch samples at tt gave 1.189 to 1.214 V in 14 of 20 runs
 (six stopped at 2.7 V); the efficiency at ss_hot, 3.3 V, 1 mA is 57.0 % with
 the stored energy taken out of the window (64.0 % as that run printed it).
 
+The controller was placed and routed after that run, and its rows were read
+with `signoff sim signoff/hake_rail.toml flow`, not in a whole run. The
+table below gives the figures of the routed design. They come from ORFS on
+ihp-sg13g2 and from OpenSTA on its final database, with one Liberty corner
+per session, a 5 % derate and the flow's OpenRCX parasitics, whose single
+rule set is nominal, so the wires are not moved to their RC corners.
+
+| Figure | Value | Corner |
+|---|---|---|
+| worst setup slack (cmp to en_strobe) | 1.394 ns | slow, 1.08 V, 125 C |
+| worst hold slack (rst_n removal) | 0.110 ns | fast, 1.32 V, -40 C |
+| router, antenna and DRC violations | 0 | |
+| power at 160 MHz, default switching activity | 304.8 uW | typical, 1.2 V, 25 C |
+| standard cells, fill excluded | 125 cells, 2291.6 um2 | |
+
+The flip-flops take 79 % of this power and the clock tree 20 %. The
+efficiency row counts the transistor blocks only, and the controller runs in
+the loop through d_cosim, so this power is in no simulated figure.
+
 ## 3 Set-up and use
 
 Two commands do all the set-up on a fresh machine:
@@ -126,6 +145,7 @@ Two commands do all the set-up on a fresh machine:
 |---|---|
 | `make` | builds the controller's co-simulation library and the drawn cells, simulates the whole circuit at the typical corner (3.3 V, 1 mA) and prints each row with met or missed; it fails only when the run gave no figure or a row was not measured |
 | `make test` | what CI runs: the measurement tests, then `signoff run` on every configuration in `signoff/` |
+| `make flow-bench` | places and routes the controller from an empty folder (1.5 to 2 CPU-minutes, under 2 minutes of wall time) and prints its slack, violations, power and cell figures |
 
 `.ci/run` installs what these use and calls `make test`. At present the
 typical run stops with ngspice's "timestep too small" at 2.12 us, before its
@@ -134,7 +154,8 @@ says that the simulation gave no figure.
 
 The project needs these tools on PATH: ngspice 45 with XSPICE d_cosim,
 Verilator, Icarus Verilog, Magic, KLayout's Python module, Python 3 with
-pytest and NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
+pytest and NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD, Yosys with
+read_slang and OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`, the
 sign-off command. The last line that `signoff run` prints decides: only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending`.
@@ -148,6 +169,7 @@ The table below gives the layout of the repository.
 | `spice/` | one subcircuit per block, and the top level `hake_rail.spice` |
 | `rtl/` | the controller and its co-simulation wrapper |
 | `tb/` | the controller's self-checking bench and reset test |
+| `flow/` | the controller's ORFS settings, constraints, post-tree repair and its timing and report scripts |
 | `benches/` | ngspice benches, one per figure group, and the regulation bench's activity script |
 | `layout/` | Magic script of the drawn core (seg_switch, gate_driver, comparator) and its GDS post-step |
 | `signoff/` | the sign-off configuration of the macro (its parts under `signoff/parts/`), the analog configurations of the drawn cells, the locked limits and the pending list |
