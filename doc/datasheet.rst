@@ -1,0 +1,455 @@
+=====================================
+hake-rail datasheet
+=====================================
+
+hake-rail is a 2:1 switched-capacitor step-down hard macro for IHP SG13G2.
+It makes a switchable 1.2 V rail for loads of up to 2 mA from a 2.7 to
+3.6 V supply over -40 to 125 C, with a power-down input and a defined
+wake-up. The output is regulated by ordered-sequential switching with a
+clocked comparator, and the flying and output capacitors are on chip.
+
+1. Function
+===========
+
+1.1 Block diagram
+-----------------
+
+The power stage is a series-parallel 2:1 cell. S1 (hv PMOS) connects VIN to
+the top plate of the 300 pF flying capacitor (CFLY), and the segmented
+switch S2 connects its bottom plate to VOUT in phase 1. In phase 2, S3
+connects the top plate to VOUT and S4 the bottom plate to VSS. VOUT carries
+2 nF of MIM capacitance (COUT).
+
+::
+
+   VIN ──S1 (p: wake, small, large)── TOP
+                                       │ CFLY 300 pF
+   BOT ──S2 segments 1:2:5 (n)──┬──── VOUT ──┬── COUT 2 nF
+   BOT ──S4 (n: small, large)── VSS          ├── divider 3:4 ── VFB ──> comparator <── VREF filter <── VREF
+   TOP ──S3 (n: small, large)── VOUT         └── load
+   CLK ─> pd_block (clock stop, synchronised release, strobe gate) ─> phase_gen (PH1, PH2)
+          controller ─> enables ─> gating by PH1, PH2 ─> level shifters ─> gate drivers ─> S1 to S4
+   PD  ─> pd_block: reset, VOUT discharge; the VDD-good detector forces every level shifter off
+
+The control runs from VDD. The controller is synthesisable SystemVerilog
+and the remaining blocks are transistor circuits. Ten level shifters carry
+the switch enables to the VIN domain, where gate drivers sized at one unit
+per 300 fF of gate drive the switches. The S1 gates swing from VIN to 0 V,
+the S3 gates from VOUT to VIN and the S2 and S4 gates from 0 V to VIN.
+
+1.2 Regulation
+--------------
+
+The feedback divider gives VFB = 0.75 VOUT, and the comparator compares VFB
+with the filtered VREF, so VOUT is regulated to VREF / 0.75 (1.2 V for a
+0.9 V reference). A switching period of 50 ns at a 160 MHz clock holds two
+phases of four 6.25 ns slots. Slot 0 of each phase is a non-overlap slot in
+which no switch conducts. Phase 1 conducts in slots 1 to 3 through S1 and
+the segments of S2, and phase 2 in slots 5 to 7 through S3 and S4.
+
+The comparator strobes mid-slot on the falling clock edge. A phase whose
+non-overlap slot finds VOUT above the threshold is skipped. A conducting
+phase stops at the first slot edge after VOUT has crossed the threshold
+(hold-off). In phase 1 the segments join one per slot: segment 1 in slot 1,
+segment 2 in slot 2 and segment 5 in slot 3, so the switch resistance falls
+as the load rises. Phase 2 always starts on the small parts of S3 and S4.
+
+The large parts of S1, S3 and S4 join only in continuous conduction, when
+the two phases before both ran to their last slot, and in phase 2 only from
+slot 2. After a release they stay out until VOUT has crossed the threshold
+once, or until the small parts alone have run 16 phases to their last slot
+after the wake-up window.
+
+The comparator is strobed only in the non-overlap slots and in those slots
+of a conducting phase whose decision the controller uses. One NOR gate
+applies the strobe enable to the clock, and a latch passes the decision to
+the controller only while the comparator evaluates.
+
+1.3 Power-down and wake-up
+--------------------------
+
+PD high stops the clock at the pin, resets the controller and the phase
+generator at once, opens every switch and discharges VOUT through a
+300 ohm resistor. PD low releases the reset after two clock edges. The
+first 40 periods after release form the wake-up window, in which phase 1
+uses only the ballasted wake part of S1 and segment 1, which limits the
+in-rush from VIN. A VDD-good detector in the VIN domain forces every level
+shifter off while VDD is below its trip point, and resets the logic. Section
+5 gives the timing.
+
+2. Pins
+=======
+
+The table below lists the pins of the macro, in the order of the
+subcircuit ``hake_rail`` in ``spice/hake_rail.spice``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 10 68
+
+   * - Pin
+     - Direction
+     - Domain
+     - Description
+   * - VIN
+     - supply
+     - VIN
+     - Converter supply, 2.7 to 3.6 V. Feeds S1, the gate drivers, the
+       level shifters and the VDD-good detector, with 100 pF of on-chip
+       decoupling.
+   * - VDD
+     - supply
+     - VDD
+     - 1.2 V control rail for the controller, phase generator, comparator
+       and enable gating.
+   * - VSS
+     - supply
+     - both
+     - Ground of both domains.
+   * - VOUT
+     - output
+     - VOUT
+     - Regulated output, 1.2 V for loads of 0.1 to 2 mA, with 2 nF on
+       chip. Discharged to VSS in power-down.
+   * - CLK
+     - input
+     - VDD
+     - 160 MHz clock. Must run for the release from power-down and during
+       regulation.
+   * - PD
+     - input
+     - VDD
+     - Power-down, active high. Stops the clock, resets the control,
+       opens every switch and discharges VOUT.
+   * - VREF
+     - input
+     - analog
+     - 0.9 V reference, loaded only by the on-chip filter (56 kohm and
+       2.3 pF to VSS).
+
+3. Operating conditions
+=======================
+
+The table below gives the conditions over which the limits of section 4
+apply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+   * - VIN
+     - 2.7
+     - 3.3
+     - 3.6
+     - V
+   * - VDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 25
+     - 125
+     - C
+   * - CLK frequency
+     -
+     - 160
+     -
+     - MHz
+   * - VREF
+     -
+     - 0.9
+     -
+     - V
+   * - Load current
+     - 0.1
+     -
+     - 2
+     - mA
+
+Every row is simulated at the corners below, which pair the MOS corner with
+the passive (res, cap and hbt) corner and the supply given. A row may name
+its own VIN points or fewer corners, as section 4 states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 24 18
+
+   * - Corner
+     - MOS
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+     - VIN
+   * - tt
+     - tt
+     - 1.2 V
+     - 25 C
+     - typical
+     - 3.3 V
+   * - ss_hot
+     - ss
+     - 1.08 V
+     - 125 C
+     - wcs
+     - 2.7 V
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+     - 2.7 V
+   * - ff_cold
+     - ff
+     - 1.32 V
+     - -40 C
+     - bcs
+     - 3.6 V
+
+The crossings of these ranges (ss at -40 C with VIN at 3.6 V, ff at 125 C
+with VIN at 2.7 V, and each MOS corner against the opposite passive corner)
+were run on the block benches alone, outside CI. ``doc/design_notes.rst``
+section 6 gives those runs.
+
+4. Electrical characteristics
+=============================
+
+The figures below come from the runs in the following table. Every
+full-circuit figure is from the schematic: transistor netlists in ngspice
+with the controller in the loop through d_cosim and Verilator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Run
+     - What was run
+   * - CI
+     - The last whole CI run (``bash .ci/run`` on a clean clone, 8 cores,
+       74 minutes of wall time, 562 CPU-minutes), which ended SIGNOFF FAIL.
+       Its table is in ``README.md``.
+   * - WK
+     - One wake-up run at tt, 3.3 V (section 5).
+   * - NL
+     - A hand run of the no-load bench that stopped at 14.2 us, with the
+       previous comparator (``doc/design_notes.rst`` 4.9).
+   * - LY
+     - ``signoff run`` on the three layout configurations (section 8).
+
+The table below holds every row of ``signoff/hake_rail.limits.toml`` and
+the project's rows of ``signoff/hake_rail.toml``, one line each. A row
+whose runs stopped with "timestep too small" is unmet until it has a figure
+at every point, and its best figure is given.
+
+.. csv-table::
+   :header: "Row", "Condition", "Limit", "Figures", "Status", "Run", "Source"
+   :widths: 12, 22, 11, 27, 10, 6, 12
+
+   "function_tt", "VOUT average, 3.3 V, 1 mA, tt", "1.152 to 1.248 V", "no figure, the run stopped at 2.12 us", "unmet", "CI", "schematic"
+   "function", "VOUT average, 3.3 V, 1 mA, every corner", "1.152 to 1.248 V", "best 1.198 V at ss_hot, the other three corners stopped", "unmet", "CI", "schematic"
+   "vout_avg", "VOUT average, 0.1 to 2 mA, 2.7 to 3.6 V", "1.152 to 1.248 V", "worst 1.147 V at ss_hot, 2.7 V, 2 mA, the other 13 points 1.181 to 1.225 V, ss_cold at 2.7 V stopped", "unmet", "CI", "schematic"
+   "vout_mismatch", "as vout_avg, 5 samples at tt", "1.152 to 1.248 V", "1.189 to 1.214 V in 14 of 20 runs, 6 stopped at 2.7 V", "unmet", "CI", "schematic"
+   "ripple", "VOUT peak-to-peak, 0.1 and 2 mA", "at most 40 mV", "worst 72.8 mV at ff_cold, 3.6 V, 2 mA, best 3.2 mV at ss_hot, 2.7 V, 0.1 mA", "unmet", "CI", "schematic"
+   "efficiency", "3.3 V, 1 mA, VIN and VDD power", "at least 55 %", "best 57.0 % at ss_hot with the stored energy taken out, the other three corners stopped", "unmet", "CI", "schematic"
+   "wakeup_time", "release to VOUT within 4 %, 1 mA", "at most 10 us", "worst 2.74 us, best 2.03 us, ff_cold at 3.6 V stopped", "unmet", "CI", "schematic"
+   "inrush_peak", "peak VIN current in wake-up", "at most 25 mA", "worst 24.0 mA, best 11.2 mA, ff_cold at 3.6 V stopped", "unmet", "CI", "schematic"
+   "powerdown_current", "ff_cold, 125 C, 3.6 V", "at most 5 uA", "4.43 uA", "met", "CI", "schematic"
+   "noload_current", "enabled, no load, tt, 3.3 V", "at most 100 uA", "108.8 uA over one refresh cycle, not in the CI run", "unmet", "NL", "schematic"
+   "comparator_offset", "mean and 3 sigma, 30 samples at tt", "-5 to 5 mV", "-13.19 to 12.14 mV", "unmet", "CI", "schematic"
+   "model_agreement", "model against transistors, 3.3 V, 1 mA", "at most 4 pts", "not built in the run named", "not built", "CI", "model"
+   "logic_bench", "self-checking controller bench", "0 failures", "0", "met", "CI", "RTL"
+   "logic_reset", "unknown outputs after reset", "0", "0", "met", "CI", "RTL"
+   "flow_setup_slack", "routed controller, slow corner, 5 % derate", "at least 0 ns", "not built in the run named", "not built", "CI", "routed"
+   "flow_hold_slack", "routed controller, fast corner, 5 % derate", "at least 0 ns", "not built in the run named", "not built", "CI", "routed"
+   "flow_violations", "routed controller, router and DRC", "0", "not built in the run named", "not built", "CI", "routed"
+   "undershoot", "0.1 to 2 mA step, 100 ns edge (stretch)", "at most 50 mV", "not measured, the load-step bench is left out of the CI run", "stretch", "CI", "schematic"
+   "efficiency_light", "model, 0.1 mA, 3.3 V (stretch)", "at least 50 %", "not built in the run named", "not built", "CI", "model"
+   "powerdown_discharge", "PD in a conducting phase to VOUT below 50 mV", "at most 5 us", "2.40 us at ff_cold, 125 C, 3.6 V", "met", "CI", "schematic"
+   "powerseq_overlap", "S1 and S3 gates on together, supply ramps", "0 ns", "worst 8.83 ns at ff_cold, best 0 ns at ss_cold", "unmet", "CI", "schematic"
+   "powerseq_current", "VIN and VDD current after the ramps", "at most 1000 uA", "worst 6.71 uA at ff_cold, best 5.45 uA", "met", "CI", "schematic"
+   "powerseq_vout", "largest VOUT during the ramps", "at most 1.32 V", "worst 2.03 mV at ff_cold, best 0.62 mV", "met", "CI", "schematic"
+   "vout_avg_3v6_light", "VOUT average, 3.6 V, 0.1 mA", "1.152 to 1.248 V", "1.204 to 1.225 V, row added after the run", "met", "CI", "schematic"
+   "vout_avg_3v6_full", "VOUT average, 3.6 V, 2 mA", "1.152 to 1.248 V", "1.191 to 1.200 V, row added after the run", "met", "CI", "schematic"
+   "vout_mismatch_3v6_light", "as above, 5 samples", "1.152 to 1.248 V", "within 1.189 to 1.214 V, row added after the run", "met", "CI", "schematic"
+   "vout_mismatch_3v6_full", "as above, 5 samples", "1.152 to 1.248 V", "within 1.189 to 1.214 V, row added after the run", "met", "CI", "schematic"
+   "ripple_3v6_light", "VOUT peak-to-peak, 3.6 V, 0.1 mA", "at most 40 mV", "worst 16.2 mV at tt, best 9.4 mV, row added after the run", "met", "CI", "schematic"
+   "wakeup_time_2v7", "as wakeup_time, 2.7 V", "at most 10 us", "within 2.03 to 2.74 us, row added after the run", "met", "CI", "schematic"
+   "inrush_peak_2v7", "as inrush_peak, 2.7 V", "at most 25 mA", "within 11.2 to 24.0 mA, row added after the run", "met", "CI", "schematic"
+   "comparator_decision", "CLK to OUT for +1 and -1 mV", "at most 1 ns", "worst 0.688 ns at ss_cold, best 0.257 ns", "met", "CI", "schematic"
+   "comparator_power", "VDD current at 160 MHz, tt", "at most 50 uA", "78.4 uA", "unmet", "CI", "schematic"
+   "level_shifter_delay", "both edges and outputs", "at most 1.5 ns", "worst 1.089 ns at ss_hot, 3.6 V, best 0.366 ns", "met", "CI", "schematic"
+   "level_shifter_delay_mismatch", "5 samples at tt", "at most 1.5 ns", "worst 0.649 ns, best 0.581 ns", "met", "CI", "schematic"
+   "level_shifter_static", "IN held high or low", "at most 100 nA", "worst 2.91 nA at ss_hot, best 0.107 nA", "met", "CI", "schematic"
+   "command_path", "enable gate to 125 um segment", "at most 2 ns", "worst 1.894 ns at ss_hot, 2.7 V, best 0.717 ns", "met", "CI", "schematic"
+   "cosim_overlap", "phase-1 and phase-2 enables together", "0 ns", "not measured, the bench had the old port list", "unmet", "CI", "schematic"
+
+The rows ending in ``_3v6_light``, ``_3v6_full`` and ``_2v7`` were added
+after the CI run, and their figures are that run's figures at the same
+points. The mismatch and wake-up figures of that run are known only as a
+range over all points, which is given. The efficiency of 57.0 % was taken
+from that run's raw file after the stored energy was taken out of the
+window (64.0 % as the run printed it). The co-simulation bench with the
+present port list gave 0 ns of overlap at all four corners in ``signoff
+sim``.
+
+5. Power-down and wake-up timing
+================================
+
+PD is taken into the VDD domain without a synchroniser. Its rising edge
+stops the clock at the pin through one static gate, clears the controller,
+the phase generator and the two-flop release synchroniser at once, and
+turns on the VOUT discharge (a 40 um hv NMOS with a 300 ohm rppd). Every
+enable is gated by PH1 or PH2, so a switch that conducts when PD rises
+opens within one gate delay of the reset.
+
+After PD falls, the reset is released at the second rising clock edge, and
+the controller and the phase generator leave reset on the same edge. The
+first 40 periods (2 us) form the wake-up window, in which phase 1 conducts
+through the 20 um wake part of S1 with its ballast and through segment 1
+alone, and phase 2 through the small parts of S3 and S4. The S1 small part
+and segments 2 and 5 join after the window, and the large parts once the
+rules of 1.2 allow them. The comparator decides every phase from the first
+slot after release, so the phases stop once VOUT is above its threshold.
+
+The table below gives the timing figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quantity
+     - Figure
+     - Limit
+     - Run
+   * - PD rising to VOUT below 50 mV, no load, ff_cold, 125 C, 3.6 V
+     - 2.40 us
+     - at most 5 us
+     - CI
+   * - PD falling to VOUT within 4 %, 1 mA load
+     - 2.03 to 2.74 us
+     - at most 10 us
+     - CI
+   * - the same at tt, 3.3 V
+     - 2.14 us
+     -
+     - WK
+   * - peak VIN pin current during wake-up
+     - 11.2 to 24.0 mA
+     - at most 25 mA
+     - CI
+   * - the same at tt, 3.3 V
+     - 11.6 mA
+     -
+     - WK
+   * - VIN and VDD current in power-down, ff_cold, 125 C, 3.6 V
+     - 4.43 uA
+     - at most 5 uA
+     - CI
+
+The figure below shows the wake-up run WK. It is one full-circuit run of
+the ``wakeup`` bench from the schematic at tt, 3.3 V and 25 C, under a
+1.2 kohm load (1 mA at 1.2 V), with VIN fed through the bond wire (1 nH,
+0.5 ohm) from a 100 nF bypass. The deck was the bench's own with one
+``write`` line added for the raw file, run by ``signoff sim`` from a scratch
+configuration, and took 12.6 CPU-minutes. The run stops once VOUT passes
+1.16 V, at 2.20 us. The red line marks the lower edge of the 4 % band
+(1.152 V). VOUT rises to 1.00 V through the wake-up window, which ends near
+2.06 us, and the in-rush peak of 11.6 mA comes at 2.09 us, when the small
+part of S1 and segments 2 and 5 first join. The pin current goes negative
+while the bond wire rings against the on-chip decoupling.
+``doc/plots/wakeup_plot.py`` draws it from the raw file.
+
+.. figure:: wakeup.png
+   :width: 100 %
+
+   PD, VOUT and VIN pin current at wake-up, run WK (schematic, tt, 3.3 V,
+   1 mA)
+
+The release needs VDD above the trip point of the VDD-good detector and a
+running clock. While VDD is below the trip point, every level shifter is
+held off and the logic is held in reset, whatever PD is.
+
+6. Controller power
+===================
+
+The routed controller's power is given by the flow run named in 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quantity
+     - Figure
+     - Corner
+     - Run
+   * - routed controller power at 160 MHz
+     - not built in the run named
+     -
+     -
+
+7. Efficiency and ripple curves
+===============================
+
+The efficiency and the ripple from 10 uA to 2 mA over supply and
+temperature are plotted in ``doc/sweep.png`` by ``make sweep``, which is not
+built in the run named.
+
+8. Layout of the drawn core
+===========================
+
+Three cells are drawn by ``layout/hake_core.tcl`` in Magic with its own
+SG13G2 device generators and the kit's ``sg13g2_nor2_1``, placed and wired
+in Tcl. ``make layout`` writes ``build/layout/CELL.gds``, and
+``layout/extblock.py`` adds the EXTBlock layer over each rppd. The
+switches and the driver are rows of multi-finger devices with their stripes
+strapped on Metal3. The comparator is one row mirrored about its latch,
+with the input pair split between the two ends and the NOR latch above a
+channel of Metal3 tracks. The power stage, the divider, the phase
+generator, the power-down block, the level shifters and the controller are
+not drawn yet.
+
+Each drawn cell has its own analog configuration
+(``signoff/seg_switch_layout.toml``, ``signoff/gate_driver_layout.toml``
+and ``signoff/comparator_layout.toml``), which runs DRC in the kit's KLayout
+deck, LVS, capacitance-only extraction and one row on the extracted netlist
+at tt, ss_hot and ff_cold. All three ended SIGNOFF PASS in the CI run. The
+table below gives their figures from the extracted layouts (run LY).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 58
+
+   * - Cell
+     - Area
+     - Wiring C
+     - Row on the extracted netlist
+   * - seg_switch
+     - 604 um2
+     - 81.8 fF
+     - BOT to VOUT, all segments on, 2.7 V, 2 mA: 14.5 to 38.5 ohm
+       (at most 40 ohm)
+   * - gate_driver
+     - 422 um2
+     - 42.7 fF
+     - edge into the 125 um segment: 0.25 to 0.38 ns (at most 1 ns)
+   * - comparator
+     - 1574 um2
+     - 125.1 fF
+     - decision for 1 mV: 0.55 ns at tt, 0.90 ns at ss_hot, 0.36 ns at
+       ff_cold (at most 1 ns)
+
+The full-circuit benches simulate the schematics of these cells, because
+Magic's extraction gives one device per finger and would add some 40 % to
+the time of every full-circuit run. The picture below is drawn by
+``layout/snapshot.py`` from the GDS of the three cells.
+
+.. figure:: core_layout.png
+   :width: 100 %
+
+   Drawn core, from left: seg_switch, gate_driver and comparator (layout)

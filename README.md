@@ -8,6 +8,8 @@ segments of width 1:2:5, and a clocked comparator adds them one per clock
 slot while VOUT is below its threshold, so the effective switch resistance
 falls as the load rises and the wake-up in-rush stays limited.
 
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+
 ## 1 Block diagram
 
 ```
