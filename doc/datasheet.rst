@@ -373,7 +373,10 @@ while the bond wire rings against the on-chip decoupling.
 
 The release needs VDD above the trip point of the VDD-good detector and a
 running clock. While VDD is below the trip point, every level shifter is
-held off and the logic is held in reset, whatever PD is.
+held off and the logic is held in reset, whatever PD is. Over the corners
+and the crossings of the ranges the rising trip lies between 0.74 and
+1.03 V and the falling trip between 0.60 and 0.91 V
+(``doc/design_notes.rst`` 6.2).
 
 6. Controller power
 ===================

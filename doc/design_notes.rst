@@ -403,7 +403,7 @@ finished after 27 CPU-minutes. The benches give a 1 ns print step, so the
 step is set by the truncation error alone.
 
 4.2 Floating stack nodes at -40 C
---------------------------------
+---------------------------------
 At ss_cold the operating point failed on the internal nodes of stacks whose
 devices are all off, which have almost no conductance to any rail at -40 C.
 The configuration adds ``rshunt=1e12``, 1 Tohm from every node to ground.
@@ -801,6 +801,9 @@ stripe order, and lp and ln now differ by less than 0.01 fF to every net.
 6. Crossings
 ============
 
+6.1 Level shifter and command path
+----------------------------------
+
 The level-shifter and command-path benches were run once outside CI at the
 crossings of the specification's ranges. Each run is a ``run.sp`` that
 ``signoff sim`` wrote for a configured corner, with its ``.lib`` and
@@ -858,5 +861,278 @@ Every crossing meets the rows (1.5 ns, 100 nA, 2 ns). The static current at
 ff and 125 C, 95 nA for one level shifter, is the closest, and ten level
 shifters take about 1 uA of the 5 uA power-down row. The level shifter has
 no passives, so its figures do not move with res and cap. Each run took 3
-to 6 CPU-seconds. The other blocks' benches were not run at the crossings.
-=======
+to 6 CPU-seconds.
+
+6.2 Power stage, divider, phase generator and power-down block
+--------------------------------------------------------------
+
+Each of these blocks has a short bench of its own, which drives it through
+source resistances with real edges and loads it with its next stage. The
+table below lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 36 28
+
+   * - Bench
+     - Block
+     - Figures
+     - Load
+   * - ``benches/stage_resistance.sp``
+     - power_stage
+     - resistance of each switch part at 2 mA, gates held through 350 ohm
+     - VOUT source behind 1 ohm
+   * - ``benches/divider_step.sp``
+     - divider
+     - VFB / VOUT, and the error of the VFB step 1 ns and 20 ns after a
+       60 mV VOUT step with a 100 ps edge, in percent of the step
+     - comparator in its reset half, 10 fF of wiring
+   * - ``benches/phase_overlap.sp``
+     - phase_gen
+     - PH1 and PH2 non-overlap at 160 MHz, both ways, and the lag of the
+       delayed PH2 that gates S3
+     - the enable gating of pd_block
+   * - ``benches/pd_trip.sp``
+     - pd_block
+     - VDD-good trip points on 10 us VDD ramps, and PD to VOUT below 50 mV
+       with no load
+     - ten level shifters on OFF, and the COUT of a power stage with every
+       switch off
+
+The four benches are in no configuration and were run by hand, with
+``signoff sim`` on a scratch configuration outside the repository that
+includes ``signoff/hake_rail.toml`` and adds the crossing corners (ss with
+bcs at -40 and 125 C, ff with wcs at -40 and 125 C, and ff with bcs at
+125 C). The power stage and the power-down block were run at 2.7 and 3.6 V
+in each, and the slow, cold and high-supply crossing is the configured
+ss_cold corner at 3.6 V. The configured corners were run as well for
+comparison. All figures are from the schematic.
+
+The table below gives the power stage at 2.7 V. At 3.6 V every part has a
+lower resistance than at 2.7 V in the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 10 10 10
+
+   * - Corner, VIN 2.7 V (ohm)
+     - S1 wake
+     - S1 small
+     - S1 large
+     - S3 small
+     - S3 large
+     - S4 small
+     - S4 large
+   * - ss, 125 C, wcs (ss_hot)
+     - 1117
+     - 156
+     - 14.4
+     - 88.4
+     - 11.8
+     - 55.5
+     - 9.26
+   * - ss, 125 C, bcs
+     - 1116
+     - 148
+     - 14.4
+     - 88.4
+     - 11.8
+     - 55.5
+     - 9.26
+   * - ss, -40 C, wcs (ss_cold)
+     - 818
+     - 127
+     - 10.6
+     - 47.6
+     - 6.90
+     - 28.9
+     - 4.89
+   * - ss, -40 C, bcs
+     - 790
+     - 119
+     - 10.6
+     - 47.6
+     - 6.90
+     - 28.9
+     - 4.89
+   * - ff, 125 C, wcs
+     - 814
+     - 125
+     - 10.3
+     - 56.5
+     - 8.56
+     - 47.6
+     - 7.99
+   * - ff, 125 C, bcs
+     - 784
+     - 117
+     - 10.3
+     - 56.5
+     - 8.56
+     - 47.6
+     - 7.99
+   * - ff, -40 C, wcs
+     - 495
+     - 102
+     - 7.30
+     - 30.2
+     - 4.76
+     - 25.0
+     - 4.24
+
+At ss, -40 C and 3.6 V the parts give 533, 116, 9.35, 16.6, 2.74, 25.2 and
+4.30 ohm. No crossing exceeds the configured ss_hot corner at 2.7 V, which
+stays the worst case of the output resistance. Only the wake and small S1
+parts carry an rppd ballast, so only they move with the resistor corner.
+The S3 small part gives 88 ohm at ss_hot against the 70 ohm in its comment,
+because its resistance rises with its 0.18 V drop at 2 mA. The same run at
+0.2 mA gives 69 ohm, and the large part, with a seventh of the drop, gives
+the 12 ohm of its comment at 2 mA.
+
+The table below gives the power-down block. The trip points do not move
+with the passive corner, since the detector holds no resistor, and the
+discharge does not move with VIN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Process, temperature
+     - Good, 2.7 V
+     - Bad, 2.7 V
+     - Good, 3.6 V
+     - Bad, 3.6 V
+     - Discharge, wcs
+     - Discharge, bcs
+   * - ss, -40 C
+     - 0.934 V
+     - 0.835 V
+     - 1.028 V
+     - 0.907 V
+     - 4.28 us
+     - 3.27 us
+   * - ss, 125 C
+     - 0.813 V
+     - 0.679 V
+     - 0.926 V
+     - 0.769 V
+     - 5.20 us
+     - 4.02 us
+   * - ff, -40 C
+     - 0.856 V
+     - 0.753 V
+     - 0.947 V
+     - 0.823 V
+     - 2.81 us
+     - 1.98 us
+   * - ff, 125 C
+     - 0.743 V
+     - 0.602 V
+     - 0.850 V
+     - 0.689 V
+     - 3.30 us
+     - 2.38 us
+
+At tt and 3.3 V the trip points are 0.931 and 0.801 V and the discharge
+takes 2.87 us. The rising trip reaches 1.028 V at ss, -40 C and 3.6 V, a
+crossing, which leaves 52 mV to the lowest VDD of 1.08 V and is the one
+point above the 0.82 to 0.95 V of 1.2. The detector lags its VDD ramp: a
+2 us ramp at tt gave a rising trip 37 mV higher than a 5 us ramp, so the
+bench ramps over 10 us.
+
+The falling trip comes down to 0.60 V at ff, 125 C and 2.7 V, below the
+VDD at which the level shifters switch within a slot. The level-shifter
+bench at that corner, with VDD set by ``--at``, gave no OUT edge at all with VDD at 0.62 V, 18.2 ns
+at 0.68 V and 1.65 ns at 0.80 V. At ss, -40 C and 3.6 V, where the falling
+trip is 0.907 V, OUT did not fall with VDD at 0.86 V and took 6.9 ns at
+0.90 V. A VDD that sags below about 0.8 V (ff, hot) or 0.95 V (ss, cold)
+but stays above the falling trip therefore leaves the switch timing to
+level shifters slower than a slot. This lies below the VDD range of the
+specification, and no row covers it. It joins the power-sequencing cases of
+1.6 to 1.8. Not fixed.
+
+The discharge takes 1.98 to 5.20 us, the longest at ss, 125 C with wcs
+resistors, where the 300 ohm rppd is largest and the discharge NMOS has
+1.08 V of gate drive. At the crossings it takes 2.38 to 4.28 us. The
+``powerdown_discharge`` row holds 5 us at ff, 125 C and 3.6 V alone, where
+the bench gives 2.38 us against the 2.40 us of the full circuit, which also
+has the divider on VOUT and asserts PD inside a conducting phase.
+
+The table below gives the divider and the phase generator. Neither sees
+VIN, and the phase generator holds no resistor or capacitor, so its figures
+move only with the MOS corner and temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Process, temperature, passives
+     - VFB step error, 1 ns
+     - VFB step error, 20 ns
+     - PH1, PH2 non-overlap
+     - S3 lag
+   * - tt, 25 C, typical
+     - 0.40 %
+     - 0.28 %
+     - 6.252 ns
+     - 0.38 ns
+   * - ss, -40 C, wcs (ss_cold)
+     - 0.66 %
+     - 0.48 %
+     - 6.248 ns
+     - 0.49 ns
+   * - ss, -40 C, bcs
+     - 0.12 %
+     - 0.01 %
+     - 6.248 ns
+     - 0.49 ns
+   * - ss, 125 C, wcs (ss_hot)
+     - 0.66 %
+     - 0.60 %
+     - 6.257 ns
+     - 0.60 ns
+   * - ss, 125 C, bcs
+     - 0.12 %
+     - 0.14 %
+     - 6.257 ns
+     - 0.60 ns
+   * - ff, -40 C, wcs
+     - 0.61 %
+     - 0.45 %
+     - 6.254 ns
+     - 0.26 ns
+   * - ff, -40 C, bcs (ff_cold)
+     - 0.07 %
+     - -0.03 %
+     - 6.254 ns
+     - 0.26 ns
+   * - ff, 125 C, wcs
+     - 0.62 %
+     - 0.55 %
+     - 6.259 ns
+     - 0.35 ns
+   * - ff, 125 C, bcs
+     - 0.08 %
+     - 0.09 %
+     - 6.259 ns
+     - 0.35 ns
+
+The divider ratio is 0.7500 in every run. The step error follows the
+capacitor corner. The MIM capacitors are larger at wcs, so the comparator
+input, a MOS capacitance, is a smaller part of the bottom capacitance and
+VFB overshoots by 0.61 to 0.66 % of the step, against 0.07 to 0.12 % at
+bcs. At tt the error is 0.40 %, not the 0.1 % of 2.11, because the bottom
+capacitor was sized for the 83 fF input of the extracted comparator, and
+this bench loads the schematic comparator and the 10 fF wiring estimate.
+The error decays with the divider's time constant of about 130 ns. For a
+40 mV step of VOUT, 0.66 % is 0.2 mV at VFB, a fifth of the 1 mV that the
+comparator resolves. No crossing is worse than the configured ss corners.
+
+The phases never overlap. The non-overlap is one 6.25 ns slot within
+0.01 ns at every corner, because both decodes come from flops on the same
+clock edge. The delayed PH2 that gates S3 lags PH2 by 0.26 to 0.60 ns.
+
+Each pd_trip run took about 4 CPU-minutes, each divider_step and
+phase_overlap run under a minute and each stage_resistance run a few
+seconds. The runs above and the level-shifter runs at low VDD took about 90
+CPU-minutes together.
