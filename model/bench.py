@@ -1,0 +1,102 @@
+# ---------------------------------------------------------------------------
+# bench.py    command bench: block runs, model, full-circuit comparison
+# ---------------------------------------------------------------------------
+import argparse
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+from model.blocks import ROOT, SimulationError, figures, ngspice, run_blocks
+from model.hake_model import F_SW, operating_point, plate_loss, threshold
+
+REGULATION = ROOT / "benches" / "regulation.sp"
+INCLUDE = re.compile(r"(?im)^\.include\s+\$ROOT/(\S+)\s*$")
+SUPPLY_PARAM = re.compile(r"(?im)^\.param\s+(vin|vdd)\s*=.*$")
+POINT = {"vin": 3.3, "iload": 1e-3}
+LIGHT_LOAD = 1e-4
+
+
+# ---------------------------------------------------------------------------
+# Full circuit
+# ---------------------------------------------------------------------------
+
+def expand(text):
+    """Includes under $ROOT written out in place, and $ROOT made absolute."""
+    text = INCLUDE.sub(lambda found: expand((ROOT / found[1]).read_text()), text)
+    return text.replace("$ROOT", str(ROOT))
+
+
+def regulation_deck(header, netlist, iload):
+    """benches/regulation.sp as it stands, behind the corner's header and netlist."""
+    body = REGULATION.read_text().split("\n", 1)[1]
+    body = SUPPLY_PARAM.sub("", body)
+    body = re.sub(r"(?im)^\.param\s+iload\s*=.*$", f".param iload = {iload:g}", body)
+    return (f"* hake-rail model bench, full circuit at {iload * 1e3:g} mA\n"
+            f".include {header}\n.include {netlist}\n{expand(body)}")
+
+
+def transistor_run(folder, header, netlist, iload):
+    deck = Path(folder) / "regulation.sp"
+    deck.write_text(regulation_deck(header, netlist, iload))
+    log = ngspice(deck, limit_seconds=3600)
+    return figures(log, ["vout_avg", "efficiency_pct", "ripple_mv"], "full circuit")
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+
+def show(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="hake-rail model bench")
+    parser.add_argument("--transistors", action="store_true",
+                        help="compare with one full-circuit run at 3.3 V and 1 mA")
+    arguments = parser.parse_args()
+
+    folder = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vin = float(os.environ.get("SIGNOFF_VIN", POINT["vin"]))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    started = time.process_time()
+    blocks = run_blocks(folder, header, netlist)
+    for name, value in blocks.items():
+        show(name, value)
+
+    # model at the row's point and at light load
+    point = operating_point(blocks, vin, POINT["iload"], vdd)
+    light = operating_point(blocks, vin, LIGHT_LOAD, vdd)
+    show("model_phase1_share", point["shares"]["phase1"][0])
+    show("model_phase2_share", point["shares"]["phase2"][0])
+    for name in ("vout", "ripple_mv", "r_ssl_ohm", "r_fsl_ohm", "r_out_ohm"):
+        show(f"model_{name}", point[name])
+    for name, value in point["losses_uw"].items():
+        show(f"p_{name}_uw", value)
+    show("p_plates_full_uw", 1e6 * plate_loss(blocks, vin, threshold(blocks), F_SW))
+    show("eff_model_pct", point["efficiency_pct"])
+    show("eff_light_pct", light["efficiency_pct"])
+    show("ripple_light_mv", light["ripple_mv"])
+
+    if arguments.transistors:
+        if abs(vin - POINT["vin"]) > 1e-9:
+            raise SimulationError(f"the comparison is made at {POINT['vin']} V, not {vin} V")
+        transistors = transistor_run(folder, header, netlist, POINT["iload"])
+        show("eff_transistor_pct", transistors["efficiency_pct"])
+        show("vout_transistor", transistors["vout_avg"])
+        show("ripple_transistor_mv", transistors["ripple_mv"])
+        show("eff_error_pts", abs(point["efficiency_pct"] - transistors["efficiency_pct"]))
+    print(f"model bench took {time.process_time() - started:.1f} CPU-seconds in Python", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError, KeyError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,193 @@
+# ---------------------------------------------------------------------------
+# test_model.py    known answers for the converter model and its block runs
+# ---------------------------------------------------------------------------
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+
+from model import hake_model as model                     # noqa: E402
+from model.blocks import SimulationError, check_noise, figures, DECK_FIGURES  # noqa: E402
+
+
+def blocks(**changes):
+    """Block figures of a plain stage: 100 ohm in phase 1, 50 ohm in phase 2."""
+    figures = {name: 1e-9 for name in model.BLOCK_FIGURES}
+    figures.update(
+        r_s1_small_ohm=40.0, r_s1_large_ohm=1e9, r_seg1_ohm=60.0, r_seg12_ohm=60.0, r_seg125_ohm=60.0,
+        r_s3_small_ohm=20.0, r_s3_large_ohm=1e9, r_s4_small_ohm=30.0, r_s4_large_ohm=1e9,
+        c_fly_pf=300.0, c_out_pf=2000.0, c_bot_pf=1.5, c_top_pf=0.5, offset_mv=0.0,
+    )
+    figures.update(changes)
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# Output resistance
+# ---------------------------------------------------------------------------
+
+def test_ssl_is_one_over_four_c_f():
+    assert model.r_ssl(300e-12, 20e6) == pytest.approx(1 / (4 * 300e-12 * 20e6), rel=1e-9)
+    assert model.r_ssl(300e-12, 20e6) == pytest.approx(41.667, abs=0.001)
+
+
+def test_fsl_of_three_slot_phases():
+    # each phase conducts 3 of its 4 slots: R_FSL = 2/3 (R1 + R2)
+    resistance = model.output_resistance(blocks(), model.full_shares())
+    assert resistance["r_fsl"] == pytest.approx(2 / 3 * (100 + 50), rel=1e-9)
+    assert resistance["r_ssl"] == pytest.approx(41.667, abs=0.001)
+    assert resistance["r_out"] == pytest.approx(math.hypot(41.667, 100.0), abs=0.001)
+
+
+def shares(phase1, phase2):
+    return {"phase1": phase1, "phase2": phase2, "large1": [0.0] * 3, "large2": [0.0] * 3}
+
+
+def test_fsl_follows_the_slot_order():
+    # segment 1 alone conducts in slot 1, so only its resistance counts there
+    ordered = blocks(r_seg1_ohm=260.0, r_seg12_ohm=40.0, r_seg125_ohm=10.0)
+    swapped = blocks(r_seg1_ohm=10.0, r_seg12_ohm=40.0, r_seg125_ohm=260.0)
+    slot1 = shares([1.0, 0.0, 0.0], [1.0, 0.0, 0.0])
+    scale = model.T_SW / 4 / model.T_SLOT
+    assert model.output_resistance(ordered, slot1)["r_fsl"] == pytest.approx(scale * (300 + 50))
+    assert model.output_resistance(swapped, slot1)["r_fsl"] == pytest.approx(scale * (50 + 50))
+
+
+def test_skipped_phases_scale_both_limits():
+    full = model.output_resistance(blocks(), model.full_shares())
+    half = model.output_resistance(blocks(), shares([0.5] * 3, [0.5] * 3))
+    assert half["r_ssl"] == pytest.approx(2 * full["r_ssl"])
+    assert half["r_fsl"] == pytest.approx(2 * full["r_fsl"])
+
+
+@pytest.mark.parametrize("phase1, phase2", [([1.0, 0.5, 0.2], [0.3, 0.1, 0.0]), ([0.3, 0.1, 0.0], [1.0, 0.5, 0.2])])
+def test_events_and_strobes_follow_each_phase(phase1, phase2):
+    activity = model.part_activity(shares(phase1, phase2))
+    assert (activity["s1s"], activity["seg1"], activity["seg2"], activity["seg5"]) == tuple(phase1)[:1] * 2 + tuple(phase1)[1:]
+    assert activity["s3s"] == activity["s4s"] == phase2[0]
+    assert model.strobes_per_period(shares(phase1, phase2)) == pytest.approx(2 + 1.5 + 0.3 + 0.1)
+
+
+# ---------------------------------------------------------------------------
+# Losses and operating point
+# ---------------------------------------------------------------------------
+
+def test_bottom_plate_loss():
+    # 1.5 pF lifted by 1.2 V with charge paid at VIN/2, 20 MHz
+    assert model.bottom_plate_loss(1.5e-12, 3.3, 1.2, 20e6) == pytest.approx(59.4e-6, rel=1e-9)
+    assert model.top_plate_loss(0.5e-12, 3.3, 1.2, 20e6) == pytest.approx(0.5e-12 * 2.1**2 * 20e6, rel=1e-9)
+
+
+def test_regulated_point_holds_the_threshold():
+    point = model.operating_point(blocks(c_bot_pf=1e-9, c_top_pf=1e-9), 3.3, 1e-3)
+    assert point["vout"] == pytest.approx(1.2, abs=5e-3)
+    # with the block losses at nothing, only the conduction loss is left: 2 VOUT / VIN
+    assert point["efficiency_pct"] == pytest.approx(100 * 2 * point["vout"] / 3.3, abs=0.01)
+    # the output resistance agrees with the headroom the controller leaves
+    assert 1e-3 * point["r_out_ohm"] == pytest.approx(3.3 / 2 - point["vout"], rel=0.15)
+
+
+def test_offset_moves_the_threshold_up_and_down():
+    up = model.operating_point(blocks(offset_mv=3.0), 3.3, 1e-3)
+    down = model.operating_point(blocks(offset_mv=-3.0), 3.3, 1e-3)
+    assert up["vout"] - down["vout"] == pytest.approx(6e-3 / 0.75, abs=1e-3)
+
+
+def test_overload_runs_every_slot_and_drops_vout():
+    point = model.operating_point(blocks(), 2.7, 5e-3)
+    assert point["shares"]["phase1"] == pytest.approx([1.0] * 3)
+    assert point["shares"]["phase2"] == pytest.approx([1.0] * 3)
+    assert point["vout"] < 1.2 - 0.1
+
+
+def test_ripple_is_one_phase_of_charge():
+    # light load: single slot-1 packets; phase 2 (50 ohm) moves more than phase 1 (100 ohm)
+    point = model.operating_point(blocks(), 3.3, 1e-5)
+    assert point["ripple_mv"] > 0
+    assert point["ripple_mv"] < 1e3 * 3 * model.T_SLOT * 3.3 / 50 / 2e-9
+
+
+# ---------------------------------------------------------------------------
+# Block figures
+# ---------------------------------------------------------------------------
+
+def test_missing_block_figure_fails():
+    stage = blocks()
+    del stage["c_bot_pf"]
+    with pytest.raises(ValueError, match="c_bot_pf"):
+        model.operating_point(stage, 3.3, 1e-3)
+
+
+@pytest.mark.parametrize("value", [float("nan"), "1.5p", -1.5])
+def test_garbled_block_figure_fails(value):
+    with pytest.raises(ValueError, match="c_bot_pf"):
+        model.operating_point(blocks(c_bot_pf=value), 3.3, 1e-3)
+
+
+def test_block_log_known_answer():
+    log = (CASES / "model_switches_known.log").read_text()
+    found = figures(log, DECK_FIGURES["switches"], "switches")
+    assert found["r_seg1_ohm"] == pytest.approx(259.0)
+    assert found["r_s4_small_ohm"] == pytest.approx(31.0)
+
+
+@pytest.mark.parametrize("case", ["model_switches_missing.log", "model_switches_garbled.log"])
+def test_block_log_missing_or_garbled_fails(case):
+    with pytest.raises(SimulationError):
+        figures((CASES / case).read_text(), DECK_FIGURES["switches"], "switches")
+
+
+def test_stopped_full_circuit_fails():
+    with pytest.raises(SimulationError, match="(?i)timestep too small"):
+        figures((CASES / "model_regulation_stopped.log").read_text(), ["vout_avg"], "full circuit")
+
+
+def test_noise_known_answer():
+    log = (CASES / "model_noise_known.log").read_text()
+    check_noise(log)
+    assert figures(log, DECK_FIGURES["noise"], "noise")["noise_vout_uv"] == pytest.approx(80.4)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("model_noise_silent.log", "xrtop"),
+    ("model_noise_negative.log", "-3.1"),
+])
+def test_noise_without_resistors_or_negative_fails(case, message):
+    with pytest.raises(SimulationError, match=re.escape(message)):
+        check_noise((CASES / case).read_text())
+
+
+# ---------------------------------------------------------------------------
+# Node capacitance deck
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, bottom, top", [
+    ("model_nodes_known.cir", 1.5, 0.5),
+    ("model_nodes_swapped.cir", 0.5, 1.5),
+])
+def test_nodes_deck_known_answer(case, bottom, top, tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    deck = tmp_path / "deck.sp"
+    deck.write_text(f"* {case} through the nodes deck\n{(CASES / case).read_text()}\n"
+                    f"{(ROOT / 'model' / 'decks' / 'nodes.cir').read_text()}")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=300)
+    found = figures(done.stdout + done.stderr, DECK_FIGURES["nodes"], "nodes")
+    assert found["c_fly_pf"] == pytest.approx(300.0, rel=1e-3)
+    assert found["c_bot_pf"] == pytest.approx(bottom, rel=1e-2)
+    assert found["c_top_pf"] == pytest.approx(top, rel=1e-2)
+    assert found["c_out_pf"] == pytest.approx(2000.0, rel=1e-3)
+
+
+def test_full_circuit_log_known_answer():
+    log = (CASES / "model_regulation_known.log").read_text()
+    found = figures(log, ["vout_avg", "efficiency_pct", "ripple_mv"], "full circuit")
+    assert found == pytest.approx({"vout_avg": 1.197947, "efficiency_pct": 56.961433248, "ripple_mv": 24.898})
