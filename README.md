@@ -126,6 +126,7 @@ Two commands do all the set-up on a fresh machine:
 |---|---|
 | `make` | builds the controller's co-simulation library and the drawn cells, simulates the whole circuit at the typical corner (3.3 V, 1 mA) and prints each row with met or missed; it fails only when the run gave no figure or a row was not measured |
 | `make test` | what CI runs: the measurement tests, then `signoff run` on every configuration in `signoff/` |
+| `make sweep` | model efficiency and ripple from 10 uA to 2 mA at 2.7, 3.3 and 3.6 V and -40, 25 and 125 C, with two full-circuit runs for comparison, into `doc/sweep.csv` and `doc/sweep.png` |
 
 `.ci/run` installs what these use and calls `make test`. At present the
 typical run stops with ngspice's "timestep too small" at 2.12 us, before its
@@ -134,8 +135,8 @@ says that the simulation gave no figure.
 
 The project needs these tools on PATH: ngspice 45 with XSPICE d_cosim,
 Verilator, Icarus Verilog, Magic, KLayout's Python module, Python 3 with
-pytest and NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
-sign-off command. The last line that `signoff run` prints decides: only
+pytest, NumPy and Matplotlib, the IHP SG13G2 kit under `$PDK_ROOT`, and
+`signoff`, the sign-off command. The last line that `signoff run` prints decides: only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending`.
 
@@ -149,6 +150,7 @@ The table below gives the layout of the repository.
 | `rtl/` | the controller and its co-simulation wrapper |
 | `tb/` | the controller's self-checking bench and reset test |
 | `benches/` | ngspice benches, one per figure group, and the regulation bench's activity script |
+| `model/` | Python model of the converter, its block decks and command bench, and the sweep script |
 | `layout/` | Magic script of the drawn core (seg_switch, gate_driver, comparator) and its GDS post-step |
 | `signoff/` | the sign-off configuration of the macro (its parts under `signoff/parts/`), the analog configurations of the drawn cells, the locked limits and the pending list |
 | `tests/` | known-answer tests of the benches' measurements, and planted faults |
