@@ -488,6 +488,8 @@ machine, from the runs named beside it.
    level_shifter         4 s          one corner
    command_path          4 s          one corner
    noload (by hand)      100 min      24 us, not in the CI run
+   model                 11 to 15 min one corner, full circuit at 3.3 V, 1 mA
+   model_blocks          1.2 min      six block decks and the model, one corner
    ===================== ============ ==========================================
 
 The whole CI run of this configuration took 562 CPU-minutes and 74 minutes
@@ -860,3 +862,134 @@ shifters take about 1 uA of the 5 uA power-down row. The level shifter has
 no passives, so its figures do not move with res and cap. Each run took 3
 to 6 CPU-seconds. The other blocks' benches were not run at the crossings.
 =======
+
+7. Model
+========
+
+The model (``model/hake_model.py``) takes its figures from six short block
+decks (``model/decks``), run through the corner's netlist by the command
+benches ``model`` and ``model_blocks``. It runs the controller's rules slot
+by slot on the RC charge of each slot's path, with segment 1 alone behind
+its ballast in slot 1, segments 1 and 2 in slot 2 and all three in slot 3,
+and the large parts only in continuous conduction. The shares of periods
+in which each slot conducts give R_FSL, the conducting phases give R_SSL,
+and the two are combined in quadrature. The losses are conduction, the
+TOP and BOT parasitics of CFLY, the gate drive of each part per conducting
+phase (level shifter, driver and gate, VIN and VDD charge), the
+control-rail current with one strobe charge per enabled strobe, the divider
+and the VDD-good detector. The ripple is the largest charge of one phase
+over COUT. The table below gives the block figures at 3.3 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - S1 small with ballast, S1 large
+     - 105.5, 8.4 ohm
+     - 140.9, 12.8 ohm
+   * - S3 small, S3 large
+     - 23.0, 3.8 ohm
+     - 36.4, 6.0 ohm
+   * - S4 small, S4 large
+     - 30.9, 5.3 ohm
+     - 46.8, 8.0 ohm
+   * - segment 1 with ballast, 1 + 2, 1 + 2 + 5
+     - 259, 38.7, 12.3 ohm
+     - 359, 60.0, 19.4 ohm
+   * - VIN charge per cycle: S1, S3, S4 small; segments 1, 2, 5
+     - 1.98, 1.13, 1.78; 1.39, 1.49, 1.83 pC
+     - 1.96, 1.14, 1.76; 1.38, 1.49, 1.80 pC
+   * - VIN charge per cycle: S1, S3, S4 large
+     - 9.35, 4.45, 7.35 pC
+     - 9.13, 4.32, 7.16 pC
+   * - CFLY, COUT
+     - 300.2, 2001 pF
+     - 330.3, 2202 pF
+   * - BOT and TOP capacitance, plates apart
+     - 1.76, 0.53 pF
+     - 1.91, 0.54 pF
+   * - VDD current of the clocked blocks, charge of one strobe
+     - 42.8 uA, 0.445 pC
+     - 36.9 uA, 0.424 pC
+   * - comparator offset without mismatch, noise at VOUT
+     - -0.002 mV, 80 uV
+     - -0.017 mV, 89 uV
+
+7.1 Every phase at slot 1 first
+-------------------------------
+The first model let every phase conduct slot 1 before any phase reached
+slot 2. At tt, 3.3 V, 1 mA it had every phase conducting, 430 uW of gate
+drive and 51.8 % efficiency, and 51.3 % at ss_hot, where the transistors
+give 57.0 %. The controller's rules run slot by slot show a different
+pattern: slot 1 of phase 1 (364 ohm at tt) moves too little charge to lift
+VOUT past the threshold, so phase 1 runs to slot 2 or 3 once it starts, and
+fewer phases start. At tt, 3.3 V, 1 mA phase 1 conducts in 62 % of the
+periods and phase 2 in 50 %, and the gate drive falls to 345 uW. The model
+now runs the rules slot by slot, which gives 55.4 % at tt.
+
+7.2 Gate drive at light load
+----------------------------
+A level shifter and a driver unit draw about 1.2 pC from VIN per cycle
+before any gate is charged: the 25 um segment 1 costs 1.39 pC in all. At
+3.3 V, 1 mA the gate drive (345 uW at tt) is the largest loss after
+conduction (446 uW), ahead of the control rail (106 uW) and the CFLY
+parasitics (65 uW). At 0.1 mA the gate drive and the control rail make up
+177 of 256 uW of loss, and the model gives 32.0 % against the 50 % stretch
+row.
+
+7.3 Noise at the latch nodes
+----------------------------
+ngspice has no periodic noise analysis, so the estimate comes from .noise
+at an operating point with the comparator evaluating (CLK high) and both
+inputs at 0.9 V. With the latch nodes as output, the input-referred
+spectrum fell from 18 uV/sqrt(Hz) at 10 kHz to 12 nV/sqrt(Hz) at 10 GHz
+and gave 8.6 mV rms between 1 MHz and 1 GHz: at the balanced point the
+latch is regenerative, not an amplifier, and the figure has no meaning.
+The estimate is therefore taken at the comparator's input (VFB - VREF),
+where the divider and the reference filter set the noise and their
+capacitors bound its band: 57.8 uV rms there at tt, 80 uV referred to
+VOUT. Every rppd of the divider and the filter contributes in that run,
+no device gives negative or undefined noise (the comparator has no hv
+device), and the run uses Sparse, because KLU breaks .noise. The noise of
+the input pair and latch themselves is not in the estimate.
+
+7.4 Model against the transistors
+---------------------------------
+The ``model`` bench compares the model with one full-circuit run of the
+regulation deck at 3.3 V and 1 mA at each corner. The table below gives
+the runs made so far (``signoff sim signoff/hake_rail.toml model``), all
+on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model
+     - Transistors
+     - Difference
+     - VOUT, model / transistors
+     - Ripple, model / transistors
+   * - ss_hot
+     - 54.1 %
+     - 57.0 %
+     - 2.9 pts
+     - 1.199 / 1.198 V
+     - 27.7 / 24.9 mV
+   * - tt
+     - 55.4 %
+     - stopped at 2.12 us
+     - not measured
+     - 1.202 V / none
+     - 32.7 mV / none
+
+The model is low by 2.9 points at ss_hot. Its control-rail power there is
+93.3 uW against 100.5 uW in the full circuit, so the difference lies on the
+VIN side. The full circuit's four-period window is not a steady state: the
+regulation activity script, run on that run's raw file, finds one
+conducting phase 1 and three phase 2 in it, where the model has phase 1 in
+68 % and phase 2 in 70 % of the periods, and the capacitors gave up 46 nJ
+over the window (230 uW, taken out by the bench as note 1.10 describes).
+The full circuit at tt stops where the regulation bench stops (note 4.5),
+and the bench then fails.
