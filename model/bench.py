@@ -5,7 +5,6 @@ import argparse
 import os
 import re
 import sys
-import time
 from pathlib import Path
 
 from model.blocks import ROOT, SimulationError, figures, ngspice, run_blocks
@@ -64,7 +63,6 @@ def main():
     vin = float(os.environ.get("SIGNOFF_VIN", POINT["vin"]))
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    started = time.process_time()
     blocks = run_blocks(folder, header, netlist)
     for name, value in blocks.items():
         show(name, value)
@@ -91,7 +89,6 @@ def main():
         show("vout_transistor", transistors["vout_avg"])
         show("ripple_transistor_mv", transistors["ripple_mv"])
         show("eff_error_pts", abs(point["efficiency_pct"] - transistors["efficiency_pct"]))
-    print(f"model bench took {time.process_time() - started:.1f} CPU-seconds in Python", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -191,3 +191,13 @@ def test_full_circuit_log_known_answer():
     log = (CASES / "model_regulation_known.log").read_text()
     found = figures(log, ["vout_avg", "efficiency_pct", "ripple_mv"], "full circuit")
     assert found == pytest.approx({"vout_avg": 1.197947, "efficiency_pct": 56.961433248, "ripple_mv": 24.898})
+
+
+def test_full_circuit_deck_is_the_regulation_bench():
+    from model.bench import regulation_deck
+    deck = regulation_deck("/run/header.spice", "/run/cells.spice", 1e-3)
+    assert deck.splitlines()[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert "$ROOT" not in deck and ".subckt hake_rail " in deck and ".subckt controller_cosim " in deck
+    assert not re.search(r"(?im)^\.param\s+(vin|vdd)\s*=", deck)
+    assert re.search(r"(?im)^\.param iload = 0\.001$", deck)
+    assert "let efficiency_pct" in deck and "tran 1n $&t_end" in deck
