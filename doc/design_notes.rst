@@ -868,7 +868,7 @@ to 6 CPU-seconds. The other blocks' benches were not run at the crossings.
 
 The model (``model/hake_model.py``) takes its figures from six short block
 decks (``model/decks``), run through the corner's netlist by the command
-benches ``model`` and ``model_blocks``. It runs the controller's rules slot
+benches ``model`` and ``model_blocks``, and reads the schematic only. It runs the controller's rules slot
 by slot on the RC charge of each slot's path, with segment 1 alone behind
 its ballast in slot 1, segments 1 and 2 in slot 2 and all three in slot 3,
 and the large parts only in continuous conduction. The shares of periods
@@ -911,8 +911,8 @@ over COUT. The table below gives the block figures at 3.3 V.
      - 1.76, 0.53 pF
      - 1.91, 0.54 pF
    * - VDD current of the clocked blocks, charge of one strobe
-     - 42.8 uA, 0.445 pC
-     - 36.9 uA, 0.424 pC
+     - 42.2 uA, 0.445 pC
+     - 36.7 uA, 0.432 pC
    * - comparator offset without mismatch, noise at VOUT
      - -0.002 mV, 80 uV
      - -0.017 mV, 89 uV
@@ -931,12 +931,13 @@ now runs the rules slot by slot, which gives 55.4 % at tt.
 
 7.2 Gate drive at light load
 ----------------------------
-A level shifter and a driver unit draw about 1.2 pC from VIN per cycle
-before any gate is charged: the 25 um segment 1 costs 1.39 pC in all. At
+The level shifter and the driver, not the gate, set the charge of a
+cycle: segment 1 (25 um) costs 1.39 pC from VIN and segment 5 (125 um)
+1.83 pC, each with its own level shifter and driver unit. At
 3.3 V, 1 mA the gate drive (345 uW at tt) is the largest loss after
-conduction (446 uW), ahead of the control rail (106 uW) and the CFLY
+conduction (446 uW), ahead of the control rail (105 uW) and the CFLY
 parasitics (65 uW). At 0.1 mA the gate drive and the control rail make up
-177 of 256 uW of loss, and the model gives 32.0 % against the 50 % stretch
+169 of 246 uW of loss, and the model gives 32.8 % against the 50 % stretch
 row.
 
 7.3 Noise at the latch nodes
@@ -958,38 +959,90 @@ the input pair and latch themselves is not in the estimate.
 7.4 Model against the transistors
 ---------------------------------
 The ``model`` bench compares the model with one full-circuit run of the
-regulation deck at 3.3 V and 1 mA at each corner. The table below gives
-the runs made so far (``signoff sim signoff/hake_rail.toml model``), all
-on the schematic.
+regulation deck at 3.3 V and 1 mA at each corner, and ``make sweep`` adds
+two regulation runs at tt. The table below gives the runs made so far, all
+on the schematic (``signoff sim signoff/hake_rail.toml model`` at tt and
+ss_hot, and the two regulation runs of ``make sweep``).
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Corner, load
      - Model
-     - Transistors
-     - Difference
-     - VOUT, model / transistors
-     - Ripple, model / transistors
-   * - ss_hot
+     - Full circuit
+     - Phases 1 and 2 in the window
+     - Ripple, model / full circuit
+   * - ss_hot, 1 mA
      - 54.1 %
      - 57.0 %
-     - 2.9 pts
-     - 1.199 / 1.198 V
+     - 1 and 3
      - 27.7 / 24.9 mV
-   * - tt
+   * - tt, 1 mA
      - 55.4 %
      - stopped at 2.12 us
-     - not measured
-     - 1.202 V / none
+     - none
      - 32.7 mV / none
+   * - tt, 0.1 mA
+     - 32.8 %
+     - 25.6 %
+     - 2 and 0
+     - 10.9 / 15.3 mV
+   * - tt, 2 mA
+     - 58.8 %
+     - 52.6 %
+     - 2 and 4, 2 with the large parts
+     - 50.1 / 56.0 mV
 
-The model is low by 2.9 points at ss_hot. Its control-rail power there is
-93.3 uW against 100.5 uW in the full circuit, so the difference lies on the
-VIN side. The full circuit's four-period window is not a steady state: the
-regulation activity script, run on that run's raw file, finds one
-conducting phase 1 and three phase 2 in it, where the model has phase 1 in
-68 % and phase 2 in 70 % of the periods, and the capacitors gave up 46 nJ
-over the window (230 uW, taken out by the bench as note 1.10 describes).
-The full circuit at tt stops where the regulation bench stops (note 4.5),
-and the bench then fails.
+The model differs by 2.9 points at ss_hot, 1 mA, which meets the 4-point
+row there, and by 6 to 7 points at tt at the two other loads. The full
+circuit's window holds four periods, and the phases in it (counted by the
+regulation activity script on each run's raw file) are a small sample of
+the pattern that the model averages over 2000 periods. At 0.1 mA the window
+holds two phase-1 gate cycles and no phase 2, where the model has phase 1
+in 19 % and phase 2 in 27 % of the periods. At 2 mA the full circuit sits
+20 mV under the threshold and runs each of its two phase 1 and four phase 2
+to slot 3, two of them with the large parts, while the model sits 10 mV
+under it with phase 2 in half of the periods and never brings the large
+parts in. The model's phase 2 therefore moves more charge per slot than the
+full circuit's. Whether that comes from the window, which starts 0.15 us
+after the load step, or from the switch resistance seen during a slot, is
+not settled. At ss_hot the model's control-rail power is 93.3 uW against
+100.5 uW in the full circuit, and the capacitors gave up 46 nJ over the
+window (taken out by the bench, note 1.10). The full circuit at tt, 1 mA
+stops where the regulation bench stops (note 4.5), and the bench then
+fails.
+
+At light load the pattern of phases in the model is sensitive to small
+changes: a 1.6 % change of the divider current moved the model's figure at
+tt, 3.3 V, 0.1 mA from 32.0 to 32.8 %. At tt, 2.7 V, 10 uA the model has
+phase 2 in 55 % and phase 1 in 30 % of the periods, and 95 uW of gate
+drive against 12 uW of output (5.0 %). This has not been looked for in the
+full circuit.
+
+7.5 Sweep
+---------
+``make sweep`` runs the block decks at ss_cold, tt and ss_hot, which stand
+for -40, 25 and 125 C, at 2.7, 3.3 and 3.6 V, evaluates the model from
+10 uA to 2 mA and writes ``doc/sweep.csv`` and ``doc/sweep.png``. The plot
+shows the model (lines) and the two full-circuit regulation runs at tt,
+3.3 V (circles), all from the schematic. The table below gives the model's
+range at three loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - Efficiency
+     - Ripple
+   * - 0.1 mA
+     - 31.8 to 34.6 %
+     - 4.3 to 15.9 mV
+   * - 1 mA
+     - 51.5 to 58.6 %
+     - 20.2 to 52.7 mV
+   * - 2 mA
+     - 53.4 to 62.4 %
+     - 22.7 to 79.5 mV
+
+The ff_cold corner is not in the sweep, and no corner was run at the
+crossings of the ranges.

@@ -115,8 +115,8 @@ def main():
     efficiency.set(xlabel="load (mA)", ylabel="efficiency (%)", title="model; circles: full circuit")
     ripple.set(xlabel="load (mA)", ylabel="ripple (mV)", title="model, charge of one phase")
     efficiency.legend(fontsize=6, ncol=3)
-    figure.text(0.01, 0.01, f"model/sweep.py; block runs: {arguments.blocks}; transistor runs: {runs}",
-                fontsize=5)
+    figure.text(0.01, 0.01, f"model/sweep.py (make sweep); model from schematic block runs in {arguments.blocks}; "
+                f"full-circuit schematic runs: {runs}", fontsize=5)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(arguments.plot, dpi=110)
 
