@@ -488,8 +488,8 @@ machine, from the runs named beside it.
    level_shifter         4 s          one corner
    command_path          4 s          one corner
    noload (by hand)      100 min      24 us, not in the CI run
-   model                 11 to 15 min one corner, full circuit at 3.3 V, 1 mA
-   model_blocks          1.2 min      six block decks and the model, one corner
+   model                 2 to 16 min  ss_hot runs through, the others stop
+   model_blocks          1.4 min      six block decks and the model, one corner
    ===================== ============ ==========================================
 
 The whole CI run of this configuration took 562 CPU-minutes and 74 minutes
@@ -961,8 +961,8 @@ the input pair and latch themselves is not in the estimate.
 The ``model`` bench compares the model with one full-circuit run of the
 regulation deck at 3.3 V and 1 mA at each corner, and ``make sweep`` adds
 two regulation runs at tt. The table below gives the runs made so far, all
-on the schematic (``signoff sim signoff/hake_rail.toml model`` at tt and
-ss_hot, and the two regulation runs of ``make sweep``).
+on the schematic (``signoff sim signoff/hake_rail.toml model`` at each
+corner, and the two regulation runs of ``make sweep``).
 
 .. list-table::
    :header-rows: 1
@@ -982,6 +982,16 @@ ss_hot, and the two regulation runs of ``make sweep``).
      - stopped at 2.12 us
      - none
      - 32.7 mV / none
+   * - ss_cold, 1 mA
+     - 56.4 %
+     - stopped at 0.06 us
+     - none
+     - 33.4 mV / none
+   * - ff_cold, 1 mA
+     - 56.6 %
+     - stopped at 0.17 us
+     - none
+     - 55.0 mV / none
    * - tt, 0.1 mA
      - 32.8 %
      - 25.6 %
@@ -1008,9 +1018,9 @@ full circuit's. Whether that comes from the window, which starts 0.15 us
 after the load step, or from the switch resistance seen during a slot, is
 not settled. At ss_hot the model's control-rail power is 93.3 uW against
 100.5 uW in the full circuit, and the capacitors gave up 46 nJ over the
-window (taken out by the bench, note 1.10). The full circuit at tt, 1 mA
-stops where the regulation bench stops (note 4.5), and the bench then
-fails.
+window (taken out by the bench, note 1.10). The full-circuit runs at tt,
+ss_cold and ff_cold stop where the regulation bench stops (note 4.5), and
+the bench then fails.
 
 At light load the pattern of phases in the model is sensitive to small
 changes: a 1.6 % change of the divider current moved the model's figure at
