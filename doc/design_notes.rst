@@ -440,7 +440,55 @@ stopped at 0.86 us. Neither ``cshunt``, a hysteresis on the controller's
 input bridge, a 250 ps step limit nor the strobe gate changed this. The
 configuration of the first landing (trapezoidal rule, reltol 1e-3, default
 charge tolerance, ``xtrtol=7``) ran the longest without a stop in the same
-test and stays in use; runs that stop still give "not measured".
+test and was kept until the cause below was found.
+
+With every node saved up to the stop at ff_cold, 3.3 V, 1 mA (168.75 ns,
+on a clock edge), the clock net CLKG, the flops' internal clock nodes and
+their gate nodes alternated by about 35 mV from one time point to the
+next, with steps of 0.3 to 0.9 ns: the undamped ringing of the trapezoidal
+rule on stiff nodes. At ss_cold, 2.7 V, 2 mA the last accepted step before
+a stop was 114 ps long and fell inside the comparator's regeneration. The
+benches now set ``xmu=0.4`` (benches/board.inc), which damps that ringing
+at each step; with ``xmu=0.45`` the median step-to-step second difference
+on a flop's clock node fell from 26 to 4 mV. The runs below were made from
+the decks that signoff wrote, by hand, on this machine.
+
+.. table:: Integration settings against the stopped runs
+
+   ================================ ======================= =================
+   Settings                         Runs                    Result
+   ================================ ======================= =================
+   trap (as before)                 ss_cold 3.3 V 1 mA,     stops at 60 ns,
+                                    ff_cold 3.3 V 1 mA,     169 ns, 403 ns
+                                    ff_cold wake-up 3.6 V
+   trap, itl4=1000                  the same three          ss_cold passes
+                                                            600 ns, the
+                                                            others stop
+   gear                             the same three          all pass 600 ns,
+                                                            1.25 to 1.5 times
+                                                            the CPU time
+   gear                             ss_cold 2.7 V 2 mA      stops at 0.998 us
+   trap, xmu=0.3                    the same three          ff_cold wake-up
+                                                            stops at 297 ns
+   trap, xmu=0.45                   the same three; tt      all pass; ss_cold
+                                    3.3 V 1 mA and ss_cold  2.7 V 2 mA stops
+                                    2.7 V 2 mA, whole runs  at 1.36 us
+   trap, xmu=0.4                    tt 3.3 V 1 mA and       both pass, 13.5
+                                    ss_cold 2.7 V 2 mA,     and 15.2 CPU-min
+                                    whole runs
+   trap, xmu=0.4, 100 ps step limit the first three         pass, about 1.5
+                                                            times the CPU time
+   ================================ ======================= =================
+
+Against a reference run (gear, reltol 1e-4, 29 CPU-minutes) at tt, 3.3 V,
+1 mA, ``xmu=0.4`` gave the same vout_avg (1.1992 V) and ``xmu=0.45``
+1.2016 V. Ripple and efficiency over the four measured periods did not
+agree (41.4 mV and 68.3 % in the reference, 26.5 mV and 55.3 % with
+``xmu=0.4``): the reference's window held three phase-2 pulses and no
+phase 1, the others one or two of each. Over four periods these two
+figures follow which phases fall in the window, so no setting can be
+matched to them within 3 mV; a longer window costs about half a CPU-minute
+for each 0.1 us added to every run.
 
 4.6 Integration settings and run time
 -------------------------------------
@@ -488,6 +536,8 @@ machine, from the runs named beside it.
    level_shifter         4 s          one corner
    command_path          4 s          one corner
    noload (by hand)      100 min      24 us, not in the CI run
+   model                 2 to 16 min  ss_hot runs through, the others stop
+   model_blocks          1.4 min      six block decks and the model, one corner
    ===================== ============ ==========================================
 
 The whole CI run of this configuration took 562 CPU-minutes and 74 minutes
@@ -1136,3 +1186,197 @@ Each pd_trip run took about 4 CPU-minutes, each divider_step and
 phase_overlap run under a minute and each stage_resistance run a few
 seconds. The runs above and the level-shifter runs at low VDD took about 90
 CPU-minutes together.
+
+7. Model
+========
+
+The model (``model/hake_model.py``) takes its figures from six short block
+decks (``model/decks``), run through the corner's netlist by the command
+benches ``model`` and ``model_blocks``, and reads the schematic only. It runs the controller's rules slot
+by slot on the RC charge of each slot's path, with segment 1 alone behind
+its ballast in slot 1, segments 1 and 2 in slot 2 and all three in slot 3,
+and the large parts only in continuous conduction. The shares of periods
+in which each slot conducts give R_FSL, the conducting phases give R_SSL,
+and the two are combined in quadrature. The losses are conduction, the
+TOP and BOT parasitics of CFLY, the gate drive of each part per conducting
+phase (level shifter, driver and gate, VIN and VDD charge), the
+control-rail current with one strobe charge per enabled strobe, the divider
+and the VDD-good detector. The ripple is the largest charge of one phase
+over COUT. The table below gives the block figures at 3.3 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - S1 small with ballast, S1 large
+     - 105.5, 8.4 ohm
+     - 140.9, 12.8 ohm
+   * - S3 small, S3 large
+     - 23.0, 3.8 ohm
+     - 36.4, 6.0 ohm
+   * - S4 small, S4 large
+     - 30.9, 5.3 ohm
+     - 46.8, 8.0 ohm
+   * - segment 1 with ballast, 1 + 2, 1 + 2 + 5
+     - 259, 38.7, 12.3 ohm
+     - 359, 60.0, 19.4 ohm
+   * - VIN charge per cycle: S1, S3, S4 small; segments 1, 2, 5
+     - 1.98, 1.13, 1.78; 1.39, 1.49, 1.83 pC
+     - 1.96, 1.14, 1.76; 1.38, 1.49, 1.80 pC
+   * - VIN charge per cycle: S1, S3, S4 large
+     - 9.35, 4.45, 7.35 pC
+     - 9.13, 4.32, 7.16 pC
+   * - CFLY, COUT
+     - 300.2, 2001 pF
+     - 330.3, 2202 pF
+   * - BOT and TOP capacitance, plates apart
+     - 1.76, 0.53 pF
+     - 1.91, 0.54 pF
+   * - VDD current of the clocked blocks, charge of one strobe
+     - 42.2 uA, 0.445 pC
+     - 36.7 uA, 0.432 pC
+   * - comparator offset without mismatch, noise at VOUT
+     - -0.002 mV, 80 uV
+     - -0.017 mV, 89 uV
+
+7.1 Every phase at slot 1 first
+-------------------------------
+The first model let every phase conduct slot 1 before any phase reached
+slot 2. At tt, 3.3 V, 1 mA it had every phase conducting, 430 uW of gate
+drive and 51.8 % efficiency, and 51.3 % at ss_hot, where the transistors
+give 57.0 %. The controller's rules run slot by slot show a different
+pattern: slot 1 of phase 1 (364 ohm at tt) moves too little charge to lift
+VOUT past the threshold, so phase 1 runs to slot 2 or 3 once it starts, and
+fewer phases start. At tt, 3.3 V, 1 mA phase 1 conducts in 62 % of the
+periods and phase 2 in 50 %, and the gate drive falls to 345 uW. The model
+now runs the rules slot by slot, which gives 55.4 % at tt.
+
+7.2 Gate drive at light load
+----------------------------
+The level shifter and the driver, not the gate, set the charge of a
+cycle: segment 1 (25 um) costs 1.39 pC from VIN and segment 5 (125 um)
+1.83 pC, each with its own level shifter and driver unit. At
+3.3 V, 1 mA the gate drive (345 uW at tt) is the largest loss after
+conduction (446 uW), ahead of the control rail (105 uW) and the CFLY
+parasitics (65 uW). At 0.1 mA the gate drive and the control rail make up
+169 of 246 uW of loss, and the model gives 32.8 % against the 50 % stretch
+row.
+
+7.3 Noise at the latch nodes
+----------------------------
+ngspice has no periodic noise analysis, so the estimate comes from .noise
+at an operating point with the comparator evaluating (CLK high) and both
+inputs at 0.9 V. With the latch nodes as output, the input-referred
+spectrum fell from 18 uV/sqrt(Hz) at 10 kHz to 12 nV/sqrt(Hz) at 10 GHz
+and gave 8.6 mV rms between 1 MHz and 1 GHz: at the balanced point the
+latch is regenerative, not an amplifier, and the figure has no meaning.
+The estimate is therefore taken at the comparator's input (VFB - VREF),
+where the divider and the reference filter set the noise and their
+capacitors bound its band: 57.8 uV rms there at tt, 80 uV referred to
+VOUT. Every rppd of the divider and the filter contributes in that run,
+no device gives negative or undefined noise (the comparator has no hv
+device), and the run uses Sparse, because KLU breaks .noise. The noise of
+the input pair and latch themselves is not in the estimate.
+
+7.4 Model against the transistors
+---------------------------------
+The ``model`` bench compares the model with one full-circuit run of the
+regulation deck at 3.3 V and 1 mA at each corner, and ``make sweep`` adds
+two regulation runs at tt. The table below gives the runs made so far, all
+on the schematic (``signoff sim signoff/hake_rail.toml model`` at each
+corner, and the two regulation runs of ``make sweep``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, load
+     - Model
+     - Full circuit
+     - Phases 1 and 2 in the window
+     - Ripple, model / full circuit
+   * - ss_hot, 1 mA
+     - 54.1 %
+     - 57.0 %
+     - 1 and 3
+     - 27.7 / 24.9 mV
+   * - tt, 1 mA
+     - 55.4 %
+     - stopped at 2.12 us
+     - none
+     - 32.7 mV / none
+   * - ss_cold, 1 mA
+     - 56.4 %
+     - stopped at 0.06 us
+     - none
+     - 33.4 mV / none
+   * - ff_cold, 1 mA
+     - 56.6 %
+     - stopped at 0.17 us
+     - none
+     - 55.0 mV / none
+   * - tt, 0.1 mA
+     - 32.8 %
+     - 25.6 %
+     - 2 and 0
+     - 10.9 / 15.3 mV
+   * - tt, 2 mA
+     - 58.8 %
+     - 52.6 %
+     - 2 and 4, 2 with the large parts
+     - 50.1 / 56.0 mV
+
+The model differs by 2.9 points at ss_hot, 1 mA, which meets the 4-point
+row there, and by 6 to 7 points at tt at the two other loads. The full
+circuit's window holds four periods, and the phases in it (counted by the
+regulation activity script on each run's raw file) are a small sample of
+the pattern that the model averages over 2000 periods. At 0.1 mA the window
+holds two phase-1 gate cycles and no phase 2, where the model has phase 1
+in 19 % and phase 2 in 27 % of the periods. At 2 mA the full circuit sits
+20 mV under the threshold and runs each of its two phase 1 and four phase 2
+to slot 3, two of them with the large parts, while the model sits 10 mV
+under it with phase 2 in half of the periods and never brings the large
+parts in. The model's phase 2 therefore moves more charge per slot than the
+full circuit's. Whether that comes from the window, which starts 0.15 us
+after the load step, or from the switch resistance seen during a slot, is
+not settled. At ss_hot the model's control-rail power is 93.3 uW against
+100.5 uW in the full circuit, and the capacitors gave up 46 nJ over the
+window (taken out by the bench, note 1.10). The full-circuit runs at tt,
+ss_cold and ff_cold stop where the regulation bench stops (note 4.5), and
+the bench then fails.
+
+At light load the pattern of phases in the model is sensitive to small
+changes: a 1.6 % change of the divider current moved the model's figure at
+tt, 3.3 V, 0.1 mA from 32.0 to 32.8 %. At tt, 2.7 V, 10 uA the model has
+phase 2 in 55 % and phase 1 in 30 % of the periods, and 95 uW of gate
+drive against 12 uW of output (5.0 %). This has not been looked for in the
+full circuit.
+
+7.5 Sweep
+---------
+``make sweep`` runs the block decks at ss_cold, tt and ss_hot, which stand
+for -40, 25 and 125 C, at 2.7, 3.3 and 3.6 V, evaluates the model from
+10 uA to 2 mA and writes ``doc/sweep.csv`` and ``doc/sweep.png``. The plot
+shows the model (lines) and the two full-circuit regulation runs at tt,
+3.3 V (circles), all from the schematic. The table below gives the model's
+range at three loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - Efficiency
+     - Ripple
+   * - 0.1 mA
+     - 31.8 to 34.6 %
+     - 4.3 to 15.9 mV
+   * - 1 mA
+     - 51.5 to 58.6 %
+     - 20.2 to 52.7 mV
+   * - 2 mA
+     - 53.4 to 62.4 %
+     - 22.7 to 79.5 mV
+
+The ff_cold corner is not in the sweep, and no corner was run at the
+crossings of the ranges.
