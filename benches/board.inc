@@ -5,10 +5,12 @@
 * VIN and i(vmdd) for VDD, both positive while the macro draws current.
 
 * Full-circuit integration settings. They follow the configuration's own
-* options in the deck, so they apply to the full circuit alone. cshunt puts
-* 0.1 fF on every node; without it runs stopped with "timestep too small" at
-* controller output events, see the design notes.
-.option klu
+* options in the deck, so they apply to the full circuit alone. The plain
+* trapezoidal rule left an undamped step-to-step ringing of some 35 mV on the
+* clock nets and the flops' internal gate nodes, and runs stopped with
+* "timestep too small" at clock edges and comparator decisions; xmu below
+* 0.5 damps that ringing (design notes 4.5).
+.option klu xmu=0.4
 
 * VIN from a 100 nF board bypass through the bond wire (1 nH, 0.5 ohm)
 vsup   vsup    0       {vin}
