@@ -232,8 +232,8 @@ with the controller in the loop through d_cosim and Verilator.
      - What was run
    * - CI
      - The last whole CI run (``bash .ci/run`` on a clean clone, 8 cores,
-       74 minutes of wall time, 562 CPU-minutes), which ended SIGNOFF FAIL.
-       Its table is in ``README.md``.
+       113 minutes of wall time, 847 CPU-minutes). Its table is in
+       ``README.md``.
    * - WK
      - One wake-up run at tt, 3.3 V (section 5).
    * - NL
@@ -251,52 +251,50 @@ at every point, and its best figure is given.
    :header: "Row", "Condition", "Limit", "Figures", "Status", "Run", "Source"
    :widths: 12, 22, 11, 27, 10, 6, 12
 
-   "function_tt", "VOUT average, 3.3 V, 1 mA, tt", "1.152 to 1.248 V", "no figure, the run stopped at 2.12 us", "unmet", "CI", "schematic"
-   "function", "VOUT average, 3.3 V, 1 mA, every corner", "1.152 to 1.248 V", "best 1.198 V at ss_hot, the other three corners stopped", "unmet", "CI", "schematic"
-   "vout_avg", "VOUT average, 0.1 to 2 mA, 2.7 to 3.6 V", "1.152 to 1.248 V", "worst 1.147 V at ss_hot, 2.7 V, 2 mA, the other 13 points 1.181 to 1.225 V, ss_cold at 2.7 V stopped", "unmet", "CI", "schematic"
-   "vout_mismatch", "as vout_avg, 5 samples at tt", "1.152 to 1.248 V", "1.189 to 1.214 V in 14 of 20 runs, 6 stopped at 2.7 V", "unmet", "CI", "schematic"
-   "ripple", "VOUT peak-to-peak, 0.1 and 2 mA", "at most 40 mV", "worst 72.8 mV at ff_cold, 3.6 V, 2 mA, best 3.2 mV at ss_hot, 2.7 V, 0.1 mA", "unmet", "CI", "schematic"
-   "efficiency", "3.3 V, 1 mA, VIN and VDD power", "at least 55 %", "best 57.0 % at ss_hot with the stored energy taken out, the other three corners stopped", "unmet", "CI", "schematic"
-   "wakeup_time", "release to VOUT within 4 %, 1 mA", "at most 10 us", "worst 2.74 us, best 2.03 us, ff_cold at 3.6 V stopped", "unmet", "CI", "schematic"
-   "inrush_peak", "peak VIN current in wake-up", "at most 25 mA", "worst 24.0 mA, best 11.2 mA, ff_cold at 3.6 V stopped", "unmet", "CI", "schematic"
-   "powerdown_current", "ff_cold, 125 C, 3.6 V", "at most 5 uA", "4.43 uA", "met", "CI", "schematic"
+   "function_tt", "VOUT average, 3.3 V, 1 mA, tt", "1.152 to 1.248 V", "1.199 V", "met", "CI", "schematic"
+   "function", "VOUT average, 3.3 V, 1 mA, every corner", "1.152 to 1.248 V", "1.199 to 1.213 V at the four corners", "met", "CI", "schematic"
+   "vout_avg", "VOUT average, 0.1 to 2 mA, 2.7 to 3.6 V", "1.152 to 1.248 V", "worst 1.130 V at ss_hot, 2.7 V, 2 mA; 12 other points 1.159 to 1.211 V; tt at 3.6 V and ss_cold at 2.7 V, 0.1 mA stopped", "unmet", "CI", "schematic"
+   "vout_mismatch", "as vout_avg, 5 samples at tt", "1.152 to 1.248 V", "1.184 to 1.214 V in 15 of 20 runs, 5 stopped", "unmet", "CI", "schematic"
+   "ripple", "VOUT peak-to-peak, 0.1 and 2 mA", "at most 40 mV", "worst 84.5 mV at ff_cold, 3.6 V, 2 mA; best 2.6 mV at ff_cold, 2.7 V, 0.1 mA; 3 runs stopped", "unmet", "CI", "schematic"
+   "efficiency", "3.3 V, 1 mA, VIN and VDD power", "at least 55 %", "55.3 % at tt to 63.0 % at ss_cold", "met", "CI", "schematic"
+   "wakeup_time", "release to VOUT within 4 %, 1 mA", "at most 10 us", "worst 2.74 us at ss_hot, 2.7 V, best 1.28 us", "met", "CI", "schematic"
+   "inrush_peak", "peak VIN current in wake-up", "at most 25 mA", "worst 23.4 mA at ff_cold, 2.7 V, best 8.8 mA", "met", "CI", "schematic"
+   "powerdown_current", "ff_cold, 125 C, 3.6 V", "at most 5 uA", "4.38 uA", "met", "CI", "schematic"
    "noload_current", "enabled, no load, tt, 3.3 V", "at most 100 uA", "108.8 uA over one refresh cycle, not in the CI run", "unmet", "NL", "schematic"
    "comparator_offset", "mean and 3 sigma, 30 samples at tt", "-5 to 5 mV", "-13.19 to 12.14 mV", "unmet", "CI", "schematic"
-   "model_agreement", "model against transistors, 3.3 V, 1 mA", "at most 4 pts", "not built in the run named", "not built", "CI", "model"
+   "model_agreement", "model against transistors, 3.3 V, 1 mA", "at most 4 pts", "worst 6.56 pts at ss_cold, 0.06 to 3.29 pts at the others", "unmet", "CI", "model"
    "logic_bench", "self-checking controller bench", "0 failures", "0", "met", "CI", "RTL"
    "logic_reset", "unknown outputs after reset", "0", "0", "met", "CI", "RTL"
-   "flow_setup_slack", "routed controller, slow corner, 5 % derate", "at least 0 ns", "not built in the run named", "not built", "CI", "routed"
-   "flow_hold_slack", "routed controller, fast corner, 5 % derate", "at least 0 ns", "not built in the run named", "not built", "CI", "routed"
-   "flow_violations", "routed controller, router and DRC", "0", "not built in the run named", "not built", "CI", "routed"
+   "flow_setup_slack", "routed controller, slow corner, 5 % derate", "at least 0 ns", "1.394 ns", "met", "CI", "routed"
+   "flow_hold_slack", "routed controller, fast corner, 5 % derate", "at least 0 ns", "0.110 ns", "met", "CI", "routed"
+   "flow_violations", "routed controller, router and DRC", "0", "0", "met", "CI", "routed"
    "undershoot", "0.1 to 2 mA step, 100 ns edge (stretch)", "at most 50 mV", "not measured, the load-step bench is left out of the CI run", "stretch", "CI", "schematic"
-   "efficiency_light", "model, 0.1 mA, 3.3 V (stretch)", "at least 50 %", "not built in the run named", "not built", "CI", "model"
+   "efficiency_light", "model, 0.1 mA, 3.3 V (stretch)", "at least 50 %", "31.8 to 33.1 %", "stretch, missed", "CI", "model"
    "powerdown_discharge", "PD in a conducting phase to VOUT below 50 mV", "at most 5 us", "2.40 us at ff_cold, 125 C, 3.6 V", "met", "CI", "schematic"
    "powerseq_overlap", "S1 and S3 gates on together, supply ramps", "0 ns", "worst 8.83 ns at ff_cold, best 0 ns at ss_cold", "unmet", "CI", "schematic"
    "powerseq_current", "VIN and VDD current after the ramps", "at most 1000 uA", "worst 6.71 uA at ff_cold, best 5.45 uA", "met", "CI", "schematic"
    "powerseq_vout", "largest VOUT during the ramps", "at most 1.32 V", "worst 2.03 mV at ff_cold, best 0.62 mV", "met", "CI", "schematic"
-   "vout_avg_3v6_light", "VOUT average, 3.6 V, 0.1 mA", "1.152 to 1.248 V", "1.204 to 1.225 V, row added after the run", "met", "CI", "schematic"
-   "vout_avg_3v6_full", "VOUT average, 3.6 V, 2 mA", "1.152 to 1.248 V", "1.191 to 1.200 V, row added after the run", "met", "CI", "schematic"
-   "vout_mismatch_3v6_light", "as above, 5 samples", "1.152 to 1.248 V", "within 1.189 to 1.214 V, row added after the run", "met", "CI", "schematic"
-   "vout_mismatch_3v6_full", "as above, 5 samples", "1.152 to 1.248 V", "within 1.189 to 1.214 V, row added after the run", "met", "CI", "schematic"
-   "ripple_3v6_light", "VOUT peak-to-peak, 3.6 V, 0.1 mA", "at most 40 mV", "worst 16.2 mV at tt, best 9.4 mV, row added after the run", "met", "CI", "schematic"
-   "wakeup_time_2v7", "as wakeup_time, 2.7 V", "at most 10 us", "within 2.03 to 2.74 us, row added after the run", "met", "CI", "schematic"
-   "inrush_peak_2v7", "as inrush_peak, 2.7 V", "at most 25 mA", "within 11.2 to 24.0 mA, row added after the run", "met", "CI", "schematic"
+   "vout_avg_3v6_light", "VOUT average, 3.6 V, 0.1 mA", "1.152 to 1.248 V", "1.204 to 1.209 V, tt stopped", "unmet", "CI", "schematic"
+   "vout_avg_3v6_full", "VOUT average, 3.6 V, 2 mA", "1.152 to 1.248 V", "1.194 to 1.211 V, tt stopped", "unmet", "CI", "schematic"
+   "vout_mismatch_3v6_light", "as above, 5 samples", "1.152 to 1.248 V", "1.210 to 1.214 V in 3 of 5 samples, 2 stopped", "unmet", "CI", "schematic"
+   "vout_mismatch_3v6_full", "as above, 5 samples", "1.152 to 1.248 V", "1.188 to 1.196 V in 4 of 5 samples, 1 stopped", "unmet", "CI", "schematic"
+   "ripple_3v6_light", "VOUT peak-to-peak, 3.6 V, 0.1 mA", "at most 40 mV", "5.4 to 19.6 mV, tt stopped", "unmet", "CI", "schematic"
+   "wakeup_time_2v7", "as wakeup_time, 2.7 V", "at most 10 us", "2.44 to 2.74 us", "met", "CI", "schematic"
+   "inrush_peak_2v7", "as inrush_peak, 2.7 V", "at most 25 mA", "18.6 to 23.4 mA", "met", "CI", "schematic"
    "comparator_decision", "CLK to OUT for +1 and -1 mV", "at most 1 ns", "worst 0.688 ns at ss_cold, best 0.257 ns", "met", "CI", "schematic"
    "comparator_power", "VDD current at 160 MHz, tt", "at most 50 uA", "78.4 uA", "unmet", "CI", "schematic"
    "level_shifter_delay", "both edges and outputs", "at most 1.5 ns", "worst 1.089 ns at ss_hot, 3.6 V, best 0.366 ns", "met", "CI", "schematic"
    "level_shifter_delay_mismatch", "5 samples at tt", "at most 1.5 ns", "worst 0.649 ns, best 0.581 ns", "met", "CI", "schematic"
    "level_shifter_static", "IN held high or low", "at most 100 nA", "worst 2.91 nA at ss_hot, best 0.107 nA", "met", "CI", "schematic"
    "command_path", "enable gate to 125 um segment", "at most 2 ns", "worst 1.894 ns at ss_hot, 2.7 V, best 0.717 ns", "met", "CI", "schematic"
-   "cosim_overlap", "phase-1 and phase-2 enables together", "0 ns", "not measured, the bench had the old port list", "unmet", "CI", "schematic"
+   "cosim_overlap", "phase-1 and phase-2 enables together", "0 ns", "0 ns at the four corners", "met", "CI", "schematic"
+   "plate_loss", "model loss in the TOP and BOT parasitics, every phase conducting, tt", "at most 150 uW", "115.9 uW", "met", "CI", "model"
 
-The rows ending in ``_3v6_light``, ``_3v6_full`` and ``_2v7`` were added
-after the CI run, and their figures are that run's figures at the same
-points. The mismatch and wake-up figures of that run are known only as a
-range over all points, which is given. The efficiency of 57.0 % was taken
-from that run's raw file after the stored energy was taken out of the
-window (64.0 % as the run printed it). The co-simulation bench with the
-present port list gave 0 ns of overlap at all four corners in ``signoff
-sim``.
+The point rows ending in ``_3v6_light``, ``_3v6_full`` and ``_2v7`` hold the
+specification's limits at the points that every corner met in an earlier
+run, so that a regression there fails. The efficiency takes out the energy
+that COUT, CFLY and the VIN decoupling take up over the four measured
+periods (``doc/design_notes.rst`` 1.10).
 
 5. Power-down and wake-up timing
 ================================
@@ -381,27 +379,55 @@ and the crossings of the ranges the rising trip lies between 0.74 and
 6. Controller power
 ===================
 
-The routed controller's power is given by the flow run named in 8.
+The controller is placed and routed in sg13g2_stdcell by the kit's stock
+OpenROAD flow (``make flow-bench``, ``flow/``), with the slow and fast
+corners and a 5 % derate. The table below gives the routed design's figures
+from that bench. The power comes from the routed design's ``report_power``
+at the typical corner (1.2 V, 25 C) at 160 MHz with the tool's default
+switching activity, not from a simulated workload. It is not counted in the
+efficiency row, which holds the transistor blocks alone.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 40 20 40
 
    * - Quantity
      - Figure
      - Corner
-     - Run
-   * - routed controller power at 160 MHz
-     - not built in the run named
+   * - power at 160 MHz
+     - 304.8 uW
+     - typical, 1.2 V, 25 C
+   * - worst setup slack, 5 % derate
+     - 1.394 ns
+     - slow, 1.08 V, 125 C
+   * - worst hold slack, 5 % derate
+     - 0.110 ns
+     - fast, 1.32 V, -40 C
+   * - router, antenna and DRC violations
+     - 0
      -
+   * - cells (fill excluded), cell area
+     - 125, 2292 um2
      -
+
+The flip-flops take 79 % of the power and the clock tree 20 %. At 1 mA the
+controller's power is about a quarter of the output power, so clock gating
+of the idle flops is the first remedy for light-load efficiency.
 
 7. Efficiency and ripple curves
 ===============================
 
-The efficiency and the ripple from 10 uA to 2 mA over supply and
-temperature are plotted in ``doc/sweep.png`` by ``make sweep``, which is not
-built in the run named.
+The curves below come from ``make sweep``: the model's efficiency and
+ripple from 10 uA to 2 mA at 2.7, 3.3 and 3.6 V, with ss_cold, tt and
+ss_hot standing for -40, 25 and 125 C, and two full-circuit regulation runs
+at tt, 3.3 V (0.1 and 2 mA) for comparison. ``doc/sweep.csv`` holds the
+numbers and names its runs; ``doc/design_notes.rst`` 7.4 and 7.5 compare
+the model with the transistors.
+
+.. figure:: sweep.png
+
+   Efficiency and ripple against load, model (lines) and schematic
+   full-circuit runs (circles), from ``make sweep``
 
 8. Layout of the drawn core
 ===========================

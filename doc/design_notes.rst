@@ -131,7 +131,24 @@ so far, each from a full-circuit run:
   slot (gear, reltol 3e-3, chgtol 1e-13, 10 periods from 2.45 us). The
   whole run of the present circuit gives its own figure.
 * Large parts only after four full phases in a row: written and passed by
-  the logic bench, not yet run in the full circuit.
+  the logic bench, never run in the full circuit and not kept, because the
+  large parts take no part at 3.6 V, 2 mA (no large phase in the measured
+  window of any corner there).
+* A 75 ohm rppd ballast (10 um by 2.75 um) in series with segment 2, so
+  that slot 2 and slot 3 lift VOUT less at high VIN, tried on a scratch
+  copy with ``xmu=0.45`` at tt, 3.6 V, 2 mA: 56.6 mV of ripple against
+  53.4 mV without it on the same settings, the largest lift in one slot
+  25.2 mV against 17.1 mV (the large parts of phase 2 joined twice in its
+  window), vout_avg 1.192 against 1.197 V and efficiency 50.5 against
+  55.0 %. It was not kept.
+
+With these three attempts the ripple row at 2 mA and 3.6 V is taken as out
+of reach for this architecture, as the plan expected: one skipped phase
+alone lets 2 mA take 25 mV from the 2 nF output, and a slot of the
+segmented switch at 3.6 V returns 15 to 25 mV, so the band between the
+lowest and highest VOUT of a few periods is near 40 mV before the
+comparator's one-slot latency. The second interleaved phase named as later
+work is the fix.
 
 1.12 Gate-oxide voltage of the 0.45 um switches
 -----------------------------------------------
@@ -544,6 +561,14 @@ The whole CI run of this configuration took 562 CPU-minutes and 74 minutes
 on 8 cores, with 12 of the 49 full-circuit runs stopped early. The 200
 CPU-minutes that a 2-core machine allows within CI's time are not reached;
 with every run complete the full-circuit runs alone need about 700.
+
+With ``xmu=0.4`` and the model bench's four full-circuit runs the whole CI
+run took 847 CPU-minutes and 113 minutes of wall time on 8 cores, with 8 of
+the 55 full-circuit runs stopped. The signoff target since queues 1.25 times
+as many runs as there are cores and runs the drawn cells' configurations
+beside the macro's, so that the long runs at the end of the row order start
+earlier; the CPU time is unchanged, and the 200 CPU-minutes remain out of
+reach with runs of 13 to 16 CPU-minutes each.
 
 4.7 Extracted cells in the full circuit
 ---------------------------------------

@@ -132,10 +132,10 @@ case, its state in the design and the test that covers it.
        inverter, with no replica delay, and decides within 1 ns at every
        corner, so its output settles at least 1.9 ns before the capturing
        edge. The controller captures the decision in one flop only (the run
-       flag). The input delay of ``cmp`` in the flow is set when the flow is
-       built.
-     - ``comparator_decision`` row at every corner; ``logic`` bench; the
-       flow constraint stands in ``signoff/pending`` (``flow``).
+       flag). The controller's flow times ``cmp`` from the falling clock edge
+       with 0.26 to 1.5 ns of input delay.
+     - ``comparator_decision`` row at every corner; ``logic`` bench;
+       ``flow_setup_slack`` and ``flow_hold_slack`` rows.
    * - S2
      - Ripple and VOUT rows cover every supply and load point, so once a row
        is listed as out of reach, a regression at a reachable point no
@@ -148,8 +148,11 @@ case, its state in the design and the test that covers it.
      - No bench regulates with the extracted core, so layout resistance in
        the segmented switch can use up the margin at ss_hot, 2.7 V, 2 mA
        unseen.
-     - Not built yet: the layout and the analog configurations that judge
-       the extracted blocks come with the Magic script.
+     - The segmented switch, its drivers and the comparator are drawn and
+       judged on their extraction in their own analog configurations
+       (``switch_resistance``, ``driver_edge``, ``comparator_decision``).
+       The full circuit still simulates their schematics (design notes
+       4.7).
      - ``extracted`` in ``signoff/pending``.
    * - S4
      - Entry into power-down and the VOUT discharge are never exercised, so
@@ -214,7 +217,7 @@ made and the test or run that covers it.
      - medium
      - The controller enables the strobe only in the non-overlap slots and
        in the slots of a conducting phase whose decision is used, through a
-       kit ``sg13g2_lgcp_1``; the no-load current is averaged over whole
+       kit ``sg13g2_nor2_2`` on the comparator clock; the no-load current is averaged over whole
        refresh cycles.
      - ``noload_current`` and ``comparator_power`` rows; known-answer tests
        of the no-load window; ``logic`` bench checks the strobe enable.
@@ -225,8 +228,10 @@ made and the test or run that covers it.
      - high
      - Settings compared on 200 ns of the full circuit and on the decks
        that stopped; looser charge tolerances stopped the runs at the clock
-       edges, so the first landing's settings stay (design notes 4.5, 4.6).
-       The load-step and no-load benches are left out of the CI run.
+       edges. The stops came from the trapezoidal rule's undamped ringing on
+       the clock nets, and the full-circuit benches now set ``xmu=0.4``
+       (design notes 4.5, 4.6). The load-step and no-load benches are left
+       out of the CI run, and the CI stays above 200 CPU-minutes.
      - CPU time of every bench in the design notes; every row measured at
        every corner.
    * - L7
@@ -308,9 +313,10 @@ table below gives each finding and how the design answers it.
      - ``vout_avg`` row at ss_hot, 2.7 V, 2 mA.
    * - V4
      - CI: 60 full-circuit runs at 10 to 16 CPU-minutes each.
-     - Measured windows cut (six periods, 2.65 us a regulation run) and the
-       load-step and no-load benches left out of the CI run; settings could
-       not be loosened without stops (design notes 4.5, 4.6).
+     - Measured windows cut (four periods, 2.45 us a regulation run) and
+       the load-step and no-load benches left out of the CI run; settings
+       could not be loosened without stops (design notes 4.5, 4.6). Not met:
+       a regulation run takes about 13 CPU-minutes.
      - CPU time of the whole CI in the README.
    * - V5
      - Alternation skips a phase 1 that begins with VOUT below the

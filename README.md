@@ -39,90 +39,97 @@ slots of a conducting phase whose decision the controller uses.
 
 The table below is the specification table that `signoff run
 signoff/hake_rail.toml` wrote (build/signoff/hake_rail/spec/table.md) in one
-whole CI run (`bash .ci/run` on a clean clone, 8 cores, 74 minutes of wall
-time, 562 CPU-minutes). Every figure comes from the schematic: transistor
-netlists in ngspice with the controller in the loop through d_cosim and
-Verilator. The drawn cells are judged on their extracted layouts in their own
-configurations (comparator_layout, gate_driver_layout and seg_switch_layout
-ended SIGNOFF PASS in that run), and the full circuit simulates their
-schematics. "Not measured" means that at least one run of the row stopped
-with ngspice's "timestep too small" (doc/design_notes.rst 4.5), or that its
-bench is not built or is left out of the CI run. The run ended SIGNOFF FAIL:
-its list of open items was written ahead of it, and the co-simulation bench
-still used the controller's previous port list. Since then the open items
-follow its report, the co-simulation bench has the strobe port (0 ns of
-overlap at all four corners in `signoff sim`), point rows were added, and
-the efficiency takes out the energy stored over the window; the whole run
-has not been repeated.
+whole CI run (`bash .ci/run` on a clean clone of the commit that set the
+integration settings, 8 cores, 113 minutes of wall time, 847 CPU-minutes).
+Every figure of a circuit comes from the schematic: transistor netlists in
+ngspice with the controller in the loop through d_cosim and Verilator. The
+model rows come from the Python model fed by block runs at each corner, and
+the flow rows from the routed controller. The drawn cells are judged on
+their extracted layouts in their own configurations (comparator_layout,
+gate_driver_layout and seg_switch_layout ended SIGNOFF PASS in that run),
+and the full circuit simulates their schematics. "Not measured" means that
+at least one run of the row stopped with ngspice's "timestep too small"
+(doc/design_notes.rst 4.5), or that its bench is left out of the CI run.
+The run ended SIGNOFF FAIL, because five rows that it met (function_tt,
+function, efficiency, wakeup_time and inrush_peak) still stood in the open
+items, and five point rows with a stopped run did not; the open items have
+followed its report since, and nothing that the simulations see was
+changed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| cycle-averaged VOUT at 3.3 V and 1 mA, typical corner alone | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
-| cycle-averaged VOUT at 3.3 V and 1 mA, every corner | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
+| cycle-averaged VOUT at 3.3 V and 1 mA, typical corner alone | at least 1.152, at most 1.248 | 1.1992 | V | tt iload=0.001 vin=3.3 | 1.1992 | 1.1992 | met on the schematic |
+| cycle-averaged VOUT at 3.3 V and 1 mA, every corner | at least 1.152, at most 1.248 | 1.2128 | V | ff_cold iload=0.001 vin=3.3 | 1.1992 | 1.2128 | met on the schematic |
 | cycle-averaged VOUT, 0.1 to 2 mA, VIN 2.7 to 3.6 V | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
 | cycle-averaged VOUT under mismatch, 0.1 to 2 mA, VIN 2.7 to 3.6 V | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
 | VOUT ripple peak-to-peak at 0.1 and 2 mA | at most 40 |  | mV |  |  |  | not measured |
-| efficiency at 3.3 V and 1 mA, VIN and control-rail power of the transistor blocks | at least 55 |  | % |  |  |  | not measured |
-| power-down release to VOUT within 4 % under a 1 mA load | at most 10 |  | us |  |  |  | not measured |
-| peak VIN current during wake-up | at most 25 |  | mA |  |  |  | not measured |
-| power-down current of the transistor blocks, VIN plus control rail | at most 5 | 4.4265 | uA | ff_cold temp=125 vin=3.6 | 4.4265 | 4.4265 | met on the schematic |
+| efficiency at 3.3 V and 1 mA, VIN and control-rail power of the transistor blocks | at least 55 | 55.348 | % | tt iload=0.001 vin=3.3 | 55.348 | 63 | met on the schematic |
+| power-down release to VOUT within 4 % under a 1 mA load | at most 10 | 2.7364 | us | ss_hot vin=2.7 | 1.2842 | 2.7364 | met on the schematic |
+| peak VIN current during wake-up | at most 25 | 23.378 | mA | ff_cold vin=2.7 | 8.8132 | 23.378 | met on the schematic |
+| power-down current of the transistor blocks, VIN plus control rail | at most 5 | 4.377 | uA | ff_cold temp=125 vin=3.6 | 4.377 | 4.377 | met on the schematic |
 | enabled no-load current of the transistor blocks, VIN plus control rail | at most 100 |  | uA |  |  |  | not measured |
 | untrimmed comparator input offset, mean plus and minus 3 sigma | at least -5, at most 5 | -13.191 | mV | tt, 3sigma of 30 samples | -13.191 | 12.137 | missed on the schematic |
-| model against transistors, efficiency at 3.3 V and 1 mA | at most 4 |  | pts |  |  |  | not measured |
+| model against transistors, efficiency at 3.3 V and 1 mA | at most 4 | 6.5627 | pts | ss_cold vin=3.3 | 0.056348 | 6.5627 | missed on the schematic |
 | self-checking controller bench, failed checks | at most 0 | 0 | count | tt | 0 | 0 | met |
 | controller outputs unknown after reset in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
-| routed controller, worst setup slack at the slow corner with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| routed controller, worst hold slack at the fast corner with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| routed controller, router and DRC violations | at most 0 |  | count |  |  |  | not measured |
+| routed controller, worst setup slack at the slow corner with 5 % derate | at least 0 | 1.394 | ns | tt | 1.394 | 1.394 | met |
+| routed controller, worst hold slack at the fast corner with 5 % derate | at least 0 | 0.11 | ns | tt | 0.11 | 0.11 | met |
+| routed controller, router and DRC violations | at most 0 | 0 | count | tt | 0 | 0 | met |
 | VOUT undershoot for a 0.1 to 2 mA step with a 100 ns edge | at most 50 |  | mV |  |  |  | not measured (stretch) |
-| model efficiency at 0.1 mA and 3.3 V | at least 50 |  | % |  |  |  | not measured (stretch) |
+| model efficiency at 0.1 mA and 3.3 V | at least 50 | 31.837 | % | ss_hot vin=3.3 | 31.837 | 33.084 | missed on the schematic (stretch) |
 | CLK rise to OUT for +1 mV and -1 mV, the slower of the two | at most 1 | 0.6877 | ns | ss_cold | 0.2568 | 0.6877 | met on the schematic |
 | average VDD current at 160 MHz, OUT toggling every cycle | at most 50 | 78.367 | uA | tt | 78.367 | 78.367 | missed on the schematic |
 | level shifter delay, larger of both edges and both outputs | at most 1.5 | 1.0888 | ns | ss_hot vin=3.6 | 0.36563 | 1.0888 | met on the schematic |
 | level shifter delay under mismatch; the latch must flip in every sample | at most 1.5 | 0.6493 | ns | tt vin=2.7 sample 1 | 0.58144 | 0.6493 | met on the schematic |
 | level shifter VIN plus VDD current with IN held high or low | at most 100 | 2.9114 | nA | ss_hot | 0.10708 | 2.9114 | met on the schematic |
 | CLK edge at the enable gate to the 125 um segment switch on or off | at most 2 | 1.8936 | ns | ss_hot vin=2.7 | 0.71713 | 1.8936 | met on the schematic |
-| phase-1 and phase-2 enables of the co-simulated controller high together | at most 0 |  | ns |  |  |  | not measured |
-| PD asserted inside a conducting phase to VOUT below 50 mV, no load | at most 5 | 2.3968 | us | ff_cold temp=125 vin=3.6 | 2.3968 | 2.3968 | met on the schematic |
+| phase-1 and phase-2 enables of the co-simulated controller high together | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
+| PD asserted inside a conducting phase to VOUT below 50 mV, no load | at most 5 | 2.397 | us | ff_cold temp=125 vin=3.6 | 2.397 | 2.397 | met on the schematic |
 | S1 and S3 gates on together while VIN and VDD ramp in either order, PD high or low | at most 0 | 8.8348 | ns | ff_cold | 0 | 8.8348 | missed on the schematic |
 | largest VIN plus VDD current once both supplies have ramped, CLK held low | at most 1000 | 6.7107 | uA | ff_cold | 5.4533 | 6.7107 | met on the schematic |
 | largest VOUT while VIN and VDD ramp in either order, PD high or low | at most 1.32 | 0.002027 | V | ff_cold | 0.00061652 | 0.002027 | met on the schematic |
+| cycle-averaged VOUT at 3.6 V and 0.1 mA | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
+| cycle-averaged VOUT at 3.6 V and 2 mA | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
+| cycle-averaged VOUT under mismatch at 3.6 V and 0.1 mA | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
+| cycle-averaged VOUT under mismatch at 3.6 V and 2 mA | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
+| VOUT ripple peak-to-peak at 3.6 V and 0.1 mA | at most 40 |  | mV |  |  |  | not measured |
+| power-down release to VOUT within 4 % under a 1 mA load, 2.7 V | at most 10 | 2.7364 | us | ss_hot vin=2.7 | 2.4361 | 2.7364 | met on the schematic |
+| peak VIN current during wake-up, 2.7 V | at most 25 | 23.378 | mA | ff_cold vin=2.7 | 18.644 | 23.378 | met on the schematic |
+| model loss in the TOP and BOT parasitics at 3.3 V, 20 MHz, every phase conducting | at most 150 | 115.94 | uW | tt vin=3.3 | 115.94 | 115.94 | met on the schematic |
 
 The table below gives the regulation runs behind the folded rows, one for
 each corner and point, from the same run.
 
 | Corner | VIN | Load | VOUT average | Ripple |
 |---|---|---|---|---|
-| ff_cold | 2.7 V | 0.1 mA | 1.201 V | 8.0 mV |
-| ff_cold | 3.6 V | 0.1 mA | 1.225 V | 11.6 mV |
-| ff_cold | 3.3 V | 1 mA | stopped at 0.17 us |  |
-| ff_cold | 2.7 V | 2 mA | 1.181 V | 66.6 mV |
-| ff_cold | 3.6 V | 2 mA | 1.194 V | 72.8 mV |
-| ss_cold | 2.7 V | 0.1 mA | stopped at 0.07 us |  |
-| ss_cold | 3.6 V | 0.1 mA | 1.214 V | 9.4 mV |
-| ss_cold | 3.3 V | 1 mA | stopped at 0.06 us |  |
-| ss_cold | 2.7 V | 2 mA | stopped at 0.07 us |  |
-| ss_cold | 3.6 V | 2 mA | 1.200 V | 49.4 mV |
-| ss_hot | 2.7 V | 0.1 mA | 1.199 V | 3.2 mV |
-| ss_hot | 3.6 V | 0.1 mA | 1.207 V | 9.4 mV |
-| ss_hot | 3.3 V | 1 mA | 1.198 V | 24.9 mV |
-| ss_hot | 2.7 V | 2 mA | 1.147 V | 21.5 mV |
-| ss_hot | 3.6 V | 2 mA | 1.192 V | 50.9 mV |
-| tt | 2.7 V | 0.1 mA | 1.201 V | 6.0 mV |
-| tt | 3.6 V | 0.1 mA | 1.204 V | 16.2 mV |
-| tt | 3.3 V | 1 mA | stopped at 2.12 us |  |
-| tt | 2.7 V | 2 mA | 1.189 V | 15.2 mV |
-| tt | 3.6 V | 2 mA | 1.191 V | 58.9 mV |
+| ff_cold | 2.7 V | 0.1 mA | 1.202 V | 2.6 mV |
+| ff_cold | 3.6 V | 0.1 mA | 1.209 V | 19.6 mV |
+| ff_cold | 3.3 V | 1 mA | 1.213 V | 65.7 mV |
+| ff_cold | 2.7 V | 2 mA | 1.159 V | 63.6 mV |
+| ff_cold | 3.6 V | 2 mA | 1.211 V | 84.5 mV |
+| ss_cold | 2.7 V | 0.1 mA | stopped at 2.39 us |  |
+| ss_cold | 3.6 V | 0.1 mA | 1.204 V | 6.6 mV |
+| ss_cold | 3.3 V | 1 mA | 1.207 V | 46.0 mV |
+| ss_cold | 2.7 V | 2 mA | 1.187 V | 22.2 mV |
+| ss_cold | 3.6 V | 2 mA | 1.194 V | 57.4 mV |
+| ss_hot | 2.7 V | 0.1 mA | 1.203 V | 4.2 mV |
+| ss_hot | 3.6 V | 0.1 mA | 1.204 V | 5.4 mV |
+| ss_hot | 3.3 V | 1 mA | 1.200 V | 29.4 mV |
+| ss_hot | 2.7 V | 2 mA | 1.130 V | 11.5 mV |
+| ss_hot | 3.6 V | 2 mA | 1.202 V | 73.6 mV |
+| tt | 2.7 V | 0.1 mA | 1.203 V | 6.3 mV |
+| tt | 3.6 V | 0.1 mA | stopped at 1.58 us |  |
+| tt | 3.3 V | 1 mA | 1.199 V | 26.5 mV |
+| tt | 2.7 V | 2 mA | 1.190 V | 14.5 mV |
+| tt | 3.6 V | 2 mA | stopped at 1.58 us |  |
 
-Further figures of the same run: the wake-up bench gave 2.03 to 2.74 us and
-11.2 to 24.0 mA at the pin at seven of its eight points (ff_cold, 3.6 V
-stopped); the mismatch samples at tt gave 1.189 to 1.214 V in 14 of 20 runs
-(six stopped at 2.7 V); the efficiency at ss_hot, 3.3 V, 1 mA is 57.0 % with
-the stored energy taken out of the window (64.0 % as that run printed it).
+The mismatch samples at tt gave 1.184 to 1.214 V in 15 of 20 runs (five
+stopped between 1.51 and 2.24 us). The model against the transistors at
+3.3 V, 1 mA: 55.3 against 55.3 % at tt, 54.1 against 57.4 % at ss_hot, 56.4
+against 63.0 % at ss_cold and 56.6 against 56.4 % at ff_cold.
 
-The controller was placed and routed after that run, and its rows were read
-with `signoff sim signoff/hake_rail.toml flow`, not in a whole run. The
-table below gives the figures of the routed design. They come from ORFS on
+The table below gives the figures of the routed controller, from the flow
+bench of the same run. They come from ORFS on
 ihp-sg13g2 and from OpenSTA on its final database, with one Liberty corner
 per session, a 5 % derate and the flow's OpenRCX parasitics, whose single
 rule set is nominal, so the wires are not moved to their RC corners.
@@ -150,18 +157,16 @@ Two commands do all the set-up on a fresh machine:
 | `make flow-bench` | places and routes the controller from an empty folder (1.5 to 2 CPU-minutes, under 2 minutes of wall time) and prints its slack, violations, power and cell figures |
 | `make sweep` | model efficiency and ripple from 10 uA to 2 mA at 2.7, 3.3 and 3.6 V and -40, 25 and 125 C, with two full-circuit runs for comparison, into `doc/sweep.csv` and `doc/sweep.png` |
 
-`.ci/run` installs what these use and calls `make test`. At present the
-typical run stops with ngspice's "timestep too small" at 2.12 us, before its
-measured window (doc/design_notes.rst 4.5), so `make` ends with status 1 and
-says that the simulation gave no figure.
+`.ci/run` installs what these use and calls `make test`. The typical run
+takes about 14 CPU-minutes. Some full-circuit runs at other points still
+stop with ngspice's "timestep too small" (doc/design_notes.rst 4.5).
 
 The project needs these tools on PATH: ngspice 45 with XSPICE d_cosim,
 Verilator, Icarus Verilog, Magic, KLayout's Python module, Python 3 with
 pytest, NumPy and Matplotlib, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD,
 Yosys with read_slang and OpenROAD-flow-scripts under `$FLOW_HOME`, and
 `signoff`, the sign-off command. The last line that `signoff run` prints
-decides: only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in `signoff/pending`.
 
 ## 4 Files
