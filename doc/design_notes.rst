@@ -584,6 +584,14 @@ configurations. A merged extraction, one device per finger group with the
 extracted junction areas and wiring capacitance, is the way to bring them
 into the full circuit.
 
+One regulation run with the three drawn cells extracted (capacitance only)
+was made by hand with ``signoff sim`` on a scratch copy of the configuration
+that gives the cells their layout keys. At tt, 3.3 V, 1 mA it gave a
+vout_avg of 1.204 V, 37.7 mV of ripple and 56.1 % efficiency, against
+1.199 V, 26.5 mV and 55.3 % on the schematic in the whole CI run, and took
+17.8 CPU-minutes against 13.5. The same run at ss_hot, 2.7 V, 2 mA stopped
+with "timestep too small" at 1.87 us. No other point was run extracted.
+
 4.8 Power-sequencing runs
 -------------------------
 The power-sequencing bench stops the clock and ramps the supplies, so
