@@ -38,32 +38,18 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/ (the included limits file is none), each
-# run whole; any that fails fails the target after all have run. The drawn
-# cells' configurations are short and run beside the macro's, and their
-# reports follow it. The macro's runs are single-threaded and queued in row
-# order, so a few more of them than cores start its long last runs earlier.
+# run whole; any that fails fails the target after all have run. The runs
+# are single-threaded and queued in row order, so a few more of them than
+# cores start the long last runs earlier.
 CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
-BESIDE  := $(filter-out $(CONFIG),$(CONFIGS))
 JOBS    ?= $(shell echo $$(( $$(nproc) * 5 / 4 )))
 
 signoff: build
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
-	@mkdir -p $(BUILD)/logs
-	@for config in $(BESIDE); do \
-	    name=$$(basename $$config .toml); \
-	    ( signoff run $$config > $(BUILD)/logs/$$name.log 2>&1; \
-	      echo $$? > $(BUILD)/logs/$$name.status ) & \
-	done; \
-	failed=""; \
-	echo "== signoff run $(CONFIG)"; \
-	signoff run -j $(JOBS) $(CONFIG) || failed="$$failed $(CONFIG)"; \
-	wait; \
-	for config in $(BESIDE); do \
-	    name=$$(basename $$config .toml); \
+	@failed=""; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    cat $(BUILD)/logs/$$name.log; \
-	    [ "$$(cat $(BUILD)/logs/$$name.status 2>/dev/null)" = 0 ] || failed="$$failed $$config"; \
+	    signoff run -j $(JOBS) $$config || failed="$$failed $$config"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 

@@ -565,10 +565,9 @@ with every run complete the full-circuit runs alone need about 700.
 With ``xmu=0.4`` and the model bench's four full-circuit runs the whole CI
 run took 847 CPU-minutes and 113 minutes of wall time on 8 cores, with 8 of
 the 55 full-circuit runs stopped. The signoff target since queues 1.25 times
-as many runs as there are cores and runs the drawn cells' configurations
-beside the macro's, so that the long runs at the end of the row order start
-earlier; the CPU time is unchanged, and the 200 CPU-minutes remain out of
-reach with runs of 13 to 16 CPU-minutes each.
+as many runs as there are cores, so that the long runs at the end of the
+row order start earlier. The CPU time is unchanged, and the 200
+CPU-minutes remain out of reach with runs of 13 to 16 CPU-minutes each.
 
 4.7 Extracted cells in the full circuit
 ---------------------------------------
