@@ -14,7 +14,7 @@ all: typical
 
 include $(wildcard mk/*.mk)
 
-build: controller-so layout
+build: controller-so layout extracted
 
 # signoff sim exits non-zero when a row misses; that is reported, not a
 # build failure. The target fails only when no figure came back.

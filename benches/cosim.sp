@@ -20,7 +20,9 @@ Vclk    clk_src  0    pulse(0 {vdd} 0 100p 100p 3.025n 6.25n)
 Rclk    clk_src  clk_in  50
 Xclk    clk      clk_in  vdd 0 sg13g2_buf_1
 
-* Reset held for eight clock cycles, released mid-slot clear of clock edges
+* Reset held for eight clock cycles and released mid-slot, as the
+* power-down block's NOR gate releases it; the controller's synchroniser
+* takes it to the next two rising edges
 Vrst    rst_src  0    pwl(0 0 53.1n 0 53.2n {vdd})
 Rrst    rst_src  rst_in  50
 Xrst    rst_n    rst_in  vdd 0 sg13g2_buf_1
@@ -36,7 +38,7 @@ Xcmp    cmp      cmp_in  vdd 0 sg13g2_buf_1
 
 Xdut    clk rst_n cmp en_s1_wake en_s1_small en_s1_large en_seg1 en_seg2
 +       en_seg5 en_s3_small en_s3_large en_s4_small en_s4_large en_strobe
-+       vdd 0 controller_cosim
++       ph1 ph2 vdd 0 controller_cosim
 
 * inv_1 per enable: the gate load of a switch driver input
 Xl_s1_wake   l_s1_wake   en_s1_wake   vdd 0 sg13g2_inv_1
@@ -51,6 +53,18 @@ Xl_s4_small  l_s4_small  en_s4_small  vdd 0 sg13g2_inv_1
 Xl_s4_large  l_s4_large  en_s4_large  vdd 0 sg13g2_inv_1
 Xl_strobe    l_strobe    en_strobe    vdd 0 sg13g2_inv_1
 
+* the phase windows drive the enable gating: six and2 inputs on PH1, two
+* and2 inputs and the S3 delay cell on PH2
+Xg1a  g1a  ph1  0  vdd 0 sg13g2_and2_1
+Xg1b  g1b  ph1  0  vdd 0 sg13g2_and2_1
+Xg1c  g1c  ph1  0  vdd 0 sg13g2_and2_1
+Xg1d  g1d  ph1  0  vdd 0 sg13g2_and2_1
+Xg1e  g1e  ph1  0  vdd 0 sg13g2_and2_1
+Xg1f  g1f  ph1  0  vdd 0 sg13g2_and2_1
+Xg2a  g2a  ph2  0  vdd 0 sg13g2_and2_1
+Xg2b  g2b  ph2  0  vdd 0 sg13g2_and2_1
+Xg2d  g2d  ph2     vdd 0 sg13g2_dlygate4sd3_1
+
 * ---------------------------------------------------------------------------
 * Measurements
 * ---------------------------------------------------------------------------
@@ -59,7 +73,7 @@ Xl_strobe    l_strobe    en_strobe    vdd 0 sg13g2_inv_1
 set num_threads=1
 save v(vdd) v(rst_n) v(en_s1_wake) v(en_s1_small) v(en_s1_large) v(en_seg1)
 + v(en_seg2) v(en_seg5) v(en_s3_small) v(en_s3_large) v(en_s4_small)
-+ v(en_s4_large)
++ v(en_s4_large) v(ph1) v(ph2)
 tran 1n 3000n
 
 let half = mean(v(vdd)) / 2
@@ -97,6 +111,12 @@ let both_on = (phase1_on gt 0) * (phase2_on gt 0)
 meas tran overlap integ both_on from=0 to=3000n
 let s1s3_overlap_ns = overlap * 1e9
 print s1s3_overlap_ns
+
+* The phase windows themselves, high together
+let ph_both = (v(ph1) gt on) * (v(ph2) gt on)
+meas tran ph_overlap integ ph_both from=0 to=3000n
+let ph_overlap_ns = ph_overlap * 1e9
+print ph_overlap_ns
 .endc
 
 .end

@@ -7,13 +7,17 @@
 
 * The wake-up window ends near 2.03 us; the segment-1 wake path can't carry
 * a full load, so the load stays at 0.1 mA until just before then and steps
-* up in 100 ns. The measured window is four whole periods, 0.15 us after the
-* step; at an operating point below the threshold (no hold-off) VOUT settles
-* with R_out COUT, near 0.2 us, and may still be settling there.
+* up in 100 ns. The large parts join once VOUT has crossed the threshold or
+* the small parts have run 16 full phases, 0.4 us after the window at the
+* latest, and below the threshold VOUT then settles with R_out COUT. The
+* measured window is eight whole periods from 2.85 us: at ss_hot, 2.7 V,
+* 2 mA VOUT is within 2 mV of its final value there, and at ss_cold, 2.7 V,
+* 2 mA the large parts come and go in a cycle of about eight periods, which
+* the window holds whole (design notes 1.9, 1.13).
 .param t_load    = 2.0u
 .param ilight    = {min(iload, 1e-4)}
-.csparam t_settled = 2.25u
-.csparam t_end     = 2.45u
+.csparam t_settled = 2.85u
+.csparam t_end     = 3.25u
 
 .include $ROOT/benches/board.inc
 
@@ -35,7 +39,10 @@ save v(vout) i(vmin) i(vmdd) v(vin_p) v(vdd_p) v(xdut.ph1) v(xdut.ph2)
 + v(xdut.a_s4l) v(xdut.top) v(xdut.bot) v(xdut.g1w) v(xdut.g1s) v(xdut.g1l)
 + v(xdut.gs1) v(xdut.gs2) v(xdut.gs5) v(xdut.g3s) v(xdut.g3l) v(xdut.g4s)
 + v(xdut.g4l)
-tran 1n $&t_end
+* A 0.9 ns step limit: with 1 ns the run with the extracted core at tt,
+* 3.3 V, 1 mA stopped with "timestep too small" at 2.454 us, inside a
+* comparator decision, and with 0.9 ns it runs through (design notes 4.5).
+tran 0.9n $&t_end
 
 * averages over the measured window
 meas tran vout_avg avg v(vout)               from=$&t_settled to=$&t_end

@@ -27,7 +27,7 @@ connects the top plate to VOUT and S4 the bottom plate to VSS. VOUT carries
    BOT ──S2 segments 1:2:5 (n)──┬──── VOUT ──┬── COUT 2 nF
    BOT ──S4 (n: small, large)── VSS          ├── divider 3:4 ── VFB ──> comparator <── VREF filter <── VREF
    TOP ──S3 (n: small, large)── VOUT         └── load
-   CLK ─> pd_block (clock stop, synchronised release, strobe gate) ─> phase_gen (PH1, PH2)
+   CLK ─> pd_block (clock stop, strobe gate) ─> controller (release synchroniser, slots, PH1, PH2)
           controller ─> enables ─> gating by PH1, PH2 ─> level shifters ─> gate drivers ─> S1 to S4
    PD  ─> pd_block: reset, VOUT discharge; the VDD-good detector forces every level shifter off
 
@@ -68,8 +68,7 @@ the controller only while the comparator evaluates.
 1.3 Power-down and wake-up
 --------------------------
 
-PD high stops the clock at the pin, resets the controller and the phase
-generator at once, opens every switch and discharges VOUT through a
+PD high stops the clock at the pin, resets the controller at once, opens every switch and discharges VOUT through a
 300 ohm resistor. PD low releases the reset after two clock edges. The
 first 40 periods after release form the wake-up window, in which phase 1
 uses only the ballasted wake part of S1 and segment 1, which limits the
@@ -100,8 +99,8 @@ subcircuit ``hake_rail`` in ``spice/hake_rail.spice``.
    * - VDD
      - supply
      - VDD
-     - 1.2 V control rail for the controller, phase generator, comparator
-       and enable gating.
+     - 1.2 V control rail for the controller, comparator and enable
+       gating.
    * - VSS
      - supply
      - both
@@ -265,8 +264,8 @@ at every point, and its best figure is given.
    "model_agreement", "model against transistors, 3.3 V, 1 mA", "at most 4 pts", "worst 6.56 pts at ss_cold, 0.06 to 3.29 pts at the others", "unmet", "CI", "model"
    "logic_bench", "self-checking controller bench", "0 failures", "0", "met", "CI", "RTL"
    "logic_reset", "unknown outputs after reset", "0", "0", "met", "CI", "RTL"
-   "flow_setup_slack", "routed controller, slow corner, 5 % derate", "at least 0 ns", "1.394 ns", "met", "CI", "routed"
-   "flow_hold_slack", "routed controller, fast corner, 5 % derate", "at least 0 ns", "0.110 ns", "met", "CI", "routed"
+   "flow_setup_slack", "routed controller, slow corner, 5 % derate", "at least 0 ns", "1.420 ns", "met", "CI", "routed"
+   "flow_hold_slack", "routed controller, fast corner, 5 % derate", "at least 0 ns", "0.117 ns", "met", "CI", "routed"
    "flow_violations", "routed controller, router and DRC", "0", "0", "met", "CI", "routed"
    "undershoot", "0.1 to 2 mA step, 100 ns edge (stretch)", "at most 50 mV", "not measured, the load-step bench is left out of the CI run", "stretch", "CI", "schematic"
    "efficiency_light", "model, 0.1 mA, 3.3 V (stretch)", "at least 50 %", "31.8 to 33.1 %", "stretch, missed", "CI", "model"
@@ -300,14 +299,15 @@ periods (``doc/design_notes.rst`` 1.10).
 ================================
 
 PD is taken into the VDD domain without a synchroniser. Its rising edge
-stops the clock at the pin through one static gate, clears the controller,
-the phase generator and the two-flop release synchroniser at once, and
+stops the clock at the pin through one static gate, clears the controller
+with its phase windows and its two-flop release synchroniser at once, and
 turns on the VOUT discharge (a 40 um hv NMOS with a 300 ohm rppd). Every
 enable is gated by PH1 or PH2, so a switch that conducts when PD rises
 opens within one gate delay of the reset.
 
-After PD falls, the reset is released at the second rising clock edge, and
-the controller and the phase generator leave reset on the same edge. The
+After PD falls, the controller's synchroniser releases its reset at the
+second rising clock edge, and the sequencer and the phase windows leave
+reset on the same edge. The
 first 40 periods (2 us) form the wake-up window, in which phase 1 conducts
 through the 20 um wake part of S1 with its ballast and through segment 1
 alone, and phase 2 through the small parts of S3 and S4. The S1 small part
@@ -395,23 +395,23 @@ efficiency row, which holds the transistor blocks alone.
      - Figure
      - Corner
    * - power at 160 MHz
-     - 304.8 uW
+     - 352.2 uW
      - typical, 1.2 V, 25 C
    * - worst setup slack, 5 % derate
-     - 1.394 ns
+     - 1.420 ns
      - slow, 1.08 V, 125 C
    * - worst hold slack, 5 % derate
-     - 0.110 ns
+     - 0.117 ns
      - fast, 1.32 V, -40 C
    * - router, antenna and DRC violations
      - 0
      -
    * - cells (fill excluded), cell area
-     - 125, 2292 um2
+     - 132, 2460 um2
      -
 
-The flip-flops take 79 % of the power and the clock tree 20 %. At 1 mA the
-controller's power is about a quarter of the output power, so clock gating
+The flip-flops take 72 % of the power and the clock tree 27 %. At 1 mA the
+controller's power is about 30 % of the output power, so clock gating
 of the idle flops is the first remedy for light-load efficiency.
 
 7. Efficiency and ripple curves

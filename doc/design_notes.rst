@@ -75,7 +75,9 @@ passes 0.6 to 0.75 V, and the synchroniser flops resolve from mid-rail. In
 both orders with PD low the transient stopped there with "timestep too
 small" (VDD 0.66 and 0.74 V). The level shifters stay forced off by OFF in
 the VIN-first order, and the clock is stopped, so no switch moved. Gear with
-``reltol=1e-4`` and a 1 ns step runs through (section 4.5). Not fixed.
+``reltol=1e-4`` and a 1 ns step runs through (section 4.5). Not fixed. The
+synchroniser has since moved into the controller (4.10), so these runs no
+longer hold its flops at transistor level.
 
 1.8 S1 and S3 gates at low VIN
 ------------------------------
@@ -103,6 +105,17 @@ A periodic calculation with the slot order, the phase-2 small parts in slot
 1 and CFLY at 0.9 of nominal gives 93 ohm at ss_hot. The bench now holds the
 load at 0.1 mA through the wake-up window and steps it to the row's value in
 100 ns, 0.3 us before the measured window.
+
+That window (2.25 to 2.45 us) still held VOUT's settling after the load
+step: the large parts join 16 full small phases after the wake-up window at
+the latest, near 2.43 us at 2.7 V, 2 mA, and VOUT then settles with R_out
+COUT. A run of the present circuit at ss_hot, 2.7 V, 2 mA to 3.3 us gave
+1.161 V over 2.25 to 2.45 us and, in 0.1 us steps after that, 1.155, 1.151,
+1.149, 1.147, 1.146 and 1.145 V from 2.4 to 2.9 us, and 1.1447 V at 3.2 us.
+The steady state at that point is therefore near 1.145 V, below the 1.152 V
+of the row. The measured window now holds eight whole periods from 2.85 us,
+where VOUT is within 2 mV of its final value (1.9 is open: the row at that
+point needs S1 or S2 resized against the 125 C resistance).
 
 1.10 Efficiency over a short window
 -----------------------------------
@@ -161,6 +174,22 @@ segment gate that rises before S1 has lifted BOT, or an S3 gate at VOUT with
 TOP at VIN, puts close to the full VIN across the oxide for a moment. The
 lengths are not changed yet; the case is open for the next change of the
 power stage.
+
+1.13 Large parts coming and going at 2.7 V and 2 mA
+---------------------------------------------------
+At ss_cold, 2.7 V, 2 mA the run to 3.3 us shows a cycle of about eight
+periods (0.4 us): VOUT averages 1.153, 1.163, 1.183 and 1.193 V in four
+successive 0.1 us steps and then falls back, between 1.137 and 1.204 V. The
+large parts join in continuous conduction, VOUT crosses the threshold, the
+held-off phase ends continuous conduction, the large parts leave, and the
+small parts alone cannot carry 2 mA at ss_cold, so VOUT falls until two
+phases run to their last slot again. Over one whole cycle (2.85 to 3.25 us)
+the ripple is 66 mV and VOUT averages 1.176 V. The earlier four-period
+window from 2.25 us read 11.5 to 22.2 mV at 2.7 V, 2 mA, from the part of
+the cycle that it happened to hold. The candidate is hysteresis on the
+large parts: once in, they stay until a phase is skipped outright, not
+merely held off. It has not been tried; the ripple row stays open at 2 mA
+for 3.6 V in any case (1.11).
 
 2. Level shifter and gate driver
 ================================
@@ -507,6 +536,19 @@ figures follow which phases fall in the window, so no setting can be
 matched to them within 3 mV; a longer window costs about half a CPU-minute
 for each 0.1 us added to every run.
 
+With the phase windows in the controller (4.10) and the drawn core from its
+merged extraction (4.7), the regulation run at tt, 3.3 V, 1 mA stopped at
+2.4538 us, in the same place whatever the run's end time, with the
+comparator regenerating from an input difference of 1.8 mV and the step cut
+from about 10 ps to 1.25e-21 s ("cause unrecorded"). The same run with a
+0.9 ns step limit in place of 1 ns ran through. A copy of the stopped run
+with the controller's input bridge given a 10 % band between its low and
+high thresholds stopped at the same time point, so the bridge's threshold
+is not the cause. A reduced deck of the divider, comparator, latch and
+buffer driven with the saved VOUT and comparator clock did not stop. The
+regulation bench now uses the 0.9 ns step limit; the other full-circuit
+benches keep 1 ns.
+
 4.6 Integration settings and run time
 -------------------------------------
 The table below gives the CPU time of 200 ns of the full circuit at tt,
@@ -572,24 +614,31 @@ CPU-minutes remain out of reach with runs of 13 to 16 CPU-minutes each.
 4.7 Extracted cells in the full circuit
 ---------------------------------------
 Magic extracts every finger as a device of its own, so the drawn
-gate_driver unit becomes 38 devices instead of 8 and the segmented switch 40
-instead of 3. The full circuit uses the unit driver seven times, and with
-all three drawn cells extracted each full-circuit run grows by about 300
-devices, some 40 % more time on a run that already takes about 15
-CPU-minutes. With the whole configuration already near the CI run's limit,
-the full-circuit benches simulate the schematics of the three drawn cells,
-which are judged on their extracted netlists in their own analog
-configurations. A merged extraction, one device per finger group with the
-extracted junction areas and wiring capacitance, is the way to bring them
-into the full circuit.
+gate_driver unit becomes 38 devices instead of 8, the segmented switch 40
+instead of 3 and the comparator 38 instead of 19. The full circuit uses the
+unit driver seven times, and with the three drawn cells extracted finger by
+finger a full-circuit run grew by about 300 devices: one regulation run at
+tt, 3.3 V, 1 mA took 17.8 CPU-minutes against 13.5 on the schematic.
 
-One regulation run with the three drawn cells extracted (capacitance only)
-was made by hand with ``signoff sim`` on a scratch copy of the configuration
-that gives the cells their layout keys. At tt, 3.3 V, 1 mA it gave a
-vout_avg of 1.204 V, 37.7 mV of ripple and 56.1 % efficiency, against
-1.199 V, 26.5 mV and 55.3 % on the schematic in the whole CI run, and took
-17.8 CPU-minutes against 13.5. The same run at ss_hot, 2.7 V, 2 mA stopped
-with "timestep too small" at 1.87 us. No other point was run extracted.
+``layout/merge_extracted.py`` joins the parallel fingers of Magic's
+extraction (same model, gate, bulk, length and finger width, drain and
+source on the same two nets) into one device with the summed width, the
+finger count as ``ng`` and the diffusion areas and perimeters summed on the
+net where each finger has them, so a finger drawn source-first keeps its
+junction capacitance on the right net. Every wiring capacitance, resistor
+and dummy passes through. ``make extracted`` runs ``signoff extract`` on
+each drawn cell's analog configuration and writes the merged netlists to
+``build/extracted``; the macro's configuration gives the three cells their
+layout and the merged netlist as ``extracted``, so every bench of the macro,
+the full circuit included, simulates the drawn core with its extracted
+capacitance (no wiring resistance: extraction is capacitance only). The
+merged netlists hold 8, 3 and 24 MOS.
+
+On the schematic of the other blocks, a regulation run with the merged
+core took 507 CPU-seconds against 470 at tt, 3.3 V, 1 mA, and 582 against
+622 at ss_hot, 2.7 V, 2 mA. At ss_hot, 2.7 V, 2 mA, run to 3.65 us, VOUT
+over 2.85 to 3.25 us was 1.1447 V with the merged core against 1.1453 V on
+the schematic, ripple 11.2 against 11.5 mV and efficiency 55.8 % on both.
 
 4.8 Power-sequencing runs
 -------------------------
@@ -661,6 +710,45 @@ note 4.4), with VOUT at 1.2022 V and no switch moving, after 75
 CPU-minutes, so the bench has not yet given its figure. Over the one whole
 cycle that it holds (6.44 to 8.81 us) the current was 108.8 uA, 7.0 uA from
 VIN and 101.7 uA from VDD, against the 100 uA row.
+
+4.10 Phase windows and release synchroniser in the controller
+-------------------------------------------------------------
+The phase generator (a four-flop Johnson counter of ``sg13g2_dfrbp_1`` and
+its decode) and the power-down block's two-flop release synchroniser held
+204 of the full circuit's 640 MOS in six flops, every one of them clocked at
+160 MHz. The controller already held the same slot count, so both moved
+into the controller's SystemVerilog: ``rtl/controller_top.sv`` holds the
+synchroniser, and ``rtl/controller.sv`` makes PH1 and PH2 from flops of
+their own, high in slots 1 to 3 and 5 to 7. They reach the enable gating of
+the power-down block through two ``sg13g2_buf_2`` at transistor level, as
+every other controller output reaches the analog blocks through a kit cell.
+The gating by PH1 and PH2, the delayed PH2 of S3, the clock stop, the
+strobe gate and the comparator's latch stay transistor circuits.
+
+Before the change, 150 ns of the full circuit at tt, 3.3 V, 1 mA from the
+same starting point took 49.3 CPU-seconds (1271 accepted time points, 7089
+Newton iterations, 5.96 ms of device evaluation an iteration). With the six
+flops replaced by XSPICE flops in a scratch copy, the stand-in used only for
+this timing, it took 31.0 s (1329 points, 6800 iterations, 3.85 ms an
+iteration), and VOUT over the last 50 ns agreed within 0.1 mV. The whole
+regulation run at that point then took 470 CPU-seconds against 726 before
+(design notes 4.6). Driving CLK from a kit ``sg13g2_buf_4`` with 400 ps
+input edges in place of the 50 ohm pulse source gave 32.6 s on the same
+150 ns, no gain, so the bench clock was left as it is.
+
+The controller's routed power now includes the phase windows and the
+synchroniser: 352.2 uW against 304.8 uW before (datasheet section 6). The
+efficiency row counts the transistor blocks, so their share of the
+control-rail power, about 33 uW at tt, 3.3 V, 1 mA (p_vdd 85.5 against
+118.9 uW), left that row with the move, as the controller's other flops
+never were in it. The power-sequencing bench no longer simulates these
+flops at transistor level while VDD ramps: the controller is held in reset
+by the power-down block's NOR gate, whose output the co-simulation reads at
+half of the nominal VDD. The phase generator's own bench
+(``benches/phase_overlap.sp``, 6.2) was removed with the block; the logic
+bench checks PH1 and PH2 slot by slot and the project row
+phase_window_overlap takes their overlap from the co-simulation bench at
+every corner, under the load of the enable gating.
 
 5. Layout
 =========
@@ -969,7 +1057,7 @@ table below lists them.
      - VFB / VOUT, and the error of the VFB step 1 ns and 20 ns after a
        60 mV VOUT step with a 100 ps edge, in percent of the step
      - comparator in its reset half, 10 fF of wiring
-   * - ``benches/phase_overlap.sp``
+   * - ``benches/phase_overlap.sp`` (removed with the block, 4.10)
      - phase_gen
      - PH1 and PH2 non-overlap at 160 MHz, both ways, and the lag of the
        delayed PH2 that gates S3

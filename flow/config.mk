@@ -9,9 +9,11 @@ CONTROLLER_ROOT := $(patsubst %/,%,$(dir $(CONTROLLER_FLOW)))
 # Design
 # ---------------------------------------------------------------------------
 
-export DESIGN_NAME        = controller
+export DESIGN_NAME        = controller_top
+export DESIGN_NICKNAME    = controller
 export PLATFORM           = ihp-sg13g2
-export VERILOG_FILES      = $(CONTROLLER_ROOT)/rtl/controller.sv
+export VERILOG_FILES      = $(CONTROLLER_ROOT)/rtl/controller.sv \
+                            $(CONTROLLER_ROOT)/rtl/controller_top.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(CONTROLLER_FLOW)/constraint.sdc
 

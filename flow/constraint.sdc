@@ -2,7 +2,7 @@
 # constraint.sdc    controller timing at 160 MHz
 # ---------------------------------------------------------------------------
 
-current_design controller
+current_design controller_top
 
 set clk_period 6.25
 
@@ -29,7 +29,7 @@ set_timing_derate -late  1.05
 
 set_driving_cell -lib_cell sg13g2_buf_2   -pin X [get_ports clk]
 set_driving_cell -lib_cell sg13g2_dlhq_1  -pin Q [get_ports cmp]
-set_driving_cell -lib_cell sg13g2_dfrbp_1 -pin Q [get_ports rst_n]
+set_driving_cell -lib_cell sg13g2_nor2_1  -pin Y [get_ports arst_n]
 set_load 0.010 [all_outputs]
 
 # ---------------------------------------------------------------------------
@@ -42,10 +42,10 @@ set_load 0.010 [all_outputs]
 set_input_delay -clock clk -clock_fall -max 1.50 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0.26 [get_ports cmp]
 
-# Released on the rising edge by the synchroniser's last sg13g2_dfrbp_1,
-# whose clock-to-Q is 0.13 ns at the fast corner and under 0.5 ns at the slow
-set_input_delay -clock clk -max 0.80 [get_ports rst_n]
-set_input_delay -clock clk -min 0.10 [get_ports rst_n]
+# The power-down block's NOR gate asserts and releases arst_n at any time;
+# the controller's own two-flop synchroniser takes it into the clock domain,
+# and its output is timed to the reset pins of the other flops.
+set_false_path -from [get_ports arst_n]
 
 # ---------------------------------------------------------------------------
 # Outputs

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 CONTROLLER_BUILD := $(BUILD)/controller
-CONTROLLER_RTL   := rtl/controller.sv
+CONTROLLER_RTL   := rtl/controller.sv rtl/controller_top.sv
 CONTROLLER_COSIM := rtl/controller_cosim.sv
 CONTROLLER_SO    := $(CONTROLLER_BUILD)/controller_cosim.so
 IVERILOG_FLAGS   := -g2012 -Wall -Wno-timescale
@@ -26,9 +26,9 @@ $(CONTROLLER_SO): $(CONTROLLER_RTL) $(CONTROLLER_COSIM)
 	rm -rf $(CONTROLLER_BUILD)/vlnggen
 	mkdir -p $(CONTROLLER_BUILD)/vlnggen
 	cp $(CONTROLLER_COSIM) $(CONTROLLER_BUILD)/vlnggen/controller_cosim.v
-	cp $(CONTROLLER_RTL) $(CONTROLLER_BUILD)/vlnggen/controller.sv
+	cp $(CONTROLLER_RTL) $(CONTROLLER_BUILD)/vlnggen/
 	cd $(CONTROLLER_BUILD)/vlnggen && ngspice vlnggen -- -Wall \
-	    --top-module controller_cosim controller_cosim.v controller.sv \
+	    --top-module controller_cosim controller_cosim.v $(notdir $(CONTROLLER_RTL)) \
 	    > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@if grep -q -e '-march=native' $(CONTROLLER_BUILD)/vlnggen/vlnggen.log; then \
 	    echo "controller-so: -march=native in the build"; exit 1; fi
@@ -45,7 +45,7 @@ $(CONTROLLER_SO): $(CONTROLLER_RTL) $(CONTROLLER_COSIM)
 
 logic-bench:
 	@mkdir -p $(CONTROLLER_BUILD)/logic
-	@iverilog $(IVERILOG_FLAGS) -o $(CONTROLLER_BUILD)/logic/controller_tb.vvp \
+	@iverilog $(IVERILOG_FLAGS) -s controller_tb -o $(CONTROLLER_BUILD)/logic/controller_tb.vvp \
 	    tb/controller_tb.sv $(CONTROLLER_RTL)
 	@set -o pipefail; vvp -n $(CONTROLLER_BUILD)/logic/controller_tb.vvp \
 	    | tee $(CONTROLLER_BUILD)/logic/run.log
@@ -54,7 +54,7 @@ logic-bench:
 
 reset-bench:
 	@mkdir -p $(CONTROLLER_BUILD)/reset
-	@iverilog $(IVERILOG_FLAGS) -o $(CONTROLLER_BUILD)/reset/controller_reset_tb.vvp \
+	@iverilog $(IVERILOG_FLAGS) -s controller_reset_tb -o $(CONTROLLER_BUILD)/reset/controller_reset_tb.vvp \
 	    tb/controller_reset_tb.sv $(CONTROLLER_RTL)
 	@set -o pipefail; vvp -n $(CONTROLLER_BUILD)/reset/controller_reset_tb.vvp \
 	    | tee $(CONTROLLER_BUILD)/reset/run.log

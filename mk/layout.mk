@@ -9,7 +9,7 @@ LAYOUT_GDS    := $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds)
 MAGIC_RC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY    ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: layout
+.PHONY: layout extracted
 layout: $(LAYOUT_GDS)
 
 # Magic stays at its prompt after a script error, so stdin is closed and
@@ -24,3 +24,21 @@ $(LAYOUT_GDS) &: $(LAYOUT_SCRIPT) layout/extblock.py
 	    test -s $$gds || { tail -20 $(BUILD)/layout.log; echo "layout: $$gds not written"; exit 1; }; \
 	done
 	$(KLAYOUT_PY) layout/extblock.py $(LAYOUT_GDS)
+
+# ---------------------------------------------------------------------------
+# Merged extraction for the full circuit
+# ---------------------------------------------------------------------------
+# signoff extract writes Magic's flat extraction, one device per finger, to
+# build/extracted; merge_extracted.py joins the parallel fingers into one
+# device each with their diffusion areas and keeps every wiring capacitance.
+# The full-circuit configuration simulates these netlists.
+
+EXTRACTED := $(LAYOUT_CELLS:%=build/extracted/%.merged.spice)
+
+extracted: $(EXTRACTED)
+
+build/extracted/%.merged.spice: $(LAYOUT_BUILD)/%.gds layout/merge_extracted.py signoff/%_layout.toml
+	@mkdir -p build/extracted
+	signoff extract signoff/$*_layout.toml $* > build/extracted/$*.log 2>&1 || \
+	    { cat build/extracted/$*.log; exit 1; }
+	$(PYTHON) layout/merge_extracted.py build/extracted/$*.spice $@

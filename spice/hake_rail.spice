@@ -10,13 +10,12 @@
 xpd    PD CLK VOUT VIN VDD VSS ph1 ph2
 +      en_s1w en_s1s en_s1l en_seg1 en_seg2 en_seg5 en_s3s en_s3l en_s4s en_s4l
 +      a_s1w  a_s1s  a_s1l  a_seg1  a_seg2  a_seg5  a_s3s  a_s3l  a_s4s  a_s4l
-+      strobe_en clkg cmpclk rst_n off cmp_raw cmp pd_block
++      strobe_en clkg cmpclk arst_n off cmp_raw cmp pd_block
 
-xpg    clkg rst_n ph1 ph2 nov VDD VSS phase_gen
-
-xctl   clkg rst_n cmp
+* The controller makes the phase windows PH1 and PH2 as well as the enables.
+xctl   clkg arst_n cmp
 +      en_s1w en_s1s en_s1l en_seg1 en_seg2 en_seg5 en_s3s en_s3l en_s4s en_s4l
-+      strobe_en VDD VSS controller_cosim
++      strobe_en ph1 ph2 VDD VSS controller_cosim
 
 * ---------------------------------------------------------------------------
 * Feedback

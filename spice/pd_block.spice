@@ -5,7 +5,7 @@
 .subckt pd_block PD CLK VOUT VIN VDD VSS PH1 PH2
 + EN_S1W EN_S1S EN_S1L EN_SEG1 EN_SEG2 EN_SEG5 EN_S3S EN_S3L EN_S4S EN_S4L
 + A_S1W A_S1S A_S1L A_SEG1 A_SEG2 A_SEG5 A_S3S A_S3L A_S4S A_S4L
-+ STROBE_EN CLKG CMPCLK RST_N OFF CMPOUT CMP
++ STROBE_EN CLKG CMPCLK ARST_N OFF CMPOUT CMP
 
 * ---------------------------------------------------------------------------
 * Clock stop and distribution
@@ -51,21 +51,21 @@ xbdp  bad    good   VDD    VDD sg13_hv_pmos w=0.5u  l=0.5u
 xbdn  bad    good   VSS    VSS sg13_hv_nmos w=0.3u  l=0.6u
 
 * ---------------------------------------------------------------------------
-* Release synchroniser
+* Controller reset
 * ---------------------------------------------------------------------------
-* PD or a bad VDD resets at once; release waits for two CLKG edges so the
-* controller and the phase generator leave reset on the same edge.
-xrs   rstb_a PD     bad    VDD VSS sg13g2_nor2_1
-xth   tie_hi               VDD VSS sg13g2_tiehi
-xsy1  sync1  sync1n CLKG   tie_hi rstb_a VDD VSS sg13g2_dfrbp_1
-xsy2  RST_N  rstn_n CLKG   sync1  rstb_a VDD VSS sg13g2_dfrbp_1
+* PD or a bad VDD resets the controller at once. The controller's own
+* synchroniser releases it two CLKG edges later, so the sequencer and the
+* phase windows leave reset on one edge.
+xrs   ARST_N PD     bad    VDD VSS sg13g2_nor2_1
 
 * ---------------------------------------------------------------------------
 * Enable gating
 * ---------------------------------------------------------------------------
-* Each enable passes only inside its own phase, whatever the controller
-* says. S3 waits for a delayed PH2 so that S4 has pulled BOT to VSS first;
-* closing S3 first would drive BOT below ground.
+* Each enable passes only inside its own phase window, PH1 or PH2 from flops
+* of their own in the controller, so a runt on an enable at a phase edge
+* cannot reach a switch outside its phase. S3 waits for a delayed PH2 so
+* that S4 has pulled BOT to VSS first; closing S3 first would drive BOT
+* below ground.
 xd3   ph2d   PH2           VDD VSS sg13g2_dlygate4sd3_1
 
 xa1w  A_S1W  EN_S1W PH1    VDD VSS sg13g2_and2_1

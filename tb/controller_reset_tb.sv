@@ -11,15 +11,16 @@ module controller_reset_tb;
   int seed = 977;
 
   logic clk   = 1'b0;
-  logic rst_n = 1'b0;
-  logic cmp   = 1'b0;
+  logic arst_n = 1'b0;
+  logic cmp    = 1'b0;
 
   logic en_s1_wake, en_s1_small, en_s1_large;
   logic en_seg1, en_seg2, en_seg5;
   logic en_s3_small, en_s3_large, en_s4_small, en_s4_large;
   logic en_strobe;
+  logic ph1, ph2;
 
-  controller dut (.*);
+  controller_top dut (.*);
 
   always #(PERIOD_NS / 2) clk = !clk;
 
@@ -28,22 +29,23 @@ module controller_reset_tb;
 
   // Unknown bits
 
-  logic [10:0] outputs;
+  logic [12:0] outputs;
   int         unknown_outputs = 0;
 
   assign outputs = {en_s1_wake, en_s1_small, en_s1_large, en_seg1, en_seg2,
                     en_seg5, en_s3_small, en_s3_large, en_s4_small, en_s4_large,
-                    en_strobe};
+                    en_strobe, ph1, ph2};
 
   task automatic count_unknown(input string when);
-    for (int bit_index = 0; bit_index < 11; bit_index++)
+    for (int bit_index = 0; bit_index < 13; bit_index++)
       if ($isunknown(outputs[bit_index])) begin
         unknown_outputs++;
         $display("unknown output bit %0d %s", bit_index, when);
       end
   endtask
 
-  // Rising edges in reset, then released as by the synchroniser
+  // Rising edges in reset, then an asynchronous release between edges;
+  // the synchroniser lets the controller go on the second edge after it.
 
   initial begin
     repeat (4)
@@ -51,8 +53,7 @@ module controller_reset_tb;
     @(negedge clk);
     count_unknown("in reset");
 
-    @(posedge clk);
-    #0.3 rst_n = 1'b1;
+    #1.7 arst_n = 1'b1;
 
     repeat (40) begin
       @(negedge clk);

@@ -23,6 +23,7 @@ module controller_tb;
   logic en_seg1, en_seg2, en_seg5;
   logic en_s3_small, en_s3_large, en_s4_small, en_s4_large;
   logic en_strobe;
+  logic ph1, ph2;
 
   controller dut (.*);
 
@@ -215,6 +216,13 @@ module controller_tb;
       fail("phase 2 started on its large parts");
     if ((en_s1_large || en_s3_large) && !ref_crossed && ref_small_phases < SMALL_PHASES)
       fail("large part before the first crossing or the small-phase count");
+    // phase windows: PH1 in slots 1 to 3, PH2 in 5 to 7, whatever cmp does
+    if (ph1 !== (slot >= 1 && slot <= 3) || ph2 !== (slot >= 5))
+      fail($sformatf("phase windows %b%b in slot %0d", ph1, ph2, slot));
+    if (ph1 && ph2)
+      fail("PH1 and PH2 high together");
+    if (phase1_any && !ph1 || phase2_any && !ph2)
+      fail("switch enable outside its phase window");
     if ((slot == 0 || slot == 4) && !en_strobe)
       fail("no strobe in a non-overlap slot");
     if ((slot % 4 == 3 || !ref_run && slot % 4 != 0) && en_strobe)
@@ -386,8 +394,8 @@ module controller_tb;
       fail("no phase 1 before the second reset");
     #1.1 rst_n = 1'b0;
     #0.1;
-    if (seen[10:1] !== 10'b0)
-      fail($sformatf("outputs %b just after reset", seen));
+    if (seen[10:1] !== 10'b0 || ph1 !== 1'b0 || ph2 !== 1'b0)
+      fail($sformatf("outputs %b, phases %b%b just after reset", seen, ph1, ph2));
     repeat (3)
       @(posedge clk);
 

@@ -4,8 +4,9 @@
 
 .param vout_nom = 1.2
 
-* The power-down block, phase generator, divider and comparator as in the
-* top level, clocked at 160 MHz with every switch enable low and the strobe
+* The power-down block, divider and comparator as in the top level (the
+* phase windows and the release synchroniser are flops of the controller,
+* whose power is the routed report's), with the phase windows held low, clocked at 160 MHz with every switch enable low and the strobe
 * enabled in every slot. The comparator has a VDD source of its own, which
 * gives the charge of one strobe. VOUT sits 20 mV under the threshold, so
 * each strobe decides the same way.
@@ -21,11 +22,10 @@ rpd     pds     pd      1k
 vref    vrefs   0       0.9
 rref    vrefs   vrefin  1k
 
-xpd     pd clk vout vin vdd 0 ph1 ph2
+xpd     pd clk vout vin vdd 0 0 0
 +       0 0 0 0 0 0 0 0 0 0
 +       a_s1w a_s1s a_s1l a_seg1 a_seg2 a_seg5 a_s3s a_s3l a_s4s a_s4l
-+       vdd clkg cmpclk rst_n off cmp_raw cmp pd_block
-xpg     clkg rst_n ph1 ph2 nov vdd 0 phase_gen
++       vdd clkg cmpclk arst_n off cmp_raw cmp pd_block
 xdiv    vout vrefin vfb vref_f 0 divider
 xcmp    vfb vref_f cmpclk cmp_raw vdd_cmp 0 comparator
 

@@ -6,6 +6,12 @@
 .param t_on     = 2n
 .param t_phase  = 18.75n
 
+* xmu below 0.5 damps the trapezoidal rule's ringing on the large gate
+* nets: with the drawn core from its merged extraction, the plain rule
+* stopped at the first enable edge at tt, 3.3 V with "timestep too small"
+* on the S4 large gate (design notes 4.5), as the full circuit did before.
+.option xmu=0.4
+
 * Each chain is level shifter, gate driver and switch part, as in the top
 * level, with a VIN and a VDD source of its own. The power switches sit at
 * their on-state voltages (S1 drains at VIN, S3 at VOUT, S4 at 0, segments

@@ -1,0 +1,73 @@
+# ---------------------------------------------------------------------------
+# test_merge_extracted.py    finger merging of the extracted core cells
+# ---------------------------------------------------------------------------
+
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+
+import merge_extracted  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def merged(case):
+    with open(os.path.join(CASES, case)) as handle:
+        return merge_extracted.merge(handle.readlines())
+
+
+def devices(lines):
+    found = {}
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].startswith("Xm"):
+            params = dict(f.split("=", 1) for f in fields[6:])
+            found[fields[0]] = (fields[1:6], {k: float(v) for k, v in params.items()
+                                              if k != "pre_layout"})
+    return found
+
+
+def test_parallel_fingers_merge_with_areas_on_their_nets():
+    found = devices(merged("merge_known.spice"))
+    terminals, params = found["Xm0"]
+    assert terminals == ["A", "G", "B", "VSS", "sg13_hv_nmos"]
+    assert params["ng"] == 3
+    assert params["w"] == pytest.approx(6e-6)
+    assert params["l"] == pytest.approx(0.6e-6)
+    # X1 is drawn source-first: its as (5p) sits on A and its ad (3p) on B
+    assert params["ad"] == pytest.approx((1 + 5 + 7) * 1e-12)
+    assert params["as"] == pytest.approx((2 + 3 + 11) * 1e-12)
+    assert params["pd"] == pytest.approx((4 + 20 + 28) * 1e-6)
+    assert params["ps"] == pytest.approx((8 + 12 + 44) * 1e-6)
+
+
+def test_other_length_gate_and_width_stay_apart():
+    found = devices(merged("merge_known.spice"))
+    assert len(found) == 4
+    widths = sorted((p["l"], p["w"]) for _, p in found.values())
+    assert widths == [pytest.approx((0.6e-6, 1e-6)), pytest.approx((0.6e-6, 2e-6)),
+                      pytest.approx((0.6e-6, 6e-6)), pytest.approx((1.2e-6, 2e-6))]
+
+
+def test_resistors_and_wiring_capacitance_pass_through():
+    lines = merged("merge_known.spice")
+    assert "X6 A B rppd l=5u w=4u" in lines
+    assert "Cw0 A VSS 1.5e-15" in lines
+    assert lines[-1] == ".ends cell"
+
+
+@pytest.mark.parametrize("case", ["merge_multiplier.spice", "merge_garbled.spice",
+                                  "merge_no_ends.spice"])
+def test_unreadable_netlists_fail(case):
+    with pytest.raises(merge_extracted.NetlistError):
+        merged(case)
+
+
+def test_missing_file_fails(tmp_path):
+    out = tmp_path / "out.spice"
+    assert merge_extracted.main(["merge", str(tmp_path / "absent.spice"), str(out)]) == 1
+    assert not out.exists()

@@ -18,8 +18,8 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
  BOT ──S2 segments 1:2:5 (n)──┬─── VOUT ──┬── COUT 2 nF
  BOT ──S4 (n) ── VSS          │           ├── divider 3:4 ── VFB ──> comparator <── VREF filter <── VREF pin
  TOP ──S3 (n) ── VOUT         │           └── load
- CLK ─> pd_block (clock stop, sync release, strobe gate) ─> phase_gen (PH1, PH2) ─┐
-                    controller (SystemVerilog) ─> enables ─> gating ─┴─> level shifters ─> gate drivers ─> S1..S4
+ CLK ─> pd_block (clock stop, strobe gate) ─> controller (SystemVerilog: release synchroniser, slots, PH1, PH2)
+                    controller ─> enables ─> gating by PH1, PH2 ─> level shifters ─> gate drivers ─> S1..S4
  PD  ─> pd_block: reset, VOUT discharge; VDD-good detector forces every level shifter off
 ```
 
@@ -72,8 +72,8 @@ changed.
 | model against transistors, efficiency at 3.3 V and 1 mA | at most 4 | 6.5627 | pts | ss_cold vin=3.3 | 0.056348 | 6.5627 | missed on the schematic |
 | self-checking controller bench, failed checks | at most 0 | 0 | count | tt | 0 | 0 | met |
 | controller outputs unknown after reset in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
-| routed controller, worst setup slack at the slow corner with 5 % derate | at least 0 | 1.394 | ns | tt | 1.394 | 1.394 | met |
-| routed controller, worst hold slack at the fast corner with 5 % derate | at least 0 | 0.11 | ns | tt | 0.11 | 0.11 | met |
+| routed controller, worst setup slack at the slow corner with 5 % derate | at least 0 | 1.420 | ns | tt | 1.420 | 1.420 | met |
+| routed controller, worst hold slack at the fast corner with 5 % derate | at least 0 | 0.117 | ns | tt | 0.117 | 0.117 | met |
 | routed controller, router and DRC violations | at most 0 | 0 | count | tt | 0 | 0 | met |
 | VOUT undershoot for a 0.1 to 2 mA step with a 100 ns edge | at most 50 |  | mV |  |  |  | not measured (stretch) |
 | model efficiency at 0.1 mA and 3.3 V | at least 50 | 31.837 | % | ss_hot vin=3.3 | 31.837 | 33.084 | missed on the schematic (stretch) |
@@ -136,13 +136,13 @@ rule set is nominal, so the wires are not moved to their RC corners.
 
 | Figure | Value | Corner |
 |---|---|---|
-| worst setup slack (cmp to en_strobe) | 1.394 ns | slow, 1.08 V, 125 C |
-| worst hold slack (rst_n removal) | 0.110 ns | fast, 1.32 V, -40 C |
+| worst setup slack (cmp to en_strobe) | 1.420 ns | slow, 1.08 V, 125 C |
+| worst hold slack (release synchroniser, flop to flop) | 0.117 ns | fast, 1.32 V, -40 C |
 | router, antenna and DRC violations | 0 | |
-| power at 160 MHz, default switching activity | 304.8 uW | typical, 1.2 V, 25 C |
-| standard cells, fill excluded | 125 cells, 2291.6 um2 | |
+| power at 160 MHz, default switching activity | 352.2 uW | typical, 1.2 V, 25 C |
+| standard cells, fill excluded | 132 cells, 2460.3 um2 | |
 
-The flip-flops take 79 % of this power and the clock tree 20 %. The
+The flip-flops take 72 % of this power and the clock tree 27 %. The
 efficiency row counts the transistor blocks only, and the controller runs in
 the loop through d_cosim, so this power is in no simulated figure.
 
