@@ -36,15 +36,18 @@ Aout [s1_wake_d s1_small_d s1_large_d seg1_d seg2_d seg5_d
 
 * Bridge delays are set explicitly: the XSPICE default of 1 ns is a sixth of
 * a slot. The logic delay is clock to enable of a dfrbp_1 and an and2_1,
-* 0.27 ns at tt and 0.44 ns at ss_cold.
+* 0.27 ns at tt and 0.44 ns at ss_cold. The input bridge takes 50 ps of the
+* 1 ns from pin to enable: with 10 ps, an event forced a 10 ps analog step
+* right after each clock crossing, and runs stopped with "timestep too small"
+* (design notes 4.5).
 .model controller_in adc_bridge
 + in_low     = {vdd/2}
 + in_high    = {vdd/2}
-+ rise_delay = 10p
-+ fall_delay = 10p
++ rise_delay = 50p
++ fall_delay = 50p
 .model controller_logic d_cosim
 + simulation = "$ROOT/build/controller/controller_cosim.so"
-+ delay      = 1n
++ delay      = 0.96n
 .model controller_out dac_bridge
 + out_low    = 0
 + out_high   = {vdd}
