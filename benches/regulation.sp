@@ -39,10 +39,10 @@ save v(vout) i(vmin) i(vmdd) v(vin_p) v(vdd_p) v(xdut.ph1) v(xdut.ph2)
 + v(xdut.a_s4l) v(xdut.top) v(xdut.bot) v(xdut.g1w) v(xdut.g1s) v(xdut.g1l)
 + v(xdut.gs1) v(xdut.gs2) v(xdut.gs5) v(xdut.g3s) v(xdut.g3l) v(xdut.g4s)
 + v(xdut.g4l)
-* A 0.9 ns step limit: with 1 ns the run with the extracted core at tt,
-* 3.3 V, 1 mA stopped with "timestep too small" at 2.454 us, inside a
-* comparator decision, and with 0.9 ns it runs through (design notes 4.5).
-tran 0.9n $&t_end
+* A 0.5 ns step limit. Runs with the extracted core stop with "timestep too
+* small" inside a comparator decision; with 0.5 ns in place of 0.9 ns fewer
+* of them did, at about the same CPU time (design notes 4.5).
+tran 0.5n $&t_end
 
 * averages over the measured window
 meas tran vout_avg avg v(vout)               from=$&t_settled to=$&t_end

@@ -114,8 +114,24 @@ COUT. A run of the present circuit at ss_hot, 2.7 V, 2 mA to 3.3 us gave
 1.149, 1.147, 1.146 and 1.145 V from 2.4 to 2.9 us, and 1.1447 V at 3.2 us.
 The steady state at that point is therefore near 1.145 V, below the 1.152 V
 of the row. The measured window now holds eight whole periods from 2.85 us,
-where VOUT is within 2 mV of its final value (1.9 is open: the row at that
-point needs S1 or S2 resized against the 125 C resistance).
+where VOUT is within 2 mV of its final value.
+
+In that window every phase ran to its last slot with its large parts, so
+the point is the converter at full strength. The block runs of the model
+bench give, at ss_hot, 2.7 V: S1 large 14.3 ohm, S3 large 11.4, S4 large
+9.2, and the segmented switch 36.5 ohm with all three segments on, 117
+ohm with segments 1 and 2; the switch carries most of the fast-switching
+resistance, but it is a drawn cell. The large parts of S1, S3 and S4 were
+widened by 1.4 (980, 840 and 490 um; 10.2, 8.1 and 6.6 ohm). A regulation
+run at ss_hot, 2.7 V, 2 mA with the drawn core extracted gave 1.1544 V
+against 1.1447 V, 12.1 mV of ripple, and 54.1 against 55.8 % efficiency at
+that point. The cost falls on every period: the plate and junction loss at
+tt, 3.3 V with every phase conducting rose from 117.3 to 135.1 uW
+(plate_loss), and the charge drawn from VIN for one switching of the three
+large parts from 21.3 to 25.3 pC. A run at tt, 3.3 V, 1 mA gave 55.7 %
+against 57.7 % before, but with five phase-1 pulses in its window against
+four, so the two windows do not compare directly. The sizing is kept; the
+row at that point holds 2.4 mV of margin.
 
 1.10 Efficiency over a short window
 -----------------------------------
@@ -190,6 +206,17 @@ the cycle that it happened to hold. The candidate is hysteresis on the
 large parts: once in, they stay until a phase is skipped outright, not
 merely held off. It has not been tried; the ripple row stays open at 2 mA
 for 3.6 V in any case (1.11).
+
+The hysteresis was then written (the large parts stay from one conducting
+phase to the next until a phase is skipped outright, with its own checks in
+the logic bench: 0 failures, 205 with the hysteresis taken out of the RTL
+alone) and run once at each of six points, together with the widened large
+parts of 1.9. At tt, 2.7 V, 2 mA it gave 1.1664 V and 58.0 mV against
+1.1709 V and 43.4 mV for the circuit without either change; at ss_hot,
+2.7 V, 2 mA 1.1544 V, the same as the widened parts alone; at tt, 3.6 V,
+2 mA 99.1 mV against 74.1 mV with no large phase in either window; the runs
+at ss_cold and ff_cold, 2.7 V, 2 mA stopped. The two changes were not run
+apart. The hysteresis was not kept.
 
 2. Level shifter and gate driver
 ================================
@@ -546,8 +573,53 @@ with the controller's input bridge given a 10 % band between its low and
 high thresholds stopped at the same time point, so the bridge's threshold
 is not the cause. A reduced deck of the divider, comparator, latch and
 buffer driven with the saved VOUT and comparator clock did not stop. The
-regulation bench now uses the 0.9 ns step limit; the other full-circuit
+regulation bench then used the 0.9 ns step limit; the other full-circuit
 benches keep 1 ns.
+
+The first whole sign-off run with the merged extraction in every bench
+(``signoff run`` of the macro's configuration on a clone, 9 runs at a time)
+stopped in 14 of its 44 regulation runs and in the model bench's run at
+ss_hot, each with "cause unrecorded" and a last step of 1.125e-21 s; the
+wake-up, power-down, power-sequencing and no-load runs ran through. With
+every node saved, the copies of the stops at ss_hot, 3.3 V, 1 mA (0.179
+us) and ff_cold, 2.7 V, 0.1 mA (34.7 ns) both stop inside a comparator
+decision, with the strobe rising, both pair drains falling together and
+the latch nodes parting by 50 mV, at the edge where the latch that passes
+the decision to the controller opens. Runs of those two copies, each to
+some tens of nanoseconds past the stop:
+
+.. table:: Changes tried on the two reproduced stops
+
+   ============================================== ============ ============
+   Change                                         ss_hot 3.3 V ff_cold 2.7 V
+   ============================================== ============ ============
+   none                                           stops        stops
+   Sparse 1.3 in place of KLU                     stops
+   controller input bridge 300 or 700 ps, the     stops at the passes
+   logic delay shortened to keep 1 ns in all      same point
+   input bridge with a 20 % hysteresis band       stops
+   itl4 = 50 or 200                               stops        200 passes
+   pivtol 1e-10, pivrel 1e-2                      stops        passes
+   gear                                           passes       passes
+   0.5 ns step limit                              passes       passes
+   comparator schematic in place of extraction    passes       passes
+   the same with pre_layout=0                     passes       passes
+   extraction with pre_layout=1                   passes       passes
+   extraction without its wiring capacitance      passes
+   ============================================== ============ ============
+
+The stop lies at the same time point whatever the bridge delays, so the
+co-simulation's events are not its cause, and neither iteration limits nor
+pivoting remove it. A change that moves the time points moves the run off
+that path, so a pass on one copy says little. Run whole on the stopped
+decks of that run and of the next (below), the 0.5 ns step limit with the
+extraction stopped in 2 of the first 9 and the schematic comparator with
+the 0.9 ns limit in 1 of the first 6, against all of them before. The
+second whole run, with the input bridge at 50 ps and the widened large
+parts of 1.9, stopped in 7 of 44 regulation runs and one wake-up run (ss_cold,
+2.7 V). The regulation bench now uses the 0.5 ns limit, which costs no
+more CPU time on these runs (5.3 to 7 CPU-minutes a run); the stops are not
+removed, and the rows whose runs stop stay open with the runs named.
 
 4.6 Integration settings and run time
 -------------------------------------
@@ -710,6 +782,19 @@ note 4.4), with VOUT at 1.2022 V and no switch moving, after 75
 CPU-minutes, so the bench has not yet given its figure. Over the one whole
 cycle that it holds (6.44 to 8.81 us) the current was 108.8 uA, 7.0 uA from
 VIN and 101.7 uA from VDD, against the 100 uA row.
+
+With the phase windows and the synchroniser in the controller (4.10) and
+the drawn core extracted, and before the widening of 1.9, ``signoff sim``
+of the bench at tt, 3.3 V ran
+the whole 24 us in 28.8 CPU-minutes. It found four refresh starts after the
+wake-up window, three whole cycles of 3.56 us on average, and gave 38.2 uA:
+1.36 uA from VIN and 36.9 uA from VDD (the divider, the comparator's
+strobes in the non-overlap slots, the level shifters' and gate drivers'
+static current and the kit cells around the controller). The six flops
+that left the circuit with 4.10 had drawn most of the earlier 101.7 uA
+from VDD; the controller's own power is given from its routed report
+(datasheet section 6), as the row counts the transistor blocks. The bench
+now runs in the sign-off configuration.
 
 4.10 Phase windows and release synchroniser in the controller
 -------------------------------------------------------------

@@ -200,4 +200,4 @@ def test_full_circuit_deck_is_the_regulation_bench():
     assert "$ROOT" not in deck and ".subckt hake_rail " in deck and ".subckt controller_cosim " in deck
     assert not re.search(r"(?im)^\.param\s+(vin|vdd)\s*=", deck)
     assert re.search(r"(?im)^\.param iload = 0\.001$", deck)
-    assert "let efficiency_pct" in deck and "tran 0.9n $&t_end" in deck
+    assert "let efficiency_pct" in deck and "tran 0.5n $&t_end" in deck
