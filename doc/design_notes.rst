@@ -130,8 +130,17 @@ tt, 3.3 V with every phase conducting rose from 117.3 to 135.1 uW
 (plate_loss), and the charge drawn from VIN for one switching of the three
 large parts from 21.3 to 25.3 pC. A run at tt, 3.3 V, 1 mA gave 55.7 %
 against 57.7 % before, but with five phase-1 pulses in its window against
-four, so the two windows do not compare directly. The sizing is kept; the
-row at that point holds 2.4 mV of margin.
+four, so the two windows do not compare directly.
+
+The whole CI run with the widened parts (45 minutes on 8 cores) gave
+1.1545 V at ss_hot, 2.7 V, 2 mA and 1.159 V or more at every other point
+that ran, but the wake-up in-rush at ff_cold, 2.7 V rose to 25.65 mA against
+the 25 mA row (23.1 mA before), and the efficiency at ss_hot, 3.3 V, 1 mA
+read 53.8 %. The widening traded one missed point for two rows, and it was
+taken back: the large parts are 700, 600 and 350 um again, and vout_avg at
+ss_hot, 2.7 V, 2 mA stays open near 1.145 V. A wider segmented switch
+(the drawn cell), which carries most of the fast-switching resistance, is
+the next candidate.
 
 1.10 Efficiency over a short window
 -----------------------------------

@@ -45,7 +45,9 @@ stands in ``signoff/pending`` until it exists.
      - ss_hot, 2.7 V, 2 mA: the exact periodic output resistance exceeds the
        97 ohm allowed.
      - high
-     - Large parts sized to S1 12, S3 10 and S4 8 ohm at ss_hot, 2.7 V.
+     - Large parts sized to S1 14, S3 11.4 and S4 9.2 ohm at ss_hot,
+       2.7 V; a widening by 1.4 met this point but raised the in-rush at
+       ff_cold, 2.7 V above its row and was taken back (design notes 1.9).
      - ``vout_avg`` row at ss_hot, 2.7 V, 2 mA.
    * - R5
      - VIN up with VDD below 0.8 V: level shifters undefined, S1 and S3 on
@@ -140,10 +142,13 @@ case, its state in the design and the test that covers it.
      - Ripple and VOUT rows cover every supply and load point, so once a row
        is listed as out of reach, a regression at a reachable point no
        longer gates.
-     - Project rows with the same limits are to be added for each point
-       that is met, while the locked row stays open for the points that
-       miss. They wait for runs that finish at every corner.
-     - ``point_rows`` in ``signoff/pending``.
+     - Project rows with the same limits at the points that every corner
+       and sample met in a whole run (``vout_avg_3v6_light``,
+       ``vout_avg_3v6_full``, ``vout_mismatch_3v6_light``,
+       ``vout_mismatch_3v6_full``, ``ripple_3v6_light``,
+       ``wakeup_time_2v7``, ``inrush_peak_2v7``), while the locked row stays
+       open for the points that miss or whose runs stopped.
+     - The point rows in ``signoff/hake_rail.toml``.
    * - S3
      - No bench regulates with the extracted core, so layout resistance in
        the segmented switch can use up the margin at ss_hot, 2.7 V, 2 mA
@@ -151,9 +156,10 @@ case, its state in the design and the test that covers it.
      - The segmented switch, its drivers and the comparator are drawn and
        judged on their extraction in their own analog configurations
        (``switch_resistance``, ``driver_edge``, ``comparator_decision``).
-       The full circuit still simulates their schematics (design notes
-       4.7).
-     - ``extracted`` in ``signoff/pending``.
+       Every bench of the macro, the full circuit included, simulates the
+       three cells from their merged extraction (capacitance only, design
+       notes 4.7).
+     - ``vout_avg``, ``vout_mismatch`` and every other full-circuit row.
    * - S4
      - Entry into power-down and the VOUT discharge are never exercised, so
        a discharge switch tied off would pass every row.
@@ -203,8 +209,11 @@ made and the test or run that covers it.
        125 ohm against the 99 ohm allowed.
      - high
      - The regulation bench holds the load at 0.1 mA through the wake-up
-       window, which the segment-1 wake path cannot carry at 2 mA (design
-       notes 1.9); the switches are not resized.
+       window, which the segment-1 wake path cannot carry at 2 mA, and
+       measures eight periods after VOUT has settled; the steady state was
+       then 1.145 V. Large parts of S1, S3 and S4 widened by 1.4 gave
+       1.154 V but 25.65 mA of in-rush at ff_cold, 2.7 V, and were taken
+       back (design notes 1.9).
      - ``vout_avg`` row at ss_hot, 2.7 V, 2 mA.
    * - L4
      - tt, 30 samples: comparator offset -15.3 to +14.1 mV at 3 sigma.
@@ -217,8 +226,9 @@ made and the test or run that covers it.
      - medium
      - The controller enables the strobe only in the non-overlap slots and
        in the slots of a conducting phase whose decision is used, through a
-       kit ``sg13g2_nor2_2`` on the comparator clock; the no-load current is averaged over whole
-       refresh cycles.
+       kit ``sg13g2_nor2_2`` on the comparator clock; the no-load current
+       is averaged over three whole refresh cycles, in the sign-off run
+       (design notes 4.9).
      - ``noload_current`` and ``comparator_power`` rows; known-answer tests
        of the no-load window; ``logic`` bench checks the strobe enable.
    * - L6
@@ -309,7 +319,8 @@ table below gives each finding and how the design answers it.
        94 ohm where 125 ohm was measured.
      - The 1.100 V was taken while VOUT recovered from its collapse in the
        wake-up window under the full load (design notes 1.9); the bench now
-       steps the load up after the window.
+       steps the load up after the window and measures after settling;
+       the steady state there is 1.145 V, open (design notes 1.9).
      - ``vout_avg`` row at ss_hot, 2.7 V, 2 mA.
    * - V4
      - CI: 60 full-circuit runs at 10 to 16 CPU-minutes each.

@@ -25,11 +25,8 @@ xr1w  nw   TOP  VSS       rppd         w=10u  l=5.5u
 xs1s  ns   G1S  VIN  VIN  sg13_hv_pmos w=100u l=0.5u ng=10
 xr1s  ns   TOP  VSS       rppd         w=10u  l=1.5u
 
-* large part, 10.2 ohm at ss_hot, 2.7 V (6.0 at tt, 3.3 V); joins only in
-* continuous conduction. 980 um rather than 700 um, with S3 and S4 large
-* widened alike, lifts VOUT at ss_hot, 2.7 V, 2 mA from 1.145 to 1.154 V
-* (design notes 1.9)
-xs1l  TOP  G1L  VIN  VIN  sg13_hv_pmos w=980u l=0.5u ng=98
+* large part, 14 ohm at ss_hot, 2.7 V; joins only at heavy load
+xs1l  TOP  G1L  VIN  VIN  sg13_hv_pmos w=700u l=0.5u ng=70
 
 * ---------------------------------------------------------------------------
 * S3: TOP to VOUT, hv NMOS
@@ -40,8 +37,8 @@ xs1l  TOP  G1L  VIN  VIN  sg13_hv_pmos w=980u l=0.5u ng=98
 * small part, 70 ohm at ss_hot, 2.7 V
 xs3s  TOP  G3S  VOUT VSS  sg13_hv_nmos w=100u l=0.45u ng=10
 
-* large part, 8.1 ohm at ss_hot, 2.7 V (2.7 at tt, 3.3 V)
-xs3l  TOP  G3L  VOUT VSS  sg13_hv_nmos w=840u l=0.45u ng=84
+* large part, 12 ohm at ss_hot, 2.7 V
+xs3l  TOP  G3L  VOUT VSS  sg13_hv_nmos w=600u l=0.45u ng=60
 
 * ---------------------------------------------------------------------------
 * S4: BOT to VSS, hv NMOS
@@ -51,8 +48,8 @@ xs3l  TOP  G3L  VOUT VSS  sg13_hv_nmos w=840u l=0.45u ng=84
 * small part, 55 ohm at ss_hot, 2.7 V
 xs4s  BOT  G4S  VSS  VSS  sg13_hv_nmos w=60u  l=0.6u  ng=6
 
-* large part, 6.6 ohm at ss_hot, 2.7 V (3.8 at tt, 3.3 V)
-xs4l  BOT  G4L  VSS  VSS  sg13_hv_nmos w=490u l=0.6u  ng=49
+* large part, 9.5 ohm at ss_hot, 2.7 V
+xs4l  BOT  G4L  VSS  VSS  sg13_hv_nmos w=350u l=0.6u  ng=35
 
 * ---------------------------------------------------------------------------
 * Capacitors
