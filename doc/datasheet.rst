@@ -220,8 +220,11 @@ section 6 gives those runs.
 =============================
 
 The figures below come from the runs in the following table. Every
-full-circuit figure is from the schematic: transistor netlists in ngspice
-with the controller in the loop through d_cosim and Verilator.
+full-circuit figure comes from transistor netlists in ngspice with the
+controller in the loop through d_cosim and Verilator, with the drawn cells
+(segmented switch, gate-driver unit, comparator) from their merged
+extraction, capacitance only ("extracted core" below), and the other blocks
+from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -231,13 +234,10 @@ with the controller in the loop through d_cosim and Verilator.
      - What was run
    * - CI
      - The last whole CI run (``bash .ci/run`` on a clean clone, 8 cores,
-       113 minutes of wall time, 847 CPU-minutes). Its table is in
+       70 minutes of wall time, 353 CPU-minutes). Its table is in
        ``README.md``.
    * - WK
      - One wake-up run at tt, 3.3 V (section 5).
-   * - NL
-     - A hand run of the no-load bench that stopped at 14.2 us, with the
-       previous comparator (``doc/design_notes.rst`` 4.9).
    * - LY
      - ``signoff run`` on the three layout configurations (section 8).
 
@@ -250,49 +250,50 @@ at every point, and its best figure is given.
    :header: "Row", "Condition", "Limit", "Figures", "Status", "Run", "Source"
    :widths: 12, 22, 11, 27, 10, 6, 12
 
-   "function_tt", "VOUT average, 3.3 V, 1 mA, tt", "1.152 to 1.248 V", "1.199 V", "met", "CI", "schematic"
-   "function", "VOUT average, 3.3 V, 1 mA, every corner", "1.152 to 1.248 V", "1.199 to 1.213 V at the four corners", "met", "CI", "schematic"
-   "vout_avg", "VOUT average, 0.1 to 2 mA, 2.7 to 3.6 V", "1.152 to 1.248 V", "worst 1.130 V at ss_hot, 2.7 V, 2 mA; 12 other points 1.159 to 1.211 V; tt at 3.6 V and ss_cold at 2.7 V, 0.1 mA stopped", "unmet", "CI", "schematic"
-   "vout_mismatch", "as vout_avg, 5 samples at tt", "1.152 to 1.248 V", "1.184 to 1.214 V in 15 of 20 runs, 5 stopped", "unmet", "CI", "schematic"
-   "ripple", "VOUT peak-to-peak, 0.1 and 2 mA", "at most 40 mV", "worst 84.5 mV at ff_cold, 3.6 V, 2 mA; best 2.6 mV at ff_cold, 2.7 V, 0.1 mA; 3 runs stopped", "unmet", "CI", "schematic"
-   "efficiency", "3.3 V, 1 mA, VIN and VDD power", "at least 55 %", "55.3 % at tt to 63.0 % at ss_cold", "met", "CI", "schematic"
-   "wakeup_time", "release to VOUT within 4 %, 1 mA", "at most 10 us", "worst 2.74 us at ss_hot, 2.7 V, best 1.28 us", "met", "CI", "schematic"
-   "inrush_peak", "peak VIN current in wake-up", "at most 25 mA", "worst 23.4 mA at ff_cold, 2.7 V, best 8.8 mA", "met", "CI", "schematic"
-   "powerdown_current", "ff_cold, 125 C, 3.6 V", "at most 5 uA", "4.38 uA", "met", "CI", "schematic"
-   "noload_current", "enabled, no load, tt, 3.3 V", "at most 100 uA", "108.8 uA over one refresh cycle, not in the CI run", "unmet", "NL", "schematic"
-   "comparator_offset", "mean and 3 sigma, 30 samples at tt", "-5 to 5 mV", "-13.19 to 12.14 mV", "unmet", "CI", "schematic"
-   "model_agreement", "model against transistors, 3.3 V, 1 mA", "at most 4 pts", "worst 6.56 pts at ss_cold, 0.06 to 3.29 pts at the others", "unmet", "CI", "model"
+   "function_tt", "VOUT average, 3.3 V, 1 mA, tt", "1.152 to 1.248 V", "1.197 V", "met", "CI", "extracted core"
+   "function", "VOUT average, 3.3 V, 1 mA, every corner", "1.152 to 1.248 V", "1.196 to 1.220 V at the four corners", "met", "CI", "extracted core"
+   "vout_avg", "VOUT average, 0.1 to 2 mA, 2.7 to 3.6 V", "1.152 to 1.248 V", "worst 1.145 V at ss_hot, 2.7 V, 2 mA; 11 other points 1.173 to 1.231 V; ff_cold 2.7 V and ss_cold 3.6 V stopped", "unmet", "CI", "extracted core"
+   "vout_mismatch", "as vout_avg, 5 samples at tt", "1.152 to 1.248 V", "worst 1.137 V (2.7 V, 2 mA, sample 4); 15 others 1.175 to 1.232 V; 4 stopped", "unmet", "CI", "extracted core"
+   "ripple", "VOUT peak-to-peak, 0.1 and 2 mA", "at most 40 mV", "worst 111.5 mV at ss_hot, 3.6 V, 2 mA; 2.4 to 32.5 mV at 0.1 mA; 4 runs stopped", "unmet", "CI", "extracted core"
+   "efficiency", "3.3 V, 1 mA, VIN and VDD power", "at least 55 %", "52.0 % at ss_hot; 58.3 to 64.3 % at the other corners", "unmet", "CI", "extracted core"
+   "wakeup_time", "release to VOUT within 4 %, 1 mA", "at most 10 us", "worst 2.68 us at ss_hot, 2.7 V, best 1.18 us", "met", "CI", "extracted core"
+   "inrush_peak", "peak VIN current in wake-up", "at most 25 mA", "worst 23.1 mA at ff_cold, 2.7 V, best 8.7 mA", "met", "CI", "extracted core"
+   "powerdown_current", "ff_cold, 125 C, 3.6 V", "at most 5 uA", "3.93 uA", "met", "CI", "extracted core"
+   "noload_current", "enabled, no load, tt, 3.3 V, three whole refresh cycles", "at most 100 uA", "38.2 uA (1.36 uA from VIN, 36.9 uA from VDD)", "met", "CI", "extracted core"
+   "comparator_offset", "mean and 3 sigma, 30 samples at tt", "-5 to 5 mV", "-14.88 to 15.30 mV", "unmet", "CI", "extracted"
+   "model_agreement", "model against transistors, 3.3 V, 1 mA", "at most 4 pts", "worst 6.74 pts at ff_cold, 2.18 at tt, 2.49 at ss_hot, 5.59 at ss_cold", "unmet", "CI", "model"
    "logic_bench", "self-checking controller bench", "0 failures", "0", "met", "CI", "RTL"
    "logic_reset", "unknown outputs after reset", "0", "0", "met", "CI", "RTL"
    "flow_setup_slack", "routed controller, slow corner, 5 % derate", "at least 0 ns", "1.420 ns", "met", "CI", "routed"
    "flow_hold_slack", "routed controller, fast corner, 5 % derate", "at least 0 ns", "0.117 ns", "met", "CI", "routed"
    "flow_violations", "routed controller, router and DRC", "0", "0", "met", "CI", "routed"
    "undershoot", "0.1 to 2 mA step, 100 ns edge (stretch)", "at most 50 mV", "not measured, the load-step bench is left out of the CI run", "stretch", "CI", "schematic"
-   "efficiency_light", "model, 0.1 mA, 3.3 V (stretch)", "at least 50 %", "31.8 to 33.1 %", "stretch, missed", "CI", "model"
-   "powerdown_discharge", "PD in a conducting phase to VOUT below 50 mV", "at most 5 us", "2.40 us at ff_cold, 125 C, 3.6 V", "met", "CI", "schematic"
-   "powerseq_overlap", "S1 and S3 gates on together, supply ramps", "0 ns", "worst 8.83 ns at ff_cold, best 0 ns at ss_cold", "unmet", "CI", "schematic"
+   "efficiency_light", "model, 0.1 mA, 3.3 V (stretch)", "at least 50 %", "33.9 to 36.5 %", "stretch, missed", "CI", "model"
+   "powerdown_discharge", "PD in a conducting phase to VOUT below 50 mV", "at most 5 us", "2.40 us at ff_cold, 125 C, 3.6 V", "met", "CI", "extracted core"
+   "powerseq_overlap", "S1 and S3 gates on together, supply ramps", "0 ns", "worst 7.25 ns at ff_cold, best 0 ns at ss_cold", "unmet", "CI", "extracted core"
    "powerseq_current", "VIN and VDD current after the ramps", "at most 1000 uA", "worst 6.71 uA at ff_cold, best 5.45 uA", "met", "CI", "schematic"
    "powerseq_vout", "largest VOUT during the ramps", "at most 1.32 V", "worst 2.03 mV at ff_cold, best 0.62 mV", "met", "CI", "schematic"
-   "vout_avg_3v6_light", "VOUT average, 3.6 V, 0.1 mA", "1.152 to 1.248 V", "1.204 to 1.209 V, tt stopped", "unmet", "CI", "schematic"
-   "vout_avg_3v6_full", "VOUT average, 3.6 V, 2 mA", "1.152 to 1.248 V", "1.194 to 1.211 V, tt stopped", "unmet", "CI", "schematic"
-   "vout_mismatch_3v6_light", "as above, 5 samples", "1.152 to 1.248 V", "1.210 to 1.214 V in 3 of 5 samples, 2 stopped", "unmet", "CI", "schematic"
-   "vout_mismatch_3v6_full", "as above, 5 samples", "1.152 to 1.248 V", "1.188 to 1.196 V in 4 of 5 samples, 1 stopped", "unmet", "CI", "schematic"
-   "ripple_3v6_light", "VOUT peak-to-peak, 3.6 V, 0.1 mA", "at most 40 mV", "5.4 to 19.6 mV, tt stopped", "unmet", "CI", "schematic"
-   "wakeup_time_2v7", "as wakeup_time, 2.7 V", "at most 10 us", "2.44 to 2.74 us", "met", "CI", "schematic"
-   "inrush_peak_2v7", "as inrush_peak, 2.7 V", "at most 25 mA", "18.6 to 23.4 mA", "met", "CI", "schematic"
-   "comparator_decision", "CLK to OUT for +1 and -1 mV", "at most 1 ns", "worst 0.688 ns at ss_cold, best 0.257 ns", "met", "CI", "schematic"
-   "comparator_power", "VDD current at 160 MHz, tt", "at most 50 uA", "78.4 uA", "unmet", "CI", "schematic"
-   "level_shifter_delay", "both edges and outputs", "at most 1.5 ns", "worst 1.089 ns at ss_hot, 3.6 V, best 0.366 ns", "met", "CI", "schematic"
-   "level_shifter_delay_mismatch", "5 samples at tt", "at most 1.5 ns", "worst 0.649 ns, best 0.581 ns", "met", "CI", "schematic"
+   "vout_avg_3v6_light", "VOUT average, 3.6 V, 0.1 mA", "1.152 to 1.248 V", "1.208 to 1.231 V, ss_cold stopped", "unmet", "CI", "extracted core"
+   "vout_avg_3v6_full", "VOUT average, 3.6 V, 2 mA", "1.152 to 1.248 V", "1.188 to 1.196 V, ss_cold stopped", "unmet", "CI", "extracted core"
+   "vout_mismatch_3v6_light", "as above, 5 samples", "1.152 to 1.248 V", "1.213 to 1.232 V", "met", "CI", "extracted core"
+   "vout_mismatch_3v6_full", "as above, 5 samples", "1.152 to 1.248 V", "1.182 to 1.196 V in 4 of 5 samples, 1 stopped", "unmet", "CI", "extracted core"
+   "ripple_3v6_light", "VOUT peak-to-peak, 3.6 V, 0.1 mA", "at most 40 mV", "11.1 to 32.5 mV, ss_cold stopped", "unmet", "CI", "extracted core"
+   "wakeup_time_2v7", "as wakeup_time, 2.7 V", "at most 10 us", "2.42 to 2.68 us", "met", "CI", "extracted core"
+   "inrush_peak_2v7", "as inrush_peak, 2.7 V", "at most 25 mA", "18.8 to 23.1 mA", "met", "CI", "extracted core"
+   "comparator_decision", "CLK to OUT for +1 and -1 mV", "at most 1 ns", "worst 0.855 ns at ss_cold, best 0.297 ns", "met", "CI", "extracted"
+   "comparator_power", "VDD current at 160 MHz, tt", "at most 50 uA", "81.4 uA", "unmet", "CI", "extracted"
+   "level_shifter_delay", "both edges and outputs", "at most 1.5 ns", "worst 1.106 ns at ss_hot, 3.6 V, best 0.371 ns", "met", "CI", "schematic"
+   "level_shifter_delay_mismatch", "5 samples at tt", "at most 1.5 ns", "worst 0.661 ns, best 0.590 ns", "met", "CI", "schematic"
    "level_shifter_static", "IN held high or low", "at most 100 nA", "worst 2.91 nA at ss_hot, best 0.107 nA", "met", "CI", "schematic"
-   "command_path", "enable gate to 125 um segment", "at most 2 ns", "worst 1.894 ns at ss_hot, 2.7 V, best 0.717 ns", "met", "CI", "schematic"
+   "command_path", "enable gate to 125 um segment", "at most 2 ns", "worst 1.896 ns at ss_hot, 2.7 V, best 0.703 ns", "met", "CI", "extracted core"
    "cosim_overlap", "phase-1 and phase-2 enables together", "0 ns", "0 ns at the four corners", "met", "CI", "schematic"
-   "plate_loss", "model loss in the TOP and BOT parasitics, every phase conducting, tt", "at most 150 uW", "115.9 uW", "met", "CI", "model"
+   "phase_window_overlap", "PH1 and PH2 of the co-simulated controller together", "0 ns", "0 ns at the four corners", "met", "CI", "extracted core"
+   "plate_loss", "model loss in the TOP and BOT parasitics, every phase conducting, tt", "at most 150 uW", "117.3 uW", "met", "CI", "model"
 
 The point rows ending in ``_3v6_light``, ``_3v6_full`` and ``_2v7`` hold the
 specification's limits at the points that every corner met in an earlier
 run, so that a regression there fails. The efficiency takes out the energy
-that COUT, CFLY and the VIN decoupling take up over the four measured
+that COUT, CFLY and the VIN decoupling take up over the eight measured
 periods (``doc/design_notes.rst`` 1.10).
 
 5. Power-down and wake-up timing

@@ -692,6 +692,43 @@ as many runs as there are cores, so that the long runs at the end of the
 row order start earlier. The CPU time is unchanged, and the 200
 CPU-minutes remain out of reach with runs of 13 to 16 CPU-minutes each.
 
+With the phase windows in the controller (4.10), the merged extraction of
+the drawn core (4.7), the eight-period window after settling and the 0.5 ns
+step limit, the whole CI run of the commit with the widened large parts
+(1.9) took 280 CPU-minutes and 45 minutes of wall time on 8 cores, the
+no-load bench included, with 7 of its 40 regulation runs, one wake-up run,
+the no-load run and one model deck stopped. The table below gives the wall
+time of one run of each bench in that run, ten runs at a time on 8 cores,
+so about 1.25 times the CPU time of a run alone.
+
+.. table:: Wall time of one run of each bench in the whole run
+
+   ===================== ============ ==========================================
+   Bench                 Per run      Runs
+   ===================== ============ ==========================================
+   regulation            5.4 to 8.5 m 33 that ran through, 3.25 us each
+   wakeup                3.1 to 6.4 m 7 that ran through, to the 4 % band
+   powerdown             4.3 min      one, 6.04 us
+   powerseq              1.3 min      two corners, four sequences each
+   model                 5.5 to 8.3 m block decks, the model and one
+                                      regulation run
+   model_blocks          0.4 min      block decks and the model
+   cosim                 1.1 to 1.3 m controller and kit cells only
+   comparator (offset)   0.3 to 0.4 m one of 30 samples
+   comparator_speed      0.2 min      one corner
+   level_shifter         0.1 min      one corner or sample
+   command_path          under 0.1 m  one corner
+   flow                  3.0 min      the routed controller
+   noload                28.8 CPU-min by hand, 24 us, before that run (4.9)
+   ===================== ============ ==========================================
+
+The whole CI run of the commit that took the widening back took 353
+CPU-minutes and 70 minutes of wall time on 8 cores, with 8 of its 40
+regulation runs stopped and the no-load run (24 us, 38.2 uA) ending last.
+A regulation run alone took 4.3 to 7.0 CPU-minutes on the decks of 4.5.
+The 200 CPU-minutes are still not reached: the 40 regulation runs alone
+need about 230.
+
 4.7 Extracted cells in the full circuit
 ---------------------------------------
 Magic extracts every finger as a device of its own, so the drawn

@@ -240,8 +240,13 @@ made and the test or run that covers it.
        that stopped; looser charge tolerances stopped the runs at the clock
        edges. The stops came from the trapezoidal rule's undamped ringing on
        the clock nets, and the full-circuit benches now set ``xmu=0.4``
-       (design notes 4.5, 4.6). The load-step and no-load benches are left
-       out of the CI run, and the CI stays above 200 CPU-minutes.
+       (design notes 4.5, 4.6). The phase windows and the release
+       synchroniser moved into the controller (204 MOS fewer), the drawn
+       core runs from its merged extraction, and the regulation window is
+       eight periods after settling: 4.3 to 7 CPU-minutes a regulation
+       run, 353 CPU-minutes for the whole CI with the no-load bench in it.
+       The load-step bench is left out, runs still stop inside comparator
+       decisions, and the CI stays above 200 CPU-minutes.
      - CPU time of every bench in the design notes; every row measured at
        every corner.
    * - L7
@@ -326,8 +331,10 @@ table below gives each finding and how the design answers it.
      - CI: 60 full-circuit runs at 10 to 16 CPU-minutes each.
      - Measured windows cut (four periods, 2.45 us a regulation run) and
        the load-step and no-load benches left out of the CI run; settings
-       could not be loosened without stops (design notes 4.5, 4.6). Not met:
-       a regulation run takes about 13 CPU-minutes.
+       could not be loosened without stops (design notes 4.5, 4.6); the
+       phase generator's and synchroniser's flops moved into the controller
+       (4.10). Not met: 353 CPU-minutes for the whole CI, 4.3 to 7
+       CPU-minutes a regulation run.
      - CPU time of the whole CI in the README.
    * - V5
      - Alternation skips a phase 1 that begins with VOUT below the
