@@ -145,6 +145,10 @@ over the eight measured periods at every point; the row holds it at 3.3 V,
 | tt | 3.6 V | 2 mA | 4 | stopped at 2.23 us |  |  |
 | tt | 3.6 V | 2 mA | 5 | 1.1821 V | 60.6 mV | 56.7 % |
 
+The model against the transistors at 3.3 V, 1 mA: 56.2 against 58.3 % at
+tt, 54.5 against 52.0 % at ss_hot, 57.0 against 62.6 % at ss_cold and 57.5
+against 64.3 % at ff_cold.
+
 The table below gives the figures of the routed controller, from the flow
 bench of the same run. They come from ORFS on
 ihp-sg13g2 and from OpenSTA on its final database, with one Liberty corner
