@@ -10,14 +10,12 @@
 * up in 100 ns. The large parts join once VOUT has crossed the threshold or
 * the small parts have run 16 full phases, 0.4 us after the window at the
 * latest, and below the threshold VOUT then settles with R_out COUT. The
-* measured window is eight whole periods from 2.85 us: at ss_hot, 2.7 V,
-* 2 mA VOUT is within 2 mV of its final value there, and at ss_cold, 2.7 V,
-* 2 mA the large parts come and go in a cycle of about eight periods, which
-* the window holds whole (design notes 1.9, 1.13).
+* measured window is twelve whole periods from 2.85 us: at ss_hot, 2.7 V,
+* 2 mA VOUT is within 2 mV of its final value there (design notes 1.9).
 .param t_load    = 2.0u
 .param ilight    = {min(iload, 1e-4)}
 .csparam t_settled = 2.85u
-.csparam t_end     = 3.25u
+.csparam t_end     = 3.45u
 
 .include $ROOT/benches/board.inc
 

@@ -2,10 +2,13 @@
 # ---------------------------------------------------------------------------
 # regulation_activity.py    controller activity and switch stress of a run
 # ---------------------------------------------------------------------------
-"""Reads regulation.raw and run.log of one regulation run and prints what the
-controller did in the measured window, the largest VOUT lift in one slot and
-in one phase, the largest gate-oxide voltage of the power switches and the
-time that S1 and S3 conduct together."""
+"""Reads the raw file and run.log of one full-circuit run and prints, for each
+measured window, what the controller did, the largest VOUT lift in one slot
+and in one phase, the largest gate-oxide voltage of the power switches, the
+time that S1 and S3 conduct together and the repeat length of the switching
+pattern. A labelled window prefixes its figures with the label.
+
+Usage: regulation_activity.py [FOLDER] [--raw NAME]"""
 
 import os
 import re
@@ -16,7 +19,7 @@ import numpy as np
 
 SLOT = 6.25e-9
 ON_VGS = 0.3
-WINDOW = re.compile(r"activity window from\s+(\S+)\s+to\s+(\S+)")
+WINDOW = re.compile(r"activity window (?:(\w+) )?from\s+(\S+)\s+to\s+(\S+)")
 
 
 # ---------------------------------------------------------------------------
@@ -98,6 +101,20 @@ def activity(vectors, start, stop):
         figures[f"slot3_phases_{phase}"] = int((on[:, 0] & on[:, 1] & on[:, 2]).sum())
         figures[f"large_phases_{phase}"] = int((on & heavy)[:, first_large - 1:].any(axis=1).sum())
 
+    # Repeat length of the switching pattern: the shortest shift under which
+    # every whole period of the window matches the one that many periods on.
+    # It equals the window's period count when nothing repeats inside it.
+    periods = rising_edges(time, vector(vectors, "xdut.ph1"), half) - SLOT
+    periods = periods[(periods >= start) & (periods + 8 * SLOT <= stop)]
+    if len(periods) < 2:
+        raise ValueError("fewer than two whole periods in the window")
+    slots = periods[:, None] + SLOT * (np.array([1, 2, 3, 5, 6, 7]) + 0.5)
+    pattern = np.concatenate([high(name, slots) for name in ("a_seg1", "a_s1l", "a_s4s", "a_s4l")], axis=1)
+    count = len(pattern)
+    figures["window_periods"] = count
+    figures["cycle_periods"] = next((shift for shift in range(1, count)
+                                     if (pattern[shift:] == pattern[:-shift]).all()), count)
+
     # VOUT lift in one slot and in one phase, from the slot grid of PH1
     first = rising_edges(time, vector(vectors, "xdut.ph1"), half)
     first = first[first - SLOT >= start][0] - SLOT
@@ -151,22 +168,32 @@ def activity(vectors, start, stop):
 # Run folder
 # ---------------------------------------------------------------------------
 
-def main(folder):
+def main(folder, raw="regulation.raw"):
     folder = Path(folder)
-    found = WINDOW.search((folder / "run.log").read_text(errors="replace"))
-    if not found:
+    windows = WINDOW.findall((folder / "run.log").read_text(errors="replace"))
+    if not windows:
         raise ValueError("run.log has no activity window line")
-    start, stop = (float(value) for value in found.groups())
-    if not stop > start:
-        raise ValueError("empty activity window")
-    figures = activity(read_raw(folder / "regulation.raw"), start, stop)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    vectors = read_raw(folder / raw)
+    for label, start, stop in windows:
+        start, stop = float(start), float(stop)
+        if not stop > start:
+            raise ValueError(f"empty activity window {label}".rstrip())
+        prefix = f"{label}_" if label else ""
+        for name, value in activity(vectors, start, stop).items():
+            print(f"{prefix}{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
+    arguments = sys.argv[1:]
+    raw = "regulation.raw"
+    if "--raw" in arguments:
+        index = arguments.index("--raw")
+        raw = arguments[index + 1] if index + 1 < len(arguments) else ""
+        del arguments[index:index + 2]
     try:
-        main(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+        if not raw:
+            raise ValueError("--raw needs a file name")
+        main(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."), raw)
     except (OSError, KeyError, ValueError, IndexError) as error:
         print(f"regulation_activity: {error}", file=sys.stderr)
         sys.exit(1)

@@ -85,6 +85,11 @@ def test_powerdown_known_answer(tmp_path):
     assert values["i_total_ua"] == pytest.approx(2.0, rel=0.01), log
 
 
+def test_powerdown_never_asserted_fails(tmp_path):
+    values, log = run("powerdown", "powerdown_missing.cir", tmp_path)
+    assert "t_discharge_us" not in values, log
+
+
 # ---------------------------------------------------------------------------
 # Power sequencing
 # ---------------------------------------------------------------------------
@@ -99,6 +104,15 @@ def test_powerseq_known_answer(tmp_path):
     assert values["vout_max_v"] == pytest.approx(1.25, abs=0.005), log
 
 
+def test_powerseq_worst_in_the_other_order(tmp_path):
+    values, log = run("powerseq", "powerseq_swapped.cir", tmp_path)
+    assert values["overlap_ns_vin_first_pd_high"] == pytest.approx(20.0, abs=0.2), log
+    assert values["overlap_ns_vdd_first_pd_low"] == pytest.approx(5.0, abs=0.2), log
+    assert values["s1s3_overlap_ns"] == pytest.approx(20.0, abs=0.2), log
+    assert values["i_after_ua"] == pytest.approx(700, rel=0.01), log
+    assert values["vout_max_v"] == pytest.approx(1.25, abs=0.005), log
+
+
 def test_powerseq_missing_gate_fails(tmp_path):
     values, log = run("powerseq", "powerseq_missing.cir", tmp_path)
     for name in ("s1s3_overlap_ns", "i_after_ua", "vout_max_v"):
@@ -106,28 +120,54 @@ def test_powerseq_missing_gate_fails(tmp_path):
 
 
 # ---------------------------------------------------------------------------
-# Wake-up
+# Load range
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("case", ["wakeup_known.cir", "wakeup_known_swapped.cir"])
-def test_wakeup_known_answer(case, tmp_path):
-    values, log = run("wakeup", case, tmp_path)
-    assert values["t_wake_us"] == pytest.approx(2.804 - 0.05, abs=0.01), log
+def loadrange_activity(case, tmp_path):
+    """The load-range bench's measurements, then the activity of both windows."""
+    values, log = run("loadrange", case, tmp_path)
+    (tmp_path / "run.log").write_text(log)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "regulation_activity.py"), str(tmp_path),
+                           "--raw", "loadrange.raw"], capture_output=True, text=True, timeout=120)
+    figures = {name: float(value) for name, value in
+               re.findall(rf"(?m)^(\w+) = ({NUMBER})$", done.stdout)}
+    return values, done.returncode, figures, done.stdout + done.stderr + log
+
+
+def test_loadrange_known_answer(tmp_path):
+    values, code, figures, log = loadrange_activity("loadrange_known.cir", tmp_path)
+    assert values["t_wake_us"] == pytest.approx(2.804 - 0.05005, abs=0.002), log
     assert values["iin_peak_ma"] == pytest.approx(12.0, rel=0.01), log
+    assert values["ripple_light_mv"] == pytest.approx(10.0, abs=0.1), log
+    assert values["undershoot_mv"] == pytest.approx(35.0, abs=0.2), log
+    assert values["ripple_full_mv"] == pytest.approx(40.0, abs=0.1), log
+    for name, expected in (("vout_light", 1.205), ("vout_full", 1.17)):
+        average = re.search(rf"{name}\s+=\s+({NUMBER})", log)
+        assert average and float(average[1]) == pytest.approx(expected, abs=2e-4), log
+    assert code == 0, log
+    expected = {"light_window_periods": 11, "light_cycle_periods": 2, "light_large_phases_2": 6,
+                "light_phases_1": 11, "full_window_periods": 19, "full_cycle_periods": 2,
+                "full_large_phases_2": 10, "full_slot3_phases_1": 19}
+    for name, count in expected.items():
+        assert figures[name] == count, (name, figures)
 
 
-def test_wakeup_never_in_band_fails(tmp_path):
-    values, log = run("wakeup", "wakeup_never.cir", tmp_path)
+def test_loadrange_never_in_band_fails(tmp_path):
+    values, log = run("loadrange", "loadrange_never.cir", tmp_path)
     assert "t_wake_us" not in values, log
 
 
-# ---------------------------------------------------------------------------
-# Load step
-# ---------------------------------------------------------------------------
+def test_loadrange_missing_vin_current_fails(tmp_path):
+    values, log = run("loadrange", "loadrange_no_vin.cir", tmp_path)
+    assert "iin_peak_ma" not in values, log
 
-def test_loadstep_known_answer(tmp_path):
-    values, log = run("loadstep", "loadstep_known.cir", tmp_path)
-    assert values["undershoot_mv"] == pytest.approx(35.0, abs=0.3), log
+
+def test_loadrange_activity_missing_raw_fails(tmp_path):
+    values, log = run("loadrange", "loadrange_known.cir", tmp_path)
+    (tmp_path / "run.log").write_text(log)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "regulation_activity.py"), str(tmp_path)],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0 and " = " not in done.stdout, done.stdout + done.stderr
 
 
 # ---------------------------------------------------------------------------
@@ -254,3 +294,56 @@ def test_cosim_no_overlap_is_zero(tmp_path):
 def test_cosim_missing_enable_fails(tmp_path):
     values, log = run("cosim", "cosim_missing.cir", tmp_path)
     assert "s1s3_overlap_ns" not in values, log
+
+
+# ---------------------------------------------------------------------------
+# Level shifter and command path
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, rise, fall, delay, static", [
+    ("level_shifter_known.cir", 0.6, 0.9, 0.9, 4.5),
+    ("level_shifter_swapped.cir", 1.1, 0.7, 1.1, 5.0),
+])
+def test_level_shifter_known_answer(case, rise, fall, delay, static, tmp_path):
+    values, log = run("level_shifter", case, tmp_path)
+    assert values["ls_delay_rise_ns"] == pytest.approx(rise, abs=0.01), log
+    assert values["ls_delay_fall_ns"] == pytest.approx(fall, abs=0.01), log
+    assert values["ls_delay_ns"] == pytest.approx(delay, abs=0.01), log
+    assert values["i_static_na"] == pytest.approx(static, rel=0.01), log
+
+
+def test_level_shifter_stuck_output_fails(tmp_path):
+    values, log = run("level_shifter", "level_shifter_stuck.cir", tmp_path)
+    assert "ls_delay_ns" not in values, log
+
+
+@pytest.mark.parametrize("case, on, off, command, edge", [
+    ("command_path_known.cir", 1.6167, 1.2227, 1.6167, 0.8),
+    ("command_path_swapped.cir", 1.2833, 1.6318, 1.6318, 1.0),
+])
+def test_command_path_known_answer(case, on, off, command, edge, tmp_path):
+    values, log = run("command_path", case, tmp_path)
+    assert values["t_cmd_on_ns"] == pytest.approx(on, abs=0.005), log
+    assert values["t_cmd_off_ns"] == pytest.approx(off, abs=0.005), log
+    assert values["t_cmd_ns"] == pytest.approx(command, abs=0.005), log
+    assert values["t_edge_ns"] == pytest.approx(edge, abs=0.005), log
+    assert values["e_cycle_pj"] == pytest.approx(9.0, rel=0.01), log
+
+
+# ---------------------------------------------------------------------------
+# Comparator offset
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, offset", [
+    ("comparator_offset_known.cir", 2.0),
+    ("comparator_offset_negative.cir", -2.0),
+])
+def test_comparator_offset_known_answer(case, offset, tmp_path):
+    values, log = run("comparator", case, tmp_path)
+    assert values["offset_mv"] == pytest.approx(offset, abs=0.06), log
+    assert values["hysteresis_mv"] == pytest.approx(2.0, abs=0.15), log
+
+
+def test_comparator_offset_stuck_output_fails(tmp_path):
+    values, log = run("comparator", "comparator_offset_stuck.cir", tmp_path)
+    assert "offset_mv" not in values, log

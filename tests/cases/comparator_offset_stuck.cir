@@ -1,0 +1,13 @@
+* comparator offset measurement, OUT never rises: no offset figure
+.param vdd     = 1.2
+.param tclk    = 6.25n
+.param vout_lo = {(0.9 - 30m)/0.75}
+.param vout_hi = {(0.9 + 30m)/0.75}
+.param tset    = 150n
+.param tramp   = 375n
+vdut   vdd     0   {vdd}
+vclk   clk     0   pulse(0 {vdd} 0 80p 80p {tclk/2 - 80p} {tclk})
+vramp  vramp   0   pwl(0 {vout_lo} {tset} {vout_lo} {tset + tramp} {vout_hi} {tset + 2*tramp} {vout_lo})
+vref   vref    0   0.9
+bfb    vfb     0   v = 0.75*v(vramp)
+bout   out     0   v = 0
