@@ -72,7 +72,7 @@ def main():
     light = operating_point(blocks, vin, LIGHT_LOAD, vdd)
     show("model_phase1_share", point["shares"]["phase1"][0])
     show("model_phase2_share", point["shares"]["phase2"][0])
-    for name in ("vout", "ripple_mv", "r_ssl_ohm", "r_fsl_ohm", "r_out_ohm"):
+    for name in ("vout", "ripple_mv", "threshold_spread_mv", "r_ssl_ohm", "r_fsl_ohm", "r_out_ohm"):
         show(f"model_{name}", point[name])
     for name, value in point["losses_uw"].items():
         show(f"p_{name}_uw", value)

@@ -232,6 +232,14 @@ def threshold(blocks):
     return (VREF + 1e-3 * blocks["offset_mv"]) / DIVIDER
 
 
+def threshold_spread(blocks):
+    """Peak-to-peak band of the trip point at VOUT, six sigma of the .noise estimate.
+
+    ngspice has no periodic noise analysis, so this is the divider's and the
+    comparator input's noise from .noise, referred to VOUT."""
+    return 6e-6 * blocks["noise_vout_uv"]
+
+
 def losses(blocks, shares, vin, vout, iload, vdd):
     """Every loss at one operating point, in W."""
     activity = part_activity(shares)
@@ -259,7 +267,8 @@ def operating_point(blocks, vin, iload, vdd=1.2):
     return {
         "shares": shares,
         "vout": vout,
-        "ripple_mv": 1e3 * largest / (1e-12 * blocks["c_out_pf"]),
+        "ripple_mv": 1e3 * (largest / (1e-12 * blocks["c_out_pf"]) + threshold_spread(blocks)),
+        "threshold_spread_mv": 1e3 * threshold_spread(blocks),
         "r_ssl_ohm": resistance["r_ssl"] if resistance else math.inf,
         "r_fsl_ohm": resistance["r_fsl"] if resistance else math.inf,
         "r_out_ohm": resistance["r_out"] if resistance else math.inf,

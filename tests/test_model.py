@@ -201,3 +201,45 @@ def test_full_circuit_deck_is_the_regulation_bench():
     assert not re.search(r"(?im)^\.param\s+(vin|vdd)\s*=", deck)
     assert re.search(r"(?im)^\.param iload = 0\.001$", deck)
     assert "let efficiency_pct" in deck and "tran 0.5n $&t_end" in deck
+
+
+# ---------------------------------------------------------------------------
+# Ripple, gate drive, control rail and the large-part rule
+# ---------------------------------------------------------------------------
+
+def test_ripple_is_the_largest_phase_charge_over_cout(monkeypatch):
+    shares = model.full_shares()
+    monkeypatch.setattr(model, "controller", lambda *args, **kwargs: (shares, 1.2, 20e-12))
+    point = model.operating_point(blocks(noise_vout_uv=1e-9), 3.3, 1e-3)
+    assert point["ripple_mv"] == pytest.approx(10.0, rel=1e-6)
+    point = model.operating_point(blocks(noise_vout_uv=100.0, c_out_pf=4000.0), 3.3, 1e-3)
+    assert point["threshold_spread_mv"] == pytest.approx(0.6, rel=1e-6)
+    assert point["ripple_mv"] == pytest.approx(5.0 + 0.6, rel=1e-6)
+
+
+def test_gate_drive_loss_known_answer():
+    figures = blocks(q_vin_seg1=10.0, q_vin_s3s=6.0, q_ret_s3s=4.0)
+    # 0.5 x 3.3 V x 10 pC + 3.3 V x 6 pC - 1.2 V x 4 pC = 31.5 pJ a period
+    loss = model.gate_drive_loss(figures, {"seg1": 0.5, "s3s": 1.0}, 3.3, 1.2)
+    assert loss == pytest.approx(31.5e-12 * model.F_SW, rel=1e-6)
+
+
+def test_control_rail_current_known_answer():
+    figures = blocks(q_strobe_pc=0.1, q_vdd_seg1=0.2, i_vdd_clock_ua=30.0)
+    shares = {"phase1": [1.0, 1.0, 0.0], "phase2": [1.0, 0.0, 0.0],
+              "large1": [0.0] * 3, "large2": [0.0] * 3}
+    activity = {"seg1": 1.0}
+    # five strobes of 0.1 pC and one shifter event of 0.2 pC a period, and 30 uA
+    current = model.control_rail_current(figures, shares, activity)
+    assert current == pytest.approx(30e-6 + 0.7e-12 * model.F_SW, rel=1e-6)
+
+
+def test_large_parts_join_only_in_continuous_conduction():
+    heavy = model.operating_point(blocks(r_s1_large_ohm=40.0, r_s3_large_ohm=20.0, r_s4_large_ohm=30.0),
+                                  2.7, 5e-3)
+    assert heavy["shares"]["large1"] == pytest.approx([1.0] * 3)
+    assert heavy["shares"]["large2"] == pytest.approx([0.0, 1.0, 1.0])
+    light = model.operating_point(blocks(r_s1_large_ohm=40.0, r_s3_large_ohm=20.0, r_s4_large_ohm=30.0),
+                                  3.3, 1e-5)
+    assert light["shares"]["large1"] == pytest.approx([0.0] * 3)
+    assert light["shares"]["large2"] == pytest.approx([0.0] * 3)
