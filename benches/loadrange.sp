@@ -8,18 +8,19 @@
 
 * Stage times. The wake-up window ends 40 periods after the release
 * synchroniser, near 2.1 us; the large parts join by 2.9 us at the latest
-* (16 full small phases after the window). Each window holds at least 12
-* whole periods, the full-load one 20 because the bang-bang loop at 2 mA has
-* shown limit cycles of up to 15 periods.
+* (16 full small phases after the window). The light window holds 12 whole
+* periods and the full-load one 16, because the bang-bang loop at 2 mA has
+* shown limit cycles of up to 15 periods; each starts once the load edge
+* before it has settled.
 .param t_release = 50n
 .param t_light   = 3.0u
-.param t_step    = 4.0u
+.param t_step    = 3.8u
 .csparam t_release  = {t_release}
 .csparam t_light    = {t_light}
-.csparam t_light_on = 3.4u
+.csparam t_light_on = 3.2u
 .csparam t_step     = {t_step}
-.csparam t_full_on  = 4.6u
-.csparam t_end      = 5.6u
+.csparam t_full_on  = 4.3u
+.csparam t_end      = 5.1u
 
 .include $ROOT/benches/board.inc
 

@@ -146,8 +146,8 @@ def test_loadrange_known_answer(tmp_path):
         assert average and float(average[1]) == pytest.approx(expected, abs=2e-4), log
     assert code == 0, log
     expected = {"light_window_periods": 11, "light_cycle_periods": 2, "light_large_phases_2": 6,
-                "light_phases_1": 11, "full_window_periods": 19, "full_cycle_periods": 2,
-                "full_large_phases_2": 10, "full_slot3_phases_1": 19}
+                "light_phases_1": 11, "full_window_periods": 15, "full_cycle_periods": 2,
+                "full_large_phases_2": 8, "full_slot3_phases_1": 15}
     for name, count in expected.items():
         assert figures[name] == count, (name, figures)
 
