@@ -359,6 +359,101 @@ unchanged. A first reading of 0.39 for the latch weight with a wider pair
 came from reset PMOS too weak to restore the pair's drains, so it was
 memory rather than gain.
 
+The table below breaks the offset of the circuit that stands into the
+kit's four mismatch terms for each device: a threshold draw of 3.9 mV um
+(n) or 2.2 mV um (p) over the root of the area, a mobility draw of 0.5 %
+(n) or 0.33 % (p) over the same root, and a length draw of 2 nm and a width
+draw of 4 nm that no area reduces. Each weight comes from the offset bench
+(``benches/comparator.sp``, tt, the schematic comparator behind the
+divider) rerun with one device moved by 10 mV of threshold, 20 nm of length,
+40 nm of width or 5 % of width for the mobility, outside CI. Each sigma is
+the weight times the kit's draw, and the pair column adds both devices of a
+pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device (one side)
+     - Size
+     - Threshold weight
+     - Threshold
+     - Length
+     - Width
+     - Mobility
+     - Pair
+   * - input pair
+     - 28 by 0.72 um
+     - 1.00
+     - 0.87 mV
+     - 1.10 mV
+     - 0.02 mV
+     - 0.11 mV
+     - 1.99 mV
+   * - latch NMOS
+     - 8 by 0.26 um
+     - 0.83
+     - 2.25 mV
+     - 0.15 mV
+     - 0.02 mV
+     - 0.09 mV
+     - 3.19 mV
+   * - latch PMOS
+     - 8 by 0.13 um
+     - 0.25
+     - 0.54 mV
+     - 1.15 mV
+     - 0.00 mV
+     - 0.01 mV
+     - 1.79 mV
+   * - latch reset PMOS
+     - 1 by 0.13 um
+     - 0.00
+     - 0.01 mV
+     - 0.21 mV
+     - 0.07 mV
+     - 0.16 mV
+     - 0.38 mV
+   * - pair reset PMOS
+     - 1 by 0.13 um
+     - 0.00
+     - 0.00 mV
+     - 0.04 mV
+     - 0.03 mV
+     - 0.06 mV
+     - 0.11 mV
+   * - SR input NMOS
+     - 2 by 0.13 um
+     - 0.00
+     - 0.00 mV
+     - 0.38 mV
+     - 0.06 mV
+     - 0.30 mV
+     - 0.69 mV
+   * - SR input PMOS
+     - 1.8 by 0.13 um
+     - 0.02
+     - 0.09 mV
+     - 0.08 mV
+     - 0.04 mV
+     - 0.11 mV
+     - 0.24 mV
+
+Together they give 4.25 mV sigma, 12.7 mV at 3 sigma, of which the
+threshold terms are 3.50 mV and the length and width terms 2.35 mV. The
+length terms of the input pair (0.55 mV per nm) and of the latch PMOS (0.57
+mV per nm, 1.5 % of a 0.13 um channel per nm) alone exceed the 1.67 mV
+sigma that 5 mV at 3 sigma allows, and a larger area does not move them.
+Only a longer latch PMOS and a longer pair reduce them, and both slow the
+decision, which already takes 0.86 ns at ss_cold against 1 ns. The extracted
+comparator gave a wider spread in the whole CI (-14.9 to +15.3 mV over 30
+samples), and its latch NMOS weighs 1.09 at the input at the 0.9 V common
+mode, against 0.83 here on the schematic. The best sizing tried (40 by
+1.0 um pair, 8 by 0.5 um latch NMOS, 8 by 0.2 um latch PMOS, two-step tail)
+gave 3.4 mV sigma (-9.6 to +10.7 mV) at a decision of 1.47 ns at ss_cold,
+outside the decision row. The row is therefore out of reach with the four
+recorded attempts of the limits file, and stays in ``signoff/pending``
+with its best figure.
+
 2.8 Comparator current
 ----------------------
 The input pair's channel charge, about 110 fC per strobe, is restored from

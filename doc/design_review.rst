@@ -108,8 +108,11 @@ stands in ``signoff/pending`` until it exists.
    * - R13
      - A whole sign-off run of about 300 CPU-minutes.
      - medium
-     - Regulation runs start near the operating point and end after 5 us;
-       circuit faults aim at one-run rows.
+     - Regulation runs start near the operating point and end at 3.45 us;
+       the wake-up and both ends of the load range share one load-range
+       run per supply point, which ends at 5.1 us; circuit faults aim at
+       one-run rows. The whole CI stays above 200 CPU-minutes
+       (``ci_time`` in ``signoff/pending``).
      - CPU time of a whole CI run, recorded in the README.
 
 2. Second review
@@ -218,7 +221,9 @@ made and the test or run that covers it.
    * - L4
      - tt, 30 samples: comparator offset -15.3 to +14.1 mV at 3 sigma.
      - high
-     - Comparator redesigned, see section 2 of the design notes.
+     - Pair and latch resized (28 by 0.72 um pair, 8 by 0.26 um latch
+       NMOS) and three kinds of tail tried; the row is out of reach
+       (design notes 2.7).
      - ``comparator_offset`` row.
    * - L5
      - tt, 3.3 V, no load: 100.9 uA, 61 uA of it in the comparator strobing
@@ -247,8 +252,9 @@ made and the test or run that covers it.
        run, 353 CPU-minutes for the whole CI with the no-load bench in it.
        The load-step bench is left out, runs still stop inside comparator
        decisions, and the CI stays above 200 CPU-minutes.
-     - CPU time of every bench in the design notes; every row measured at
-       every corner.
+     - CPU time of every bench in the design notes; each row at every
+       corner in the whole CI, where a run that stopped leaves its row in
+       ``signoff/pending``.
    * - L7
      - ``make`` ended with "Error 1" on a fresh clone because the typical
        run missed the ripple row.
@@ -329,18 +335,16 @@ table below gives each finding and how the design answers it.
      - ``vout_avg`` row at ss_hot, 2.7 V, 2 mA.
    * - V4
      - CI: 60 full-circuit runs at 10 to 16 CPU-minutes each.
-     - Measured windows cut (four periods, 2.45 us a regulation run) and
-       the load-step and no-load benches left out of the CI run; settings
-       could not be loosened without stops (design notes 4.5, 4.6); the
-       phase generator's and synchroniser's flops moved into the controller
-       (4.10). Not met: 353 CPU-minutes for the whole CI, 4.3 to 7
-       CPU-minutes a regulation run.
+     - The wake-up, both load ends and the load step share one load-range
+       run per supply point; regulation runs start near the operating
+       point; settings could not be loosened without stops (design notes
+       4.5, 4.6). Not met: the whole CI stays above 200 CPU-minutes
+       (``ci_time`` in ``signoff/pending``).
      - CPU time of the whole CI in the README.
    * - V5
      - Alternation skips a phase 1 that begins with VOUT below the
        threshold, which the specification's controller does not.
      - Alternation withdrawn.
-     - ``logic`` bench (a phase 1 after a skipped phase 2), planted fault
-       ``seg5_early`` and ``phase2_large_first``; ``ripple`` at ff_cold,
-       3.6 V, 0.1 mA.
+     - ``logic`` bench (a phase 1 after a skipped phase 2);
+       ``ripple_light`` at ff_cold, 3.6 V.
 
