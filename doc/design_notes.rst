@@ -444,7 +444,7 @@ length terms of the input pair (0.55 mV per nm) and of the latch PMOS (0.57
 mV per nm, 1.5 % of a 0.13 um channel per nm) alone exceed the 1.67 mV
 sigma that 5 mV at 3 sigma allows, and a larger area does not move them.
 Only a longer latch PMOS and a longer pair reduce them, and both slow the
-decision, which already takes 0.86 ns at ss_cold against 1 ns. The extracted
+decision, which already takes 0.85 ns at ss_cold against 1 ns. The extracted
 comparator gave a wider spread in the whole CI (-14.9 to +15.3 mV over 30
 samples), and its latch NMOS weighs 1.09 at the input at the 0.9 V common
 mode, against 0.83 here on the schematic. The best sizing tried (40 by
