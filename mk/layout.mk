@@ -31,14 +31,18 @@ $(LAYOUT_GDS) &: $(LAYOUT_SCRIPT) layout/extblock.py
 # signoff extract writes Magic's flat extraction, one device per finger, to
 # build/extracted; merge_extracted.py joins the parallel fingers into one
 # device each with their diffusion areas and keeps every wiring capacitance.
+# Each merged device takes its drain and source from the cell's schematic,
+# with the standard cells in it expanded from the kit's netlist.
 # The full-circuit configuration simulates these netlists.
 
 EXTRACTED := $(LAYOUT_CELLS:%=build/extracted/%.merged.spice)
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 extracted: $(EXTRACTED)
 
-build/extracted/%.merged.spice: $(LAYOUT_BUILD)/%.gds layout/merge_extracted.py signoff/%_layout.toml
+build/extracted/%.merged.spice: $(LAYOUT_BUILD)/%.gds layout/merge_extracted.py signoff/%_layout.toml spice/%.spice
 	@mkdir -p build/extracted
 	signoff extract signoff/$*_layout.toml $* > build/extracted/$*.log 2>&1 || \
 	    { cat build/extracted/$*.log; exit 1; }
-	$(PYTHON) layout/merge_extracted.py build/extracted/$*.spice $@
+	$(PYTHON) layout/merge_extracted.py --library $(STDCELL_SPICE) \
+	    build/extracted/$*.spice spice/$*.spice $@

@@ -15,9 +15,14 @@ import merge_extracted  # noqa: E402
 CASES = os.path.join(ROOT, "tests", "cases")
 
 
-def merged(case):
+def read(case):
     with open(os.path.join(CASES, case)) as handle:
-        return merge_extracted.merge(handle.readlines())
+        return handle.readlines()
+
+
+def merged(case, schematic="merge_known_schematic.spice", library=()):
+    drawn = merge_extracted.Schematic(read(schematic), [read(c) for c in library])
+    return merge_extracted.merge(read(case), drawn)
 
 
 def devices(lines):
@@ -69,5 +74,71 @@ def test_unreadable_netlists_fail(case):
 
 def test_missing_file_fails(tmp_path):
     out = tmp_path / "out.spice"
-    assert merge_extracted.main(["merge", str(tmp_path / "absent.spice"), str(out)]) == 1
+    schematic = os.path.join(CASES, "merge_known_schematic.spice")
+    assert merge_extracted.main(["merge", str(tmp_path / "absent.spice"), schematic,
+                                 str(out)]) == 1
+    assert not out.exists()
+
+
+# ---------------------------------------------------------------------------
+# Orientation from the schematic
+# ---------------------------------------------------------------------------
+
+def by_gate(lines):
+    return {(terminals[1], terminals[0], terminals[2]): params
+            for terminals, params in devices(lines).values()}
+
+
+def test_reversed_first_finger_takes_schematic_orientation():
+    found = by_gate(merged("merge_reversed.spice", "merge_reversed_schematic.spice",
+                           ["merge_library.spice"]))
+    # X0 is drawn source-first: its as (2p) sits on D and its ad (1p) on S
+    params = found[("G", "D", "S")]
+    assert params["ng"] == 2
+    assert params["w"] == pytest.approx(2e-6)
+    assert params["ad"] == pytest.approx((2 + 3) * 1e-12)
+    assert params["as"] == pytest.approx((1 + 5) * 1e-12)
+    assert params["pd"] == pytest.approx((8 + 12) * 1e-6)
+    assert params["ps"] == pytest.approx((4 + 20) * 1e-6)
+
+
+def test_standard_cell_devices_take_library_orientation():
+    found = by_gate(merged("merge_reversed.spice", "merge_reversed_schematic.spice",
+                           ["merge_library.spice"]))
+    assert set(found) == {("G", "D", "S"), ("A", "Y", "xst_mid"), ("A", "xst_mid", "VSS")}
+    top = found[("A", "Y", "xst_mid")]
+    assert (top["ad"], top["as"]) == (pytest.approx(0.3e-12), pytest.approx(0.2e-12))
+    assert (top["pd"], top["ps"]) == (pytest.approx(2.5e-6), pytest.approx(1.5e-6))
+    bottom = found[("A", "xst_mid", "VSS")]
+    assert (bottom["ad"], bottom["as"]) == (pytest.approx(0.2e-12), pytest.approx(0.4e-12))
+
+
+def test_command_writes_schematic_orientation(tmp_path):
+    out = tmp_path / "out.spice"
+    assert merge_extracted.main(
+        ["merge", "--library", os.path.join(CASES, "merge_library.spice"),
+         os.path.join(CASES, "merge_reversed.spice"),
+         os.path.join(CASES, "merge_reversed_schematic.spice"), str(out)]) == 0
+    assert "Xm0 D G S VSS sg13_lv_nmos" in out.read_text()
+
+
+@pytest.mark.parametrize("schematic", [
+    "merge_schematic_garbled.spice", "merge_schematic_other.spice",
+    "merge_schematic_unmatched.spice", "merge_schematic_ambiguous.spice",
+    "merge_schematic_fingers.spice", "merge_garbled.spice", "merge_no_ends.spice"])
+def test_unusable_schematics_fail(schematic):
+    with pytest.raises(merge_extracted.NetlistError):
+        merged("merge_reversed.spice", schematic, ["merge_library.spice"])
+
+
+def test_standard_cell_without_library_fails():
+    with pytest.raises(merge_extracted.NetlistError):
+        merged("merge_reversed.spice", "merge_reversed_schematic.spice")
+
+
+def test_missing_schematic_fails(tmp_path):
+    out = tmp_path / "out.spice"
+    assert merge_extracted.main(
+        ["merge", os.path.join(CASES, "merge_reversed.spice"),
+         str(tmp_path / "absent.spice"), str(out)]) == 1
     assert not out.exists()
