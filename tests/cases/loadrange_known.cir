@@ -5,7 +5,7 @@
 * wake-up stage, and 20 mA at 3.5 us after it, so the in-rush peak is 12 mA.
 * Light window 3.2 to 3.8 us: 1.20 to 1.21 V and back, 1.205 V average and
 * 10 mV of ripple. After the step VOUT dips to 1.17 V at 4.0 us: 35 mV of
-* undershoot. Full window 4.3 to 5.1 us: 1.19 to 1.15 V and back, 1.17 V
+* undershoot. Full window 4.5 to 5.3 us: 1.19 to 1.15 V and back, 1.17 V
 * average and 40 mV of ripple.
 * Every period conducts all three slots of both phases; S4 large joins in
 * slots 6 and 7 of every even period, so the pattern repeats every two
@@ -15,11 +15,11 @@
 .csparam t_light    = 3.0u
 .csparam t_light_on = 3.2u
 .csparam t_step     = 3.8u
-.csparam t_full_on  = 4.3u
-.csparam t_end      = 5.1u
+.csparam t_full_on  = 4.5u
+.csparam t_end      = 5.3u
 
 vpd    pd_p   0      pwl(0 1.2 50n 1.2 50.1n 0)
-vvout  vout   0      pwl(0 0 0.5u 0 2.9u 1.2 3.2u 1.2 3.5u 1.21 3.8u 1.2 4.0u 1.17 4.3u 1.19 4.7u 1.15 5.1u 1.19)
+vvout  vout   0      pwl(0 0 0.5u 0 2.9u 1.2 3.2u 1.2 3.5u 1.21 3.8u 1.2 4.0u 1.17 4.5u 1.19 4.9u 1.15 5.3u 1.19)
 vin    vin_s  0      3.3
 vmin   vin_s  vin_p  0
 iin    vin_p  0      pwl(0 0 0.3u 0 0.31u 7m 0.32u 0 2.95u 0 2.96u 12m 2.97u 0 3.5u 0 3.51u 20m 3.52u 0)

@@ -3,11 +3,11 @@
 .csparam t_light    = 3.0u
 .csparam t_light_on = 3.2u
 .csparam t_step     = 3.8u
-.csparam t_full_on  = 4.3u
-.csparam t_end      = 5.1u
+.csparam t_full_on  = 4.5u
+.csparam t_end      = 5.3u
 
 vpd    pd_p   0      pwl(0 1.2 50n 1.2 50.1n 0)
-vvout  vout   0      pwl(0 0 0.5u 0 2.9u 1.1 5.1u 1.1)
+vvout  vout   0      pwl(0 0 0.5u 0 2.9u 1.1 5.3u 1.1)
 vin    vin_s  0      3.3
 vmin   vin_s  vin_p  0
 iin    vin_p  0      pwl(0 0 0.3u 0 0.31u 7m 0.32u 0 2.95u 0 2.96u 12m 2.97u 0 3.5u 0 3.51u 20m 3.52u 0)

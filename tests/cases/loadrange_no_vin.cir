@@ -3,11 +3,11 @@
 .csparam t_light    = 3.0u
 .csparam t_light_on = 3.2u
 .csparam t_step     = 3.8u
-.csparam t_full_on  = 4.3u
-.csparam t_end      = 5.1u
+.csparam t_full_on  = 4.5u
+.csparam t_end      = 5.3u
 
 vpd    pd_p   0      pwl(0 1.2 50n 1.2 50.1n 0)
-vvout  vout   0      pwl(0 0 0.5u 0 2.9u 1.2 3.2u 1.2 3.5u 1.21 3.8u 1.2 4.0u 1.17 4.3u 1.19 4.7u 1.15 5.1u 1.19)
+vvout  vout   0      pwl(0 0 0.5u 0 2.9u 1.2 3.2u 1.2 3.5u 1.21 3.8u 1.2 4.0u 1.17 4.5u 1.19 4.9u 1.15 5.3u 1.19)
 vin    vin_p  0      3.3
 vdd    vdd_s  0      1.2
 vmdd   vdd_s  vdd_p  0
