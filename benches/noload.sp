@@ -13,16 +13,15 @@ rpd    pds     pd_p    1k
 
 xdut   vin_p vdd_p 0 vout clk_p pd_p vref_p hake_rail
 
-* VOUT starts just above the threshold (about 1.2013 V at tt), so the
-* wake-up window holds few phases and the refreshes after it are the idle
-* ones. Refreshes lie 3.6 us apart on average at tt, and four starts after
-* the window, the first after 1 us without a phase, fit in 18 us.
-.ic v(vout)=1.205 v(xdut.top)={vin/2} v(xdut.bot)=0
+* VOUT starts below the threshold, so the wake-up window brings it to its
+* operating point and the refreshes after the window are the idle ones.
+* Refreshes lie 2.4 to 6 us apart at tt, hence the length of the run.
+.ic v(vout)=1.19 v(xdut.top)={vin/2} v(xdut.bot)=0
 
 .control
 set num_threads=1
 save v(vout) v(vin_p) i(vmin) i(vmdd) v(xdut.gs1) v(xdut.g4s)
-tran 1n 18u
+tran 1n 24u
 
 * Conducting phases: segment 1 on in phase 1, the small S4 part in phase 2
 let gate_half = mean(v(vin_p)) / 2

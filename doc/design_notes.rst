@@ -937,6 +937,13 @@ from VDD; the controller's own power is given from its routed report
 (datasheet section 6), as the row counts the transistor blocks. The bench
 now runs in the sign-off configuration.
 
+A start just above the threshold was tried outside CI (``signoff sim`` at
+tt, 3.3 V, VOUT from 1.205 V, 18 us, 26.4 CPU-minutes). The first refresh
+after the window came at 4.53 us and the next ones at 14.33 and 15.51 us:
+the refreshes lift VOUT by different amounts, so the intervals ran from 1.2
+to 9.8 us and three whole cycles did not fit in 18 us. The bench keeps its
+24 us and its start from 1.19 V.
+
 4.10 Phase windows and release synchroniser in the controller
 -------------------------------------------------------------
 The phase generator (a four-flop Johnson counter of ``sg13g2_dfrbp_1`` and

@@ -33,7 +33,7 @@ stands in ``signoff/pending`` until it exists.
      - Conducting phases alternated at first; the rule is withdrawn (V5).
        Phase 2 starts on its small parts, which bound the release of any
        charge piled on CFLY.
-     - ``ripple`` row at ff_cold, 3.6 V, 0.1 mA.
+     - ``ripple_light`` row at ff_cold, 3.6 V.
    * - R3
      - 3.3 V, 1 mA: the gate charge of every switch at every period caps
        efficiency near 48 %.
@@ -48,7 +48,7 @@ stands in ``signoff/pending`` until it exists.
      - Large parts sized to S1 14, S3 11.4 and S4 9.2 ohm at ss_hot,
        2.7 V; a widening by 1.4 met this point but raised the in-rush at
        ff_cold, 2.7 V above its row and was taken back (design notes 1.9).
-     - ``vout_avg`` row at ss_hot, 2.7 V, 2 mA.
+     - ``vout_avg_full`` row at ss_hot, 2.7 V.
    * - R5
      - VIN up with VDD below 0.8 V: level shifters undefined, S1 and S3 on
        together; the controller has no reset source.
@@ -97,7 +97,7 @@ stands in ``signoff/pending`` until it exists.
        threshold, so a large ripple moves ``vout_avg`` too.
      - medium
      - Ripple and ``vout_avg`` at 3.6 V and 2 mA are printed together.
-     - ``ripple`` and ``vout_avg`` rows.
+     - ``ripple_full`` and ``vout_avg_full`` rows.
    * - R12
      - A 1 kohm, 10 pF reference with a 20 um2 pair: kickback gives 7 mV of
        offset.
@@ -162,7 +162,8 @@ case, its state in the design and the test that covers it.
        Every bench of the macro, the full circuit included, simulates the
        three cells from their merged extraction (capacitance only, design
        notes 4.7).
-     - ``vout_avg``, ``vout_mismatch`` and every other full-circuit row.
+     - ``vout_avg_light``, ``vout_avg_full``, ``vout_mismatch_light``,
+       ``vout_mismatch_full`` and every other full-circuit row.
    * - S4
      - Entry into power-down and the VOUT discharge are never exercised, so
        a discharge switch tied off would pass every row.
@@ -195,7 +196,7 @@ made and the test or run that covers it.
      - high
      - Phase 2 starts on its small parts in every case; the large parts
        join only in continuous conduction, from slot 2 in phase 2.
-     - ``ripple`` row; the regulation bench prints the largest VOUT lift in
+     - ``ripple_full`` row; the regulation bench prints the largest VOUT lift in
        one slot and the large phases of each kind; ``logic`` bench check
        and planted fault ``phase2_large_first``.
    * - L2
@@ -217,7 +218,7 @@ made and the test or run that covers it.
        then 1.145 V. Large parts of S1, S3 and S4 widened by 1.4 gave
        1.154 V but 25.65 mA of in-rush at ff_cold, 2.7 V, and were taken
        back (design notes 1.9).
-     - ``vout_avg`` row at ss_hot, 2.7 V, 2 mA.
+     - ``vout_avg_full`` row at ss_hot, 2.7 V.
    * - L4
      - tt, 30 samples: comparator offset -15.3 to +14.1 mV at 3 sigma.
      - high
@@ -250,8 +251,8 @@ made and the test or run that covers it.
        core runs from its merged extraction, and the regulation window is
        eight periods after settling: 4.3 to 7 CPU-minutes a regulation
        run, 353 CPU-minutes for the whole CI with the no-load bench in it.
-       The load-step bench is left out, runs still stop inside comparator
-       decisions, and the CI stays above 200 CPU-minutes.
+       The load step now has its figure from the load-range bench, and the
+       CI stays above 200 CPU-minutes.
      - CPU time of every bench in the design notes; each row at every
        corner in the whole CI, where a run that stopped leaves its row in
        ``signoff/pending``.
@@ -324,7 +325,7 @@ table below gives each finding and how the design answers it.
        that releases a standing excess on CFLY in one slot.
      - Phase 2 always starts on its small parts, and the large parts join
        only in continuous conduction.
-     - ``ripple`` row; the largest lift in one slot is printed.
+     - ``ripple_full`` row; the largest lift in one slot is printed.
    * - V3
      - ss_hot, 2.7 V, 2 mA: a calculation with the slot order gives about
        94 ohm where 125 ohm was measured.
@@ -332,7 +333,7 @@ table below gives each finding and how the design answers it.
        wake-up window under the full load (design notes 1.9); the bench now
        steps the load up after the window and measures after settling;
        the steady state there is 1.145 V, open (design notes 1.9).
-     - ``vout_avg`` row at ss_hot, 2.7 V, 2 mA.
+     - ``vout_avg_full`` row at ss_hot, 2.7 V.
    * - V4
      - CI: 60 full-circuit runs at 10 to 16 CPU-minutes each.
      - The wake-up, both load ends and the load step share one load-range
