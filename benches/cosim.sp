@@ -1,4 +1,4 @@
-cosim: co-simulated controller through kit cells, wake-up and slot decoding
+cosim: co-simulated controller and phase generator, wake-up and slot decoding
 * ---------------------------------------------------------------------------
 * cosim.sp    co-simulated controller with clock, reset and cmp
 * ---------------------------------------------------------------------------
@@ -38,7 +38,11 @@ Xcmp    cmp      cmp_in  vdd 0 sg13g2_buf_1
 
 Xdut    clk rst_n cmp en_s1_wake en_s1_small en_s1_large en_seg1 en_seg2
 +       en_seg5 en_s3_small en_s3_large en_s4_small en_s4_large en_strobe
-+       ph1 ph2 vdd 0 controller_cosim
++       rst_sync_n vdd 0 controller_cosim
+
+* phase windows from the transistor phase generator, reset with the
+* controller's slot count
+Xpg     clk rst_sync_n ph1 ph2 vdd 0 phase_gen
 
 * inv_1 per enable: the gate load of a switch driver input
 Xl_s1_wake   l_s1_wake   en_s1_wake   vdd 0 sg13g2_inv_1
@@ -54,7 +58,7 @@ Xl_s4_large  l_s4_large  en_s4_large  vdd 0 sg13g2_inv_1
 Xl_strobe    l_strobe    en_strobe    vdd 0 sg13g2_inv_1
 
 * the phase windows drive the enable gating: six and2 inputs on PH1, two
-* and2 inputs and the S3 delay cell on PH2
+* on PH2
 Xg1a  g1a  ph1  0  vdd 0 sg13g2_and2_1
 Xg1b  g1b  ph1  0  vdd 0 sg13g2_and2_1
 Xg1c  g1c  ph1  0  vdd 0 sg13g2_and2_1
@@ -63,7 +67,6 @@ Xg1e  g1e  ph1  0  vdd 0 sg13g2_and2_1
 Xg1f  g1f  ph1  0  vdd 0 sg13g2_and2_1
 Xg2a  g2a  ph2  0  vdd 0 sg13g2_and2_1
 Xg2b  g2b  ph2  0  vdd 0 sg13g2_and2_1
-Xg2d  g2d  ph2     vdd 0 sg13g2_dlygate4sd3_1
 
 * ---------------------------------------------------------------------------
 * Measurements

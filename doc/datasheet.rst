@@ -27,12 +27,15 @@ connects the top plate to VOUT and S4 the bottom plate to VSS. VOUT carries
    BOT ──S2 segments 1:2:5 (n)──┬──── VOUT ──┬── COUT 2 nF
    BOT ──S4 (n: small, large)── VSS          ├── divider 3:4 ── VFB ──> comparator <── VREF filter <── VREF
    TOP ──S3 (n: small, large)── VOUT         └── load
-   CLK ─> pd_block (clock stop, strobe gate) ─> controller (release synchroniser, slots, PH1, PH2)
+   CLK ─> pd_block (clock stop, strobe gate) ─> controller (release synchroniser, slots)
+                                               └─> phase generator (PH1, PH2), reset by the controller
           controller ─> enables ─> gating by PH1, PH2 ─> level shifters ─> gate drivers ─> S1 to S4
    PD  ─> pd_block: reset, VOUT discharge; the VDD-good detector forces every level shifter off
 
 The control runs from VDD. The controller is synthesisable SystemVerilog
-and the remaining blocks are transistor circuits. Ten level shifters carry
+and the remaining blocks are transistor circuits. The phase windows PH1
+(slots 1 to 3) and PH2 (slots 5 to 7) come from a true single-phase clock
+Johnson counter of four dynamic flops. Ten level shifters carry
 the switch enables to the VIN domain, where gate drivers sized at one unit
 per 300 fF of gate drive the switches. The S1 gates swing from VIN to 0 V,
 the S3 gates from VOUT to VIN and the S2 and S4 gates from 0 V to VIN.
@@ -301,14 +304,15 @@ periods (``doc/design_notes.rst`` 1.10).
 
 PD is taken into the VDD domain without a synchroniser. Its rising edge
 stops the clock at the pin through one static gate, clears the controller
-with its phase windows and its two-flop release synchroniser at once, and
-turns on the VOUT discharge (a 40 um hv NMOS with a 300 ohm rppd). Every
+and its two-flop release synchroniser at once, and through the
+synchroniser's output the phase generator, and turns on the VOUT discharge (a 40 um hv NMOS with a 300 ohm rppd). Every
 enable is gated by PH1 or PH2, so a switch that conducts when PD rises
 opens within one gate delay of the reset.
 
 After PD falls, the controller's synchroniser releases its reset at the
-second rising clock edge, and the sequencer and the phase windows leave
-reset on the same edge. The
+second rising clock edge. The same output releases the phase generator
+within that slot, so the sequencer and the phase windows count from the
+same edge. The
 first 40 periods (2 us) form the wake-up window, in which phase 1 conducts
 through the 20 um wake part of S1 with its ballast and through segment 1
 alone, and phase 2 through the small parts of S3 and S4. The S1 small part

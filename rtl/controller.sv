@@ -16,9 +16,7 @@ module controller (
   output logic en_s3_large,
   output logic en_s4_small,
   output logic en_s4_large,
-  output logic en_strobe,
-  output logic ph1,
-  output logic ph2
+  output logic en_strobe
 );
 
   localparam logic [5:0] WAKE_PERIODS = 6'd40;
@@ -129,10 +127,10 @@ module controller (
   // can show a runt as short as the skew of the two flops; it stays inside
   // phase 1.
   //
-  // PH1 and PH2 are the phase windows, high in slots 1 to 3 and 5 to 7.
-  // Each comes from a flop of its own, so neither can glitch, and a whole
-  // non-overlap slot lies between them. The enable gating of the power-down
-  // block passes each switch enable only inside its own window.
+  // The phase windows PH1 and PH2 (slots 1 to 3 and 5 to 7) come from the
+  // transistor phase generator, which leaves reset with this sequencer on
+  // the same edge. The enable gating of the power-down block passes each
+  // switch enable only inside its own window.
   //
   // The comparator strobes mid-slot in the non-overlap slot of every phase
   // and in the slots of a conducting phase whose decision is used. The
@@ -150,8 +148,6 @@ module controller (
       arm_s34_small <= 1'b0;
       arm_s34_large <= 1'b0;
       en_strobe     <= 1'b1;
-      ph1           <= 1'b0;
-      ph2           <= 1'b0;
     end else begin
       arm_s1_wake   <= phase1_next && !wake_done;
       arm_s1_small  <= phase1_next && wake_done;
@@ -162,8 +158,6 @@ module controller (
       arm_s34_small <= phase2_next;
       arm_s34_large <= phase2_next && !first_next && large_next;
       en_strobe     <= gap_next || run_next && !last_next;
-      ph1           <= phase1_next;
-      ph2           <= phase2_next;
     end
   end
 

@@ -4,8 +4,9 @@
 
 // arst_n is low while PD is high or VDD is not yet good. It clears every
 // flop at once; its release reaches the controller after two rising clock
-// edges, so the sequencer and the phase windows leave reset together on one
-// edge, clear of the asynchronous release.
+// edges, clear of the asynchronous release. rst_sync_n resets the
+// transistor phase generator, so that its counter and the sequencer leave
+// reset on the same edge.
 
 module controller_top (
   input  logic clk,
@@ -22,8 +23,7 @@ module controller_top (
   output logic en_s4_small,
   output logic en_s4_large,
   output logic en_strobe,
-  output logic ph1,
-  output logic ph2
+  output logic rst_sync_n
 );
 
   logic [1:0] release_sync;
@@ -36,7 +36,8 @@ module controller_top (
       release_sync <= {release_sync[0], 1'b1};
   end
 
-  assign rst_n = release_sync[1];
+  assign rst_n      = release_sync[1];
+  assign rst_sync_n = rst_n;
 
   controller core (.*);
 

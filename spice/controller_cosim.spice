@@ -1,13 +1,13 @@
 * ---------------------------------------------------------------------------
 * controller_cosim.spice    controller logic in d_cosim with kit buffers
 * ---------------------------------------------------------------------------
-* The controller (rtl/controller_top.sv) holds the release synchroniser, the
-* slot sequencer and the phase windows PH1 and PH2. ARST_N is the
-* asynchronous reset from the power-down block.
+* The controller (rtl/controller_top.sv) holds the release synchroniser and
+* the slot sequencer. ARST_N is the asynchronous reset from the power-down
+* block, RST_SYNC_N its synchronised copy for the phase generator.
 
 .subckt controller_cosim CLK ARST_N CMP EN_S1_WAKE EN_S1_SMALL EN_S1_LARGE
 + EN_SEG1 EN_SEG2 EN_SEG5 EN_S3_SMALL EN_S3_LARGE EN_S4_SMALL EN_S4_LARGE
-+ EN_STROBE PH1 PH2 VDD VSS
++ EN_STROBE RST_SYNC_N VDD VSS
 
 * ---------------------------------------------------------------------------
 * Input pins
@@ -26,12 +26,12 @@ Xin_cmp    cmp_pin    CMP     VDD VSS sg13g2_buf_1
 Ain [clk_pin rst_pin cmp_pin] [clk_d rst_d cmp_d] controller_in
 Alogic [clk_d rst_d cmp_d]
 + [s1_wake_d s1_small_d s1_large_d seg1_d seg2_d seg5_d
-+  s3_small_d s3_large_d s4_small_d s4_large_d strobe_d ph1_d ph2_d]
++  s3_small_d s3_large_d s4_small_d s4_large_d strobe_d rst_sync_d]
 + controller_logic
 Aout [s1_wake_d s1_small_d s1_large_d seg1_d seg2_d seg5_d
-+     s3_small_d s3_large_d s4_small_d s4_large_d strobe_d ph1_d ph2_d]
++     s3_small_d s3_large_d s4_small_d s4_large_d strobe_d rst_sync_d]
 + [s1_wake_a s1_small_a s1_large_a seg1_a seg2_a seg5_a
-+  s3_small_a s3_large_a s4_small_a s4_large_a strobe_a ph1_a ph2_a]
++  s3_small_a s3_large_a s4_small_a s4_large_a strobe_a rst_sync_a]
 + controller_out
 
 * Bridge delays are set explicitly: the XSPICE default of 1 ns is a sixth of
@@ -73,8 +73,6 @@ Xout_s4_small  EN_S4_SMALL  s4_small_a  VDD VSS sg13g2_buf_1
 Xout_s4_large  EN_S4_LARGE  s4_large_a  VDD VSS sg13g2_buf_1
 Xout_strobe    EN_STROBE    strobe_a    VDD VSS sg13g2_buf_1
 
-* PH1 and PH2 each drive six gating inputs and a delay cell: buf_2
-Xout_ph1       PH1          ph1_a       VDD VSS sg13g2_buf_2
-Xout_ph2       PH2          ph2_a       VDD VSS sg13g2_buf_2
+Xout_rst_sync  RST_SYNC_N   rst_sync_a  VDD VSS sg13g2_buf_1
 
 .ends controller_cosim

@@ -12,10 +12,12 @@ xpd    PD CLK VOUT VIN VDD VSS ph1 ph2
 +      a_s1w  a_s1s  a_s1l  a_seg1  a_seg2  a_seg5  a_s3s  a_s3l  a_s4s  a_s4l
 +      strobe_en clkg cmpclk arst_n off cmp_raw cmp pd_block
 
-* The controller makes the phase windows PH1 and PH2 as well as the enables.
 xctl   clkg arst_n cmp
 +      en_s1w en_s1s en_s1l en_seg1 en_seg2 en_seg5 en_s3s en_s3l en_s4s en_s4l
-+      strobe_en ph1 ph2 VDD VSS controller_cosim
++      strobe_en rst_sync_n VDD VSS controller_cosim
+
+* The phase windows leave reset with the controller's slot count.
+xpg    clkg rst_sync_n ph1 ph2 VDD VSS phase_gen
 
 * ---------------------------------------------------------------------------
 * Feedback
@@ -80,5 +82,7 @@ xw4l   g4l  VSS cparasitic c=40f
 xwfb   vfb  VSS cparasitic c=10f
 xwcmp  cmp  VSS cparasitic c=10f
 xwclk  clkg VSS cparasitic c=20f
+xwph1  ph1  VSS cparasitic c=10f
+xwph2  ph2  VSS cparasitic c=10f
 
 .ends hake_rail

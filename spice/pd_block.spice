@@ -61,12 +61,14 @@ xrs   ARST_N PD     bad    VDD VSS sg13g2_nor2_1
 * ---------------------------------------------------------------------------
 * Enable gating
 * ---------------------------------------------------------------------------
-* Each enable passes only inside its own phase window, PH1 or PH2 from flops
-* of their own in the controller, so a runt on an enable at a phase edge
-* cannot reach a switch outside its phase. S3 waits for a delayed PH2 so
-* that S4 has pulled BOT to VSS first; closing S3 first would drive BOT
-* below ground.
-xd3   ph2d   PH2           VDD VSS sg13g2_dlygate4sd3_1
+* Each enable passes only inside its own phase window, PH1 or PH2 from the
+* phase generator, so a runt on an enable at a phase edge cannot reach a
+* switch outside its phase. S3 waits for the delayed S4 command so that S4
+* has pulled BOT to VSS first; closing S3 first would drive BOT below
+* ground. The delay starts from the S4 command rather than from PH2,
+* because PH2 leads the controller's enables by about 1 ns and a delay
+* from PH2 would be spent before the enables arrive.
+xd3   ph2d   A_S4S         VDD VSS sg13g2_dlygate4sd3_1
 
 xa1w  A_S1W  EN_S1W PH1    VDD VSS sg13g2_and2_1
 xa1s  A_S1S  EN_S1S PH1    VDD VSS sg13g2_and2_1

@@ -18,7 +18,7 @@ module controller_reset_tb;
   logic en_seg1, en_seg2, en_seg5;
   logic en_s3_small, en_s3_large, en_s4_small, en_s4_large;
   logic en_strobe;
-  logic ph1, ph2;
+  logic rst_sync_n;
 
   controller_top dut (.*);
 
@@ -29,15 +29,15 @@ module controller_reset_tb;
 
   // Unknown bits
 
-  logic [12:0] outputs;
+  logic [11:0] outputs;
   int         unknown_outputs = 0;
 
   assign outputs = {en_s1_wake, en_s1_small, en_s1_large, en_seg1, en_seg2,
                     en_seg5, en_s3_small, en_s3_large, en_s4_small, en_s4_large,
-                    en_strobe, ph1, ph2};
+                    en_strobe, rst_sync_n};
 
   task automatic count_unknown(input string when);
-    for (int bit_index = 0; bit_index < 13; bit_index++)
+    for (int bit_index = 0; bit_index < 12; bit_index++)
       if ($isunknown(outputs[bit_index])) begin
         unknown_outputs++;
         $display("unknown output bit %0d %s", bit_index, when);

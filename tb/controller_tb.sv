@@ -23,7 +23,6 @@ module controller_tb;
   logic en_seg1, en_seg2, en_seg5;
   logic en_s3_small, en_s3_large, en_s4_small, en_s4_large;
   logic en_strobe;
-  logic ph1, ph2;
 
   controller dut (.*);
 
@@ -140,6 +139,33 @@ module controller_tb;
       ref_step(cmp);
 
   // ---------------------------------------------------------------------------
+  // Phase generator model
+  // ---------------------------------------------------------------------------
+  // The Johnson counter of spice/phase_gen.spice, Q0 in bit 0. Its reset is
+  // the controller's synchronised reset, here rst_n.
+
+  logic [3:0] johnson;
+  logic       ph1, ph2;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      johnson <= 4'b0000;
+    else
+      johnson <= {johnson[2:0], !johnson[3]};
+
+  assign ph1 = johnson[0] && !johnson[3];
+  assign ph2 = !johnson[0] && johnson[3];
+
+  function automatic int johnson_slot();
+    int ones;
+
+    ones = $countones(johnson);
+    if (johnson[0] || ones == 0)
+      return ones;
+    return 8 - ones;
+  endfunction
+
+  // ---------------------------------------------------------------------------
   // Checks at mid-slot
   // ---------------------------------------------------------------------------
 
@@ -217,6 +243,9 @@ module controller_tb;
     if ((en_s1_large || en_s3_large) && !ref_crossed && ref_small_phases < SMALL_PHASES)
       fail("large part before the first crossing or the small-phase count");
     // phase windows: PH1 in slots 1 to 3, PH2 in 5 to 7, whatever cmp does
+    if (dut.slot !== johnson_slot())
+      fail($sformatf("controller slot %0d, phase generator slot %0d (Johnson %b)",
+                     dut.slot, johnson_slot(), johnson));
     if (ph1 !== (slot >= 1 && slot <= 3) || ph2 !== (slot >= 5))
       fail($sformatf("phase windows %b%b in slot %0d", ph1, ph2, slot));
     if (ph1 && ph2)

@@ -254,3 +254,41 @@ def test_cosim_no_overlap_is_zero(tmp_path):
 def test_cosim_missing_enable_fails(tmp_path):
     values, log = run("cosim", "cosim_missing.cir", tmp_path)
     assert "s1s3_overlap_ns" not in values, log
+
+
+# ---------------------------------------------------------------------------
+# Phase generator
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, gap12, gap21", [
+    ("phase_gen_known.cir", 4.75, 5.25),
+    ("phase_gen_swapped.cir", 5.25, 4.75),
+])
+def test_phase_gen_known_answer(case, gap12, gap21, tmp_path):
+    values, log = run("phase_gen", case, tmp_path)
+    assert values["ph_overlap_ns"] == 0, log
+    assert values["wrong_states"] == 0, log
+    assert values["running_slots"] == 143, log
+    assert values["t_gap12_ns"] == pytest.approx(gap12, abs=0.02), log
+    assert values["t_gap21_ns"] == pytest.approx(gap21, abs=0.02), log
+    assert values["t_gap_ns"] == pytest.approx(4.75, abs=0.02), log
+    assert values["i_vdd_ua"] == pytest.approx(100.0, rel=1e-3), log
+    assert values["p_vdd_uw"] == pytest.approx(120.0, rel=1e-3), log
+
+
+def test_phase_gen_overlap_counted(tmp_path):
+    values, log = run("phase_gen", "phase_gen_overlap.cir", tmp_path)
+    assert values["ph_overlap_ns"] == pytest.approx(1.58, abs=0.06), log
+    assert values["wrong_states"] == 1, log
+
+
+def test_phase_gen_late_release_counted(tmp_path):
+    values, log = run("phase_gen", "phase_gen_late.cir", tmp_path)
+    assert values["wrong_states"] == 51, log
+    assert values["ph_overlap_ns"] == 0, log
+
+
+def test_phase_gen_missing_window_fails(tmp_path):
+    values, log = run("phase_gen", "phase_gen_missing.cir", tmp_path)
+    for name in ("ph_overlap_ns", "wrong_states", "t_gap_ns", "i_vdd_ua"):
+        assert name not in values, log

@@ -18,7 +18,8 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
  BOT ──S2 segments 1:2:5 (n)──┬─── VOUT ──┬── COUT 2 nF
  BOT ──S4 (n) ── VSS          │           ├── divider 3:4 ── VFB ──> comparator <── VREF filter <── VREF pin
  TOP ──S3 (n) ── VOUT         │           └── load
- CLK ─> pd_block (clock stop, strobe gate) ─> controller (SystemVerilog: release synchroniser, slots, PH1, PH2)
+ CLK ─> pd_block (clock stop, strobe gate) ─> controller (SystemVerilog: release synchroniser, slots)
+                                             └─> phase_gen (TSPC Johnson counter: PH1, PH2), reset by the controller
                     controller ─> enables ─> gating by PH1, PH2 ─> level shifters ─> gate drivers ─> S1..S4
  PD  ─> pd_block: reset, VOUT discharge; VDD-good detector forces every level shifter off
 ```
