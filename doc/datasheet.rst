@@ -50,6 +50,11 @@ phases of four 6.25 ns slots. Slot 0 of each phase is a non-overlap slot in
 which no switch conducts. Phase 1 conducts in slots 1 to 3 through S1 and
 the segments of S2, and phase 2 in slots 5 to 7 through S3 and S4.
 
+The phase windows PH1 and PH2 gate every switch enable. They are decoded
+from the first and last flop of a four-stage Johnson counter, which never
+change on the same edge, so neither window can glitch. S3 closes one delay
+cell (about 0.5 ns at tt) after S4, so that S4 holds BOT at VSS first.
+
 The comparator strobes mid-slot on the falling clock edge. A phase whose
 non-overlap slot finds VOUT above the threshold is skipped. A conducting
 phase stops at the first slot edge after VOUT has crossed the threshold
@@ -243,6 +248,11 @@ from their schematics.
      - One wake-up run at tt, 3.3 V (section 5).
    * - LY
      - ``signoff run`` on the three layout configurations (section 8).
+   * - PG
+     - ``signoff sim`` of the phase_gen bench at the four corners and at
+       -40 and 125 C with 1.08 and 1.32 V at each process, and of the cosim
+       bench at the four corners, with the phase generator at transistor
+       level.
 
 The table below holds every row of ``signoff/hake_rail.limits.toml`` and
 the project's rows of ``signoff/hake_rail.toml``, one line each. A row
@@ -290,7 +300,10 @@ at every point, and its best figure is given.
    "level_shifter_static", "IN held high or low", "at most 100 nA", "worst 2.91 nA at ss_hot, best 0.107 nA", "met", "CI", "schematic"
    "command_path", "enable gate to 125 um segment", "at most 2 ns", "worst 1.896 ns at ss_hot, 2.7 V, best 0.703 ns", "met", "CI", "extracted core"
    "cosim_overlap", "phase-1 and phase-2 enables together", "0 ns", "0 ns at the four corners", "met", "CI", "schematic"
-   "phase_window_overlap", "PH1 and PH2 of the co-simulated controller together", "0 ns", "0 ns at the four corners", "met", "CI", "extracted core"
+   "phase_window_overlap", "PH1 and PH2 of the phase generator beside the co-simulated controller together", "0 ns", "0 ns at the four corners", "met", "PG", "schematic"
+   "phase_gen_overlap", "PH1 and PH2 of the phase generator together, gating load", "0 ns", "0 ns at the four corners", "met", "PG", "schematic"
+   "phase_gen_states", "slots with wrong windows after two releases, 150 slots", "0", "0 at the four corners", "met", "PG", "schematic"
+   "phase_gen_states_crossings", "as phase_gen_states at -40 and 125 C, 1.08 and 1.32 V, ss and ff", "0", "0 at all eight points, and at the same points of tt", "met", "PG", "schematic"
    "plate_loss", "model loss in the TOP and BOT parasitics, every phase conducting, tt", "at most 150 uW", "117.3 uW", "met", "CI", "model"
 
 The point rows ending in ``_3v6_light``, ``_3v6_full`` and ``_2v7`` hold the
@@ -392,6 +405,11 @@ at the typical corner (1.2 V, 25 C) at 160 MHz with the tool's default
 switching activity, not from a simulated workload. It is not counted in the
 efficiency row, which holds the transistor blocks alone.
 
+The phase generator is a transistor block on VDD, so its power is in the
+efficiency row. Its bench gives 6.7 uW at tt and 5.1 to 9.2 uW over the
+corners and the crossings of 1.08 to 1.32 V and -40 to 125 C. In the full
+circuit at tt, 3.3 V, 1 mA it draws 6.65 uW.
+
 .. list-table::
    :header-rows: 1
    :widths: 40 20 40
@@ -400,13 +418,13 @@ efficiency row, which holds the transistor blocks alone.
      - Figure
      - Corner
    * - power at 160 MHz
-     - 352.2 uW
+     - 353.0 uW
      - typical, 1.2 V, 25 C
    * - worst setup slack, 5 % derate
-     - 1.420 ns
+     - 1.418 ns
      - slow, 1.08 V, 125 C
    * - worst hold slack, 5 % derate
-     - 0.117 ns
+     - 0.115 ns
      - fast, 1.32 V, -40 C
    * - router, antenna and DRC violations
      - 0

@@ -18,7 +18,9 @@ xf2   q1   CLK  RST_N  q2b  VDD VSS  phase_gen_tspc
 xf3   q2   CLK  RST_N  q3b  VDD VSS  phase_gen_tspc
 
 * Each inverter adds a gate delay to the next stage's input after the
-* edge, which is hold margin against the stage's closing clock.
+* edge, which is hold margin against the stage's closing clock. Stage 0
+* takes QB3 directly, whose fall comes through the weak output stack into
+* the decode load.
 xi0   q0   q0b  VDD VSS  phase_gen_inv
 xi1   q1   q1b  VDD VSS  phase_gen_inv
 xi2   q2   q2b  VDD VSS  phase_gen_inv
@@ -29,7 +31,8 @@ xi3   q3   q3b  VDD VSS  phase_gen_inv
 * ---------------------------------------------------------------------------
 * Q0 and Q3 never change on the same edge, so neither window can glitch
 * and the two are never high together.
-* PH1 drives six gating inputs, PH2 two and the S3 delay cell: nor2_2
+* PH1 drives six gating inputs and about 10 fF of wiring: nor2_2. PH2
+* drives two and gets the same cell, so both windows have the same edges.
 xph1  PH1  q0b  q3   VDD VSS  sg13g2_nor2_2
 xph2  PH2  q0   q3b  VDD VSS  sg13g2_nor2_2
 

@@ -4,10 +4,12 @@
 
 .param vout_nom = 1.2
 
-* The power-down block, divider and comparator as in the top level (the
-* phase windows and the release synchroniser are flops of the controller,
-* whose power is the routed report's), with the phase windows held low, clocked at 160 MHz with every switch enable low and the strobe
-* enabled in every slot. The comparator has a VDD source of its own, which
+* The power-down block, phase generator, divider and comparator as in the
+* top level (the release synchroniser is a flop of the controller, whose
+* power is the routed report's), clocked at 160 MHz with every switch enable
+* low and the strobe enabled in every slot. The phase generator leaves
+* reset with ARST_N, as the controller's synchronised reset would two edges
+* later. The comparator has a VDD source of its own, which
 * gives the charge of one strobe. VOUT sits 20 mV under the threshold, so
 * each strobe decides the same way.
 vvin    vin     0       {vin}
@@ -22,10 +24,11 @@ rpd     pds     pd      1k
 vref    vrefs   0       0.9
 rref    vrefs   vrefin  1k
 
-xpd     pd clk vout vin vdd 0 0 0
+xpd     pd clk vout vin vdd 0 ph1 ph2
 +       0 0 0 0 0 0 0 0 0 0
 +       a_s1w a_s1s a_s1l a_seg1 a_seg2 a_seg5 a_s3s a_s3l a_s4s a_s4l
 +       vdd clkg cmpclk arst_n off cmp_raw cmp pd_block
+xpg     clkg arst_n ph1 ph2 vdd 0 phase_gen
 xdiv    vout vrefin vfb vref_f 0 divider
 xcmp    vfb vref_f cmpclk cmp_raw vdd_cmp 0 comparator
 
