@@ -292,3 +292,9 @@ def test_phase_gen_missing_window_fails(tmp_path):
     values, log = run("phase_gen", "phase_gen_missing.cir", tmp_path)
     for name in ("ph_overlap_ns", "wrong_states", "t_gap_ns", "i_vdd_ua"):
         assert name not in values, log
+
+
+def test_phase_gen_no_release_fails(tmp_path):
+    values, log = run("phase_gen", "phase_gen_no_release.cir", tmp_path)
+    for name in ("wrong_states", "running_slots", "i_vdd_ua"):
+        assert name not in values, log
