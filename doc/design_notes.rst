@@ -570,6 +570,33 @@ in pd_block now passes the comparator output to the controller only while
 the comparator evaluates, so a decision that settles during reset waits for
 the next strobe.
 
+3.8 Phase generator at transistor level
+---------------------------------------
+The phase windows return from the controller to a transistor block
+(``spice/phase_gen.spice``), a four-stage Johnson counter of TSPC flops (62
+MOS against about 150 for kit flops), reset by the controller's synchronised
+reset so that both leave reset on one edge. The hold race of note 1.5 is
+held off by an inverter between stages, a weak input stage, and a reset on
+the first stage's input node as well as on each output, so that stage 0
+cannot take its high input on the release. The block bench
+(``benches/phase_gen.sp``, outside CI with ``signoff sim`` at the four
+corners and at -40 and 125 C, 1.08 and 1.32 V) gave no overlap and no wrong
+slot in 143 at every point, and the counter stays correct with clock edges
+of up to 1 ns at ff. With 2 ns edges it miscounts at ff, -40 C, 1.32 V and
+125 C, 1.08 V, so its clock must come straight from pd_block's ``buf_2``.
+The counter does not correct an illegal state by itself; the next reset
+clears one. It draws 6.7 uW at tt, 3.3 V.
+
+PH2 from the block rises about 1 ns before the co-simulated enables, so the
+0.37 ns delay cell on PH2 that holds S3 until S4 has pulled BOT down was
+spent before ``EN_S3`` arrived. The delay cell now starts from the gated S4
+command, and S3 follows S4 by 0.52 ns at tt in the full circuit.
+
+A first block bench with ``tran 10p`` ran four times slower, because
+ngspice takes its largest step from the print step, and stopped with
+"timestep too small" at 0.48 to 0.54 us. With ``tran 50p`` every run
+finishes.
+
 4. Simulation time
 ==================
 
