@@ -38,7 +38,8 @@ save v(vout) i(vmin) i(vmdd) v(vin_p) v(vdd_p) v(xdut.ph1) v(xdut.ph2)
 + v(xdut.a_seg1) v(xdut.a_seg2) v(xdut.a_seg5) v(xdut.a_s1l) v(xdut.a_s4s)
 + v(xdut.a_s4l) v(xdut.top) v(xdut.bot) v(xdut.g1w) v(xdut.g1s) v(xdut.g1l)
 + v(xdut.gs1) v(xdut.gs2) v(xdut.gs5) v(xdut.g3s) v(xdut.g3l) v(xdut.g4s)
-+ v(xdut.g4l)
++ v(xdut.g4l) v(xdut.vfb) v(xdut.vref_f) v(xdut.cmpclk) v(xdut.cmp_raw)
++ v(xdut.cmp) v(xdut.clkg)
 * A 0.5 ns step limit. Runs with the extracted core stop with "timestep too
 * small" inside a comparator decision; with 0.5 ns in place of 0.9 ns fewer
 * of them did, at about the same CPU time (design notes 4.5).

@@ -254,3 +254,31 @@ def test_cosim_no_overlap_is_zero(tmp_path):
 def test_cosim_missing_enable_fails(tmp_path):
     values, log = run("cosim", "cosim_missing.cir", tmp_path)
     assert "s1s3_overlap_ns" not in values, log
+
+
+# Strobe timing
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, up, down, decide_a, decide_b", [
+    ("strobe_timing_known.cir", 2.658, 2.171, 1.1, 0.6),
+    ("strobe_timing_swapped.cir", 2.158, 2.671, 0.6, 1.1),
+])
+def test_strobe_timing_known_answer(case, up, down, decide_a, decide_b, tmp_path):
+    values, log = run("strobe_timing", case, tmp_path)
+    assert values["delay_up_ns"] == pytest.approx(up, abs=0.005), log
+    assert values["delay_down_ns"] == pytest.approx(down, abs=0.005), log
+    assert values["strobe_delay_ns"] == pytest.approx(min(up, down), abs=0.005), log
+    assert values["t_strobe_ns"] == pytest.approx(3.9, abs=0.005), log
+    assert values["t_decide_a_ns"] == pytest.approx(decide_a, abs=0.005), log
+    assert values["t_decide_b_ns"] == pytest.approx(decide_b, abs=0.005), log
+    assert values["strobe_margin_ns"] == pytest.approx(1.25, abs=0.005), log
+
+
+def test_strobe_timing_late_decision_is_negative(tmp_path):
+    values, log = run("strobe_timing", "strobe_timing_late.cir", tmp_path)
+    assert values["strobe_margin_ns"] == pytest.approx(-0.25, abs=0.005), log
+
+
+def test_strobe_timing_stuck_output_fails(tmp_path):
+    values, log = run("strobe_timing", "strobe_timing_stuck.cir", tmp_path)
+    assert "strobe_margin_ns" not in values, log
