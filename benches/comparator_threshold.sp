@@ -59,7 +59,7 @@ save v(vout) v(vfb) v(vref_f) v(cmpclk) v(cmp_raw) v(vdd)
 
 * A decision needs steps of some tens of ps while the latch regenerates;
 * with the macro's 0.5 ns limit and trtol of 7 a third of the decisions
-* here went against inputs of up to 20 mV.
+* here went against inputs of up to 11 mV.
 tran 20p 1.3u 0 20p
 
 meas tran vref_mean avg v(vref_f) from=0.4u to=1.3u
