@@ -43,7 +43,8 @@ save v(vout) i(vmin) i(vmdd) v(vin_p) v(vdd_p) v(pd_p) v(xdut.ph1) v(xdut.ph2)
 + v(xdut.a_seg1) v(xdut.a_seg2) v(xdut.a_seg5) v(xdut.a_s1l) v(xdut.a_s4s)
 + v(xdut.a_s4l) v(xdut.top) v(xdut.bot) v(xdut.g1w) v(xdut.g1s) v(xdut.g1l)
 + v(xdut.gs1) v(xdut.gs2) v(xdut.gs5) v(xdut.g3s) v(xdut.g3l) v(xdut.g4s)
-+ v(xdut.g4l)
++ v(xdut.g4l) v(xdut.vfb) v(xdut.vref_f) v(xdut.cmpclk) v(xdut.cmp_raw)
++ v(xdut.cmp) v(xdut.clkg)
 tran 0.5n $&t_end
 
 * wake-up: release to the first entry into the 4 % band, and the VIN peak
@@ -73,7 +74,8 @@ let ripple_full_mv = 1000*(full_max - full_min)
 
 print t_wake_us iin_peak_ma ripple_light_mv undershoot_mv ripple_full_mv
 
-* controller activity in both windows, read by regulation_activity.py
+* controller activity and comparator trip point in both windows, read by
+* regulation_activity.py and threshold.py
 write loadrange.raw
 echo "activity window light from $&t_light_on to $&t_step"
 echo "activity window full from $&t_full_on to $&t_end"

@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DIVIDER = ROOT / "spice" / "divider.spice"
 WRONG_INPUT = 2e-3
 MIN_EACH = 3
-WINDOW = re.compile(r"(?:activity|threshold) window from\s+(\S+)\s+to\s+(\S+)")
+WINDOW = re.compile(r"(?:activity|threshold) window (?:(\w+) )?from\s+(\S+)\s+to\s+(\S+)")
 
 
 # ---------------------------------------------------------------------------
@@ -175,15 +175,17 @@ def main(arguments):
     from regulation_activity import read_raw
 
     folder = Path(options.folder)
-    found = WINDOW.search((folder / "run.log").read_text(errors="replace"))
-    if not found:
+    windows = WINDOW.findall((folder / "run.log").read_text(errors="replace"))
+    if not windows:
         raise ValueError("run.log has no window line")
-    start, stop = (float(value) for value in found.groups())
-    if not stop > start:
-        raise ValueError("empty window")
-    figures = threshold(read_raw(folder / options.raw), start, stop, prefix=options.prefix)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    vectors = read_raw(folder / options.raw)
+    for label, start, stop in windows:
+        start, stop = float(start), float(stop)
+        if not stop > start:
+            raise ValueError(f"empty window {label}".rstrip())
+        figures = threshold(vectors, start, stop, prefix=options.prefix)
+        for name, value in figures.items():
+            print(f"{label + '_' if label else ''}{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -148,3 +148,24 @@ def test_threshold_one_sided_window_fails():
     vectors["v(xdut.cmp_raw)"] = np.full_like(vectors["time"], 1.2)
     with pytest.raises(ValueError):
         threshold.threshold(vectors, 2e-7, 1.1e-6)
+
+
+def test_threshold_labelled_windows(tmp_path):
+    # wrong decisions only in the second window: 2 in "full", none in "light"
+    clean = strobed(1e-3, 3e-3)
+    late = [index for index in range(110, 170)
+            if abs(np.interp(index * SLOT + 4e-9 - STEP, clean["time"],
+                             clean["v(xdut.vfb)"] - clean["v(xdut.vref_f)"])) > 5e-3][:2]
+    assert len(late) == 2
+    write_raw(tmp_path / "loadrange.raw", strobed(1e-3, 3e-3, flips=late))
+    (tmp_path / "run.log").write_text("activity window light from 2e-07 to 6e-07\n"
+                                      "activity window full from 6.5e-07 to 1.1e-06\n")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "threshold.py"), str(tmp_path),
+                           "--raw", "loadrange.raw"], capture_output=True, text=True, timeout=120)
+    figures = {name: float(value) for name, value in
+               re.findall(rf"(?m)^(\w+) = ({NUMBER})$", done.stdout)}
+    assert done.returncode == 0, done.stderr
+    assert figures["light_wrong_decisions"] == 0, figures
+    assert figures["full_wrong_decisions"] == 2, figures
+    for label in ("light", "full"):
+        assert figures[f"{label}_threshold_vout"] == pytest.approx((0.905 - 3e-3 + 1e-3) / 0.75, abs=1e-3)
