@@ -597,6 +597,44 @@ ngspice takes its largest step from the print step, and stopped with
 "timestep too small" at 0.48 to 0.54 us. With ``tran 50p`` every run
 finishes.
 
+3.9 Late strobe
+---------------
+The comparator strobed on the falling CLKG edge, about 1 ns after the
+segment gates switched at tt, 3.6 V, 2 mA, so a decision saw little of its
+slot's charge. CMPCLK now rises when a copy of CLKG delayed through a
+``sg13g2_dlygate4sd3_1`` and a ``sg13g2_dlygate4sd2_1`` falls, and still
+ends on the rising CLKG edge where the controller samples. STROBE_EN and the
+delayed clock change only while CLKG is high, so the gating stays free of
+glitches. The strobe block bench (``benches/strobe_timing.sp``) gives the
+strobe 2.2 to 2.8 ns after the last segment gate edge and 0.64 to 2.13 ns
+between the decision at the latch output and the sampling edge, the least
+at ss_hot. Two sd3 cells left only 0.35 ns there. A delay that runs forward
+from a clock edge still strobes earliest at ff_cold, where one slot carries
+the most charge; a strobe timed back from the sampling edge through a
+replica of the decision is not built.
+
+3.10 Comparator decisions and the integration tolerance
+-------------------------------------------------------
+With the trapezoidal rule at a truncation tolerance of 7 (``xtrtol=7``) and
+a 0.5 ns step limit, ngspice took steps of about 0.1 ns through the latch's
+regeneration, and decisions went against the input. At tt the trip point
+read 1.190 V (3.6 V, 2 mA) and 1.194 V (3.3 V, 1 mA), with 4 of 35 and 8 of
+30 strobes wrong. With the late strobe of 3.9, which no longer falls on a
+clock-source edge that forced small steps, 30 of 40 went wrong against
+inputs of up to 58 mV and VOUT settled at 1.28 V. With ``xtrtol=1`` no
+decision went wrong and the trip point read 1.1993 to 1.2009 V, at 2.3 to 3
+times the CPU time. The comparator and divider alone, with 20 ps steps
+(``benches/comparator_threshold.sp``), made no wrong decision in 142
+strobes.
+
+The kickback lifts both inputs alike, 22.7 mV at the strobe with one strobe
+a slot and 5.5 mV with one in four, and the trip point moves by less than
+1.5 mV between the two rates (1.1996 and 1.2010 V). The trip point near
+1.188 V and the wrong decisions seen in the full circuit came from the
+integration tolerance, not from the kickback, so no neutralisation was
+added. The load-range bench prints the trip point and the wrong decisions
+in both of its windows.
+
 4. Simulation time
 ==================
 
