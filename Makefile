@@ -39,10 +39,11 @@ unit:
 
 # every configuration in signoff/ (the included limits file is none), each
 # run whole; any that fails fails the target after all have run. The runs
-# are single-threaded and queued in row order, so a few more of them than
-# cores start the long last runs earlier.
+# are single-threaded and queued in row order, and the no-load run, the
+# longest, comes late in that order; three runs a core start it with the
+# first ones, so that it does not finish alone at the end.
 CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
-JOBS    ?= $(shell echo $$(( $$(nproc) * 5 / 4 )))
+JOBS    ?= $(shell echo $$(( $$(nproc) * 3 )))
 
 signoff: build
 	@echo "open items (signoff/pending):"

@@ -5,12 +5,13 @@
 * VIN and i(vmdd) for VDD, both positive while the macro draws current.
 
 * Full-circuit integration settings. They follow the configuration's own
-* options in the deck, so they apply to the full circuit alone. The plain
-* trapezoidal rule left an undamped step-to-step ringing of some 35 mV on the
-* clock nets and the flops' internal gate nodes, and runs stopped with
-* "timestep too small" at clock edges and comparator decisions; xmu below
-* 0.5 damps that ringing (design notes 4.5).
-.option klu xmu=0.4
+* options in the deck, so they apply to the full circuit alone. The
+* trapezoidal rule at a truncation tolerance of 7 crossed the comparator's
+* regeneration in steps of about 0.1 ns and took decisions against inputs
+* of up to 58 mV; second-order gear at the same tolerance made no wrong
+* decision and ran through the points where the trapezoidal rule stopped
+* (design notes 3.10, 4.5).
+.option klu method=gear maxord=2
 
 * VIN from a 100 nF board bypass through the bond wire (1 nH, 0.5 ohm)
 vsup   vsup    0       {vin}
