@@ -349,3 +349,135 @@ table below gives each finding and how the design answers it.
      - ``logic`` bench (a phase 1 after a skipped phase 2);
        ``ripple_light`` at ff_cold, 3.6 V.
 
+
+5. Review of the third landing
+==============================
+
+The third landing was run on clean clones at the points where it stopped or
+missed, with the gates, CFLY, comparator nodes and reference saved. The
+table below gives each finding, the change it brought and the test or run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run
+   * - T1
+     - ss_cold, 3.6 V, 0.1 mA stopped at 804.1 ns; the merge of the
+       extracted fingers reversed 7 of the 24 comparator devices; 8 of 55
+       runs gave no figure.
+     - Merged devices keep the schematic's drain and source, with their
+       areas and perimeters on the right nets. The full-circuit benches use
+       second-order gear integration (design notes 3.10, 4.5).
+     - Known-answer tests of the merge with a reversed first finger; the
+       whole CI, where a run that stopped leaves its row in
+       ``signoff/pending``.
+   * - T2
+     - tt, 3.6 V, 2 mA: ripple 74.1 mV, the phase-2 small path much
+       stronger than the phase-1 one; the charge of one slot spreads eight
+       to one over the corners.
+     - Not changed yet; the load-range bench now shows the limit cycle's
+       length and the controller's activity in both windows.
+     - ``ripple_full`` and ``vout_avg_full`` at every corner.
+   * - T3
+     - The strobe fell 1.0 ns after the segment gates switched.
+     - The strobe comes 3.6 to 4.3 ns into the slot through two kit delay
+       cells (design notes 3.9). It runs forward from the clock edge, so
+       the fast corner does not strobe latest; the replica timing stands
+       in ``signoff/pending``.
+     - ``strobe_margin``, ``strobe_delay`` and ``strobe_delay_vin_ends``
+       at every corner, from ``benches/strobe_timing.sp``.
+   * - T4
+     - The trip point near 1.188 V and 5 % of the decisions against inputs
+       of up to 16 mV.
+     - Traced to the integration tolerance, not to the kickback: the
+       comparator and divider alone trip within 1.5 mV of 1.2 V at both
+       strobe rates (design notes 3.10).
+     - ``comparator_threshold`` and ``comparator_wrong_decisions`` at tt;
+       ``threshold_light`` and ``threshold_full`` from the load-range run.
+   * - T5
+     - The wake-up bench stopped at 1.16 V, before the first large-part
+       phases.
+     - The load-range bench takes the in-rush over the whole wake-up
+       stage, to 3.0 us, past the window and the first large-part phases.
+     - ``inrush_peak`` at every corner; known-answer test with a peak after
+       the stage that must not count.
+   * - T6
+     - The phase generator had moved into the controller.
+     - A TSPC Johnson counter at transistor level, counted in the VDD
+       power (design notes 3.8).
+     - ``phase_gen_overlap``, ``phase_gen_states`` and
+       ``phase_gen_states_crossings``; ``logic`` bench checks the slot
+       count against a model of the counter.
+   * - T7
+     - Comparator offset out of reach at the sizes tried.
+     - Locked out of reach; the breakdown into the kit's four mismatch
+       terms is in design notes 2.7.
+     - ``comparator_offset`` printed unmet.
+   * - T8
+     - Datasheet figures from older runs than the README's.
+     - Open.
+     - The datasheet read against the last whole run.
+   * - T9
+     - switch_resistance passes by 1.5 ohm while the straps' resistance is
+       left out.
+     - Open.
+     - ``switch_resistance`` row.
+   * - T10
+     - Driver units away from their segments; no guard ring on the
+       comparator; INP always the outer unit.
+     - Open.
+     - DRC, LVS and the analog rows of the drawn cells.
+   * - T11
+     - 3.22 V across the oxide of the 0.45 um devices, bound by no row.
+     - Printed in both load-range windows (``vox_thin_v``, ``vox_max_v``);
+       no row yet.
+     - The load-range bench's activity figures.
+   * - T12
+     - VOUT discharge 5.20 us at ss_hot, outside CI.
+     - Open.
+     - ``powerdown_discharge``.
+   * - T13
+     - The stretch row undershoot had no figure.
+     - The load-range bench steps the load from 0.1 to 2 mA with a 100 ns
+       edge.
+     - ``undershoot`` at every corner.
+   * - T14
+     - No known-answer tests for the level-shifter, command-path and
+       offset measurements; powerseq's worst tested in one order; the
+       model's ripple test could not catch a factor of 2; the noise
+       estimate unused.
+     - Tests added; the model's ripple adds six sigma of the noise
+       estimate as the threshold band.
+     - ``tests/test_measurements.py``, ``tests/test_model.py``.
+   * - W1
+     - A rule that counts a phase only when it lifted VOUT can't be
+       observed with one bit a strobe.
+     - Open, with T2.
+     - ``logic`` bench.
+   * - W2
+     - The CPU table left out the load-range run's length and the phase
+       generator.
+     - Recorded with the whole CI's CPU time (``ci_time`` in
+       ``signoff/pending``).
+     - The whole CI, timed.
+   * - W3
+     - The straps' resistance lowers VOUT by about 4 mV at ss_hot, 2.7 V,
+       2 mA, and only one bench would carry it.
+     - Open, with T9.
+     - ``vout_avg_full`` at ss_hot, 2.7 V.
+   * - W4
+     - Recovery of the kickback within one strobe period would need about
+       265 uA in the divider.
+     - The kickback lifts both inputs alike and leaves the trip point
+       within 1.5 mV at both strobe rates, so no neutralisation was added.
+     - ``threshold_light`` and ``threshold_full``.
+   * - W5
+     - A strobe timed from the command path is earliest at the fast
+       corner.
+     - Open: the strobe is timed forward from the clock edge.
+     - ``strobe_delay`` at every corner.
