@@ -1048,6 +1048,75 @@ bench checks PH1 and PH2 slot by slot and the project row
 phase_window_overlap takes their overlap from the co-simulation bench at
 every corner, under the load of the enable gating.
 
+4.11 Merged devices in reverse mode
+-----------------------------------
+The merge of the extracted fingers took each merged device's drain and
+source from its first finger. That reversed 11 of the comparator's 24
+merged devices against the schematic (seven of its own and four inside its
+NOR2 cells), 3 of the driver unit's 8 and 2 of the segmented switch's 3, so
+PSP evaluated them in reverse mode. ``layout/merge_extracted.py`` now takes
+drain and source from the schematic device with the same model, gate,
+bulk, drain and source nets, length and finger width, with the kit's
+standard cells expanded from its netlist, and each finger's diffusion area
+and perimeter go to the net that the finger's own terminal lands on. A group
+with no such device, with conflicting orientations or with a finger count
+other than the schematic's stops the build. With the schematic orientation
+the trapezoidal rule with xmu 0.4 still stopped at ss_cold, 3.6 V, 0.1 mA at
+804.1 ns, "cause unrecorded", with no node or device named.
+
+4.12 Integration settings against a tight reference
+---------------------------------------------------
+A reference run at tt, 3.3 V, 1 mA (gear, reltol 1e-4, 0.2 ns step,
+circuit with the new merge but before the phase generator and the late
+strobe) gave 1200.34 mV and 50.18 mV of ripple over the 32 periods from
+2.85 to 4.45 us. The table below gives each setting over the same 32
+periods, run by hand from the decks that ``signoff sim`` writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - VOUT average
+     - Ripple
+     - CPU
+   * - trapezoidal, xmu 0.4
+     - 1193.02 mV
+     - 56.88 mV
+     - 495 s
+   * - gear, maxord 2
+     - stopped at 1.504 us
+     -
+     - 184 s
+   * - gear, reltol 1e-4, 0.5 ns step
+     - 1200.36 mV
+     - 50.16 mV
+     - 1518 s
+   * - gear, reltol 3e-4, 0.5 ns step
+     - 1200.42 mV
+     - 50.17 mV
+     - 1013 s
+
+The trapezoidal rule misses both limits (1 mV and 3 mV), and at ff_cold,
+2.7 V, 2 mA it read VOUT 25 mV below gear with reltol 1e-4. Gear with
+reltol 1e-4 ran through all eight points that had stopped in the last whole
+CI run (ff_cold at 2.7 V, both loads; ss_cold at 3.6 V, both loads; tt
+samples 3, 4 and 5) at 865 to 1595 CPU-seconds for 3.25 us, about three
+times the trapezoidal rule. The 8-period windows inside the reference gave
+32.4 to 50.2 mV of ripple, so a short window is no substitute for the
+32-period comparison.
+
+On the circuit with the phase generator and the late strobe, second-order
+gear at the default reltol made no wrong decision at tt, 3.6 V, 2 mA
+(1.1959 V, 58.7 mV, trip point 1.1986 V, 739 CPU-seconds for 3.45 us),
+where the trapezoidal rule at a truncation tolerance of 2 and 3 took 856
+and 729 CPU-seconds (1.1919 and 1.1945 V, 70.3 and 78.7 mV, no wrong
+decision) and at 1 about 1040. It also ran through the load-range runs at
+ss_hot, 2.7 V (where the trapezoidal rule stopped at 3.017 us) and ff_cold,
+2.7 V, at 14.6 and 23.4 CPU-minutes. The full-circuit benches use it
+because gear with reltol 1e-4 would bring the whole CI to about 900
+CPU-minutes, beyond the 120 minutes of CI on this machine. Its match with
+the 32-period reference on the final circuit is given in 4.13.
+
 5. Layout
 =========
 
