@@ -349,6 +349,7 @@ def test_comparator_offset_stuck_output_fails(tmp_path):
     assert "offset_mv" not in values, log
 
 
+# ---------------------------------------------------------------------------
 # Phase generator
 # ---------------------------------------------------------------------------
 
