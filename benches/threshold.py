@@ -96,13 +96,15 @@ def vector(vectors, node):
     raise KeyError(f"no vector {node} in the raw file")
 
 
-def threshold(vectors, start, stop, ratio=None, prefix="xdut."):
+def threshold(vectors, start, stop, ratio=None, prefix="xdut.", one_sided=False):
     """Trip point at VOUT, wrong decisions and strobe count in [start, stop).
 
     The input of each strobe is VFB - VREF_F just before the clock edge and
     its decision is the comparator output at the end of the strobe. The trip
     offset is the input that separates the decisions with the fewest errors,
-    and each strobe then refers it to VOUT through the divider."""
+    and each strobe then refers it to VOUT through the divider. A window whose
+    decisions are all of one kind has no trip point: it fails, or with
+    one_sided gives the wrong decisions and strobes alone."""
     if ratio is None:
         ratio = divider_ratio()
     time = vector(vectors, "time")
@@ -132,8 +134,11 @@ def threshold(vectors, start, stop, ratio=None, prefix="xdut."):
 
     inputs = np.interp(begins, time, vfb) - np.interp(begins, time, vref)
     decided = np.interp(ends, time, output) > 0.5 * (low + high)
+    wrong = ((inputs > WRONG_INPUT) & ~decided) | ((inputs < -WRONG_INPUT) & decided)
     if min(decided.sum(), (~decided).sum()) < MIN_EACH:
-        raise ValueError(f"fewer than {MIN_EACH} decisions of one kind in the window")
+        if not one_sided:
+            raise ValueError(f"fewer than {MIN_EACH} decisions of one kind in the window")
+        return {"wrong_decisions": int(np.count_nonzero(wrong)), "strobes": len(inputs)}
 
     # offset with the fewest errors; the middle of the best ones
     order = np.sort(inputs)
@@ -150,7 +155,6 @@ def threshold(vectors, start, stop, ratio=None, prefix="xdut."):
     # kickback residue: the reference at the strobes against its mean
     grid = np.linspace(start, stop, 20000)
     lift = np.interp(begins, time, vref).mean() - np.interp(grid, time, vref).mean()
-    wrong = ((inputs > WRONG_INPUT) & ~decided) | ((inputs < -WRONG_INPUT) & decided)
     return {
         "threshold_vout": float(trip.mean()),
         "threshold_offset_mv": 1e3 * offset,
@@ -183,7 +187,11 @@ def main(arguments):
         start, stop = float(start), float(stop)
         if not stop > start:
             raise ValueError(f"empty window {label}".rstrip())
-        figures = threshold(vectors, start, stop, prefix=options.prefix)
+        figures = threshold(vectors, start, stop, prefix=options.prefix, one_sided=True)
+        if "threshold_vout" not in figures:
+            where = f"window {label}" if label else "the window"
+            print(f"threshold: {where} holds decisions of one kind only, so it has no trip point",
+                  file=sys.stderr)
         for name, value in figures.items():
             print(f"{label + '_' if label else ''}{name} = {value:.6g}")
 

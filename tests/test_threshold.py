@@ -169,3 +169,24 @@ def test_threshold_labelled_windows(tmp_path):
     assert figures["full_wrong_decisions"] == 2, figures
     for label in ("light", "full"):
         assert figures[f"{label}_threshold_vout"] == pytest.approx((0.905 - 3e-3 + 1e-3) / 0.75, abs=1e-3)
+
+
+def test_threshold_one_sided_window_gives_no_trip_point(tmp_path):
+    # VOUT held 97 mV above the trip with every decision high: no wrong
+    # decision and no trip point
+    vectors = strobed(1e-3, 3e-3)
+    vectors["v(xdut.vfb)"] = vectors["v(xdut.vfb)"] + 0.1
+    vectors["v(xdut.cmp_raw)"] = np.full_like(vectors["time"], 1.2)
+    code, figures, log = run_folder(tmp_path, vectors)
+    assert code == 0, log
+    assert "threshold_vout" not in figures and "one kind only" in log, log
+    assert figures["wrong_decisions"] == 0 and figures["strobes"] == 144, log
+
+
+def test_threshold_one_sided_window_counts_wrong_decisions():
+    # every decision low while the input sits 97 mV above the trip
+    vectors = strobed(1e-3, 3e-3)
+    vectors["v(xdut.vfb)"] = vectors["v(xdut.vfb)"] + 0.1
+    vectors["v(xdut.cmp_raw)"] = np.zeros_like(vectors["time"])
+    figures = threshold.threshold(vectors, 2e-7, 1.1e-6, one_sided=True)
+    assert figures == {"wrong_decisions": 144, "strobes": 144}
