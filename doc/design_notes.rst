@@ -1117,6 +1117,35 @@ because gear with reltol 1e-4 would bring the whole CI to about 900
 CPU-minutes, beyond the 120 minutes of CI on this machine. Its match with
 the 32-period reference on the final circuit is given in 4.13.
 
+4.13 Run time with gear and the load-range bench
+------------------------------------------------
+The load-range bench holds the wake-up under 1 mA, a 0.1 mA window, the
+step to 2 mA and a 2 mA window in 5.3 us of one run per supply point, and
+the regulation bench keeps 3.3 V and 1 mA with a twelve-period window. The
+table below gives the CPU time of one run of each bench on the circuit with
+the phase generator and the late strobe, second-order gear, from the runs
+named beside it (``signoff sim``, one run a core).
+
+.. table:: CPU time of one run of each bench
+
+   ===================== ============ ==========================================
+   Bench                 CPU time     Run
+   ===================== ============ ==========================================
+   loadrange             21 to 23 min tt at 2.7 and 3.6 V, ss_cold at 3.6 V
+   regulation            12.3 min     tt, 3.6 V, 2 mA, 3.45 us
+   regulation, 32 periods 15.9 min    tt, 3.3 V, 1 mA, 4.45 us
+   phase_gen             0.8 min      one corner or crossing point
+   strobe_timing         about 1 min  one corner
+   comparator (offset)   0.3 min      one of 30 samples
+   noload                26.4 min     trapezoidal rule, 18 us, before gear
+   ===================== ============ ==========================================
+
+The whole CI run with these settings is recorded in ``signoff/pending``
+(``ci_time``). Gear with reltol 1e-4 would cost about three times the
+trapezoidal rule and bring it to about 900 CPU-minutes. The sign-off target
+starts three runs a core, so that the no-load run, late in the row order,
+runs beside the load-range runs instead of alone at the end.
+
 5. Layout
 =========
 
