@@ -1133,7 +1133,7 @@ named beside it (``signoff sim``, one run a core).
    ===================== ============ ==========================================
    loadrange             21 to 23 min tt at 2.7 and 3.6 V, ss_cold at 3.6 V
    regulation            12.3 min     tt, 3.6 V, 2 mA, 3.45 us
-   regulation, 32 periods 15.9 min    tt, 3.3 V, 1 mA, 4.45 us
+   regulation, longer    15.9 min     tt, 3.3 V, 1 mA, 32 periods, 4.45 us
    phase_gen             0.8 min      one corner or crossing point
    strobe_timing         about 1 min  one corner
    comparator (offset)   0.3 min      one of 30 samples
