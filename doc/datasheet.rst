@@ -306,11 +306,11 @@ at every point, and its best figure is given.
    "phase_gen_states_crossings", "as phase_gen_states at -40 and 125 C, 1.08 and 1.32 V, ss and ff", "0", "0 at all eight points, and at the same points of tt", "met", "PG", "schematic"
    "plate_loss", "model loss in the TOP and BOT parasitics, every phase conducting, tt", "at most 150 uW", "117.3 uW", "met", "CI", "model"
 
-The point rows ending in ``_3v6_light``, ``_3v6_full`` and ``_2v7`` hold the
-specification's limits at the points that every corner met in an earlier
-run, so that a regression there fails. The efficiency takes out the energy
-that COUT, CFLY and the VIN decoupling take up over the eight measured
-periods (``doc/design_notes.rst`` 1.10).
+The point rows ending in ``_3v6_light`` and ``_3v6_full`` hold the
+specification's limits at the 3.6 V end of the load range, so that a
+regression there fails while a full row stays open. The efficiency takes
+out the energy that COUT, CFLY and the VIN decoupling take up over the
+twelve measured periods (``doc/design_notes.rst`` 1.10).
 
 5. Power-down and wake-up timing
 ================================
@@ -369,7 +369,9 @@ The table below gives the timing figures.
      - CI
 
 The figure below shows the wake-up run WK. It is one full-circuit run of
-the ``wakeup`` bench from the schematic at tt, 3.3 V and 25 C, under a
+the former ``wakeup`` bench, since replaced by the load-range bench, on the
+circuit before the phase generator and the late strobe, from the schematic
+at tt, 3.3 V and 25 C, under a
 1.2 kohm load (1 mA at 1.2 V), with VIN fed through the bond wire (1 nH,
 0.5 ohm) from a 100 nF bypass. The deck was the bench's own with one
 ``write`` line added for the raw file, run by ``signoff sim`` from a scratch
