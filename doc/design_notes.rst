@@ -1114,8 +1114,22 @@ decision) and at 1 about 1040. It also ran through the load-range runs at
 ss_hot, 2.7 V (where the trapezoidal rule stopped at 3.017 us) and ff_cold,
 2.7 V, at 14.6 and 23.4 CPU-minutes. The full-circuit benches use it
 because gear with reltol 1e-4 would bring the whole CI to about 900
-CPU-minutes, beyond the 120 minutes of CI on this machine. Its match with
-the 32-period reference on the final circuit is given in 4.13.
+CPU-minutes, beyond the 120 minutes of CI on this machine.
+
+On the final circuit the reference (gear, reltol 1e-4, 0.2 ns step, tt,
+3.3 V, 1 mA, 2.85 to 4.45 us) gave 1198.50 mV, 45.92 mV of ripple and
+56.99 %, and plain second-order gear over the same 32 periods 1202.64 mV,
+58.19 mV and 57.22 % (953 CPU-seconds). Plain gear therefore misses both
+limits of the comparison (4.1 mV against 1 mV, 12.3 mV against 3 mV),
+although it took no wrong comparator decision at tt, 3.6 V, 2 mA. In the
+whole CI run it also stopped with "timestep too small", "cause
+unrecorded", in four runs: the load range at ss_cold, 2.7 V at 3.024 us
+and in sample 1 at tt, 2.7 V at 3.386 us, both in the 0.1 mA stage after
+the load edge at 3.0 us; the regulation run at ss_hot, 3.3 V, 1 mA at
+3.143 us; and the no-load run at 5.65 us. Gear with reltol 3e-4 matched the
+reference within 0.1 mV on the earlier circuit at about twice the CPU time
+of the trapezoidal rule and has not been run at these points; it is the
+next setting to try, and with it the whole CI needs fewer or shorter runs.
 
 4.13 Run time with gear and the load-range bench
 ------------------------------------------------
