@@ -39,117 +39,109 @@ whose decision the controller uses.
 
 ## 2 Results
 
-The table below is the specification table that `signoff run
-signoff/hake_rail.toml` wrote (build/signoff/hake_rail/spec/table.md) in one
-whole CI run (`bash .ci/run` on a clean clone of the commit that took the
-widened large parts back, 8 cores, 70 minutes of wall time, 353
-CPU-minutes). Every figure of a circuit comes from transistor netlists in
-ngspice with the controller in the loop through d_cosim and Verilator. The
-drawn cells (segmented switch, gate-driver unit, comparator) are simulated
-from their merged extraction (capacitance only) in every bench of the macro,
-the full circuit included, and the other blocks from their schematics;
-signoff's table calls both "schematic". The model rows come from the Python
-model fed by block runs at each corner, and the flow rows from the routed
-controller. comparator_layout, gate_driver_layout and seg_switch_layout
-ended SIGNOFF PASS in that run. "Not measured" means that at least one run
-of the row stopped with ngspice's "timestep too small" (doc/design_notes.rst
-4.5). The run ended SIGNOFF FAIL for the macro because the open items had
-been written before it; signoff/pending has followed its report since, and
-nothing that the simulations see was changed.
+Nothing is signed off yet: the last whole run ended with open items, listed
+in `signoff/pending`. The table below is the specification table that
+`signoff run signoff/hake_rail.toml` wrote (build/signoff/hake_rail/spec/table.md)
+in one whole CI run (`bash .ci/run` on a clean clone of commit cd0fba1, 8
+cores, 81 minutes of wall time, 604 CPU-minutes). Every figure of a circuit
+comes from transistor netlists in ngspice with the controller in the loop
+through d_cosim and Verilator, with second-order gear integration. The drawn
+cells (segmented switch, gate-driver unit, comparator) are simulated from
+their merged extraction (capacitance only) in every bench of the macro, and
+the other blocks from their schematics; signoff's table calls both
+"schematic". The model rows come from the Python model fed by block runs at
+each corner, and the flow rows from the routed controller.
+comparator_layout, gate_driver_layout and seg_switch_layout ended SIGNOFF
+PASS in that run, and the faults check caught all four planted faults.
+"Not measured" means that at least one run of the row stopped with
+ngspice's "timestep too small" (doc/design_notes.rst 4.12). The run ended
+SIGNOFF FAIL for the macro because the open items had been written before
+it; `signoff/pending` has followed its report since, and nothing that the
+simulations see was changed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| cycle-averaged VOUT at 3.3 V and 1 mA, typical corner alone | at least 1.152, at most 1.248 | 1.1974 | V | tt iload=0.001 vin=3.3 | 1.1974 | 1.1974 | met on the schematic |
-| cycle-averaged VOUT at 3.3 V and 1 mA, every corner | at least 1.152, at most 1.248 | 1.2197 | V | ff_cold iload=0.001 vin=3.3 | 1.1962 | 1.2197 | met on the schematic |
-| cycle-averaged VOUT, 0.1 to 2 mA, VIN 2.7 to 3.6 V | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
-| cycle-averaged VOUT under mismatch, 0.1 to 2 mA, VIN 2.7 to 3.6 V | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
-| VOUT ripple peak-to-peak at 0.1 and 2 mA | at most 40 |  | mV |  |  |  | not measured |
-| efficiency at 3.3 V and 1 mA, VIN and control-rail power of the transistor blocks | at least 55 | 51.995 | % | ss_hot iload=0.001 vin=3.3 | 51.995 | 64.252 | missed on the schematic |
-| power-down release to VOUT within 4 % under a 1 mA load | at most 10 | 2.6807 | us | ss_hot vin=2.7 | 1.1818 | 2.6807 | met on the schematic |
-| peak VIN current during wake-up | at most 25 | 23.12 | mA | ff_cold vin=2.7 | 8.6907 | 23.12 | met on the schematic |
-| power-down current of the transistor blocks, VIN plus control rail | at most 5 | 3.9297 | uA | ff_cold temp=125 vin=3.6 | 3.9297 | 3.9297 | met on the schematic |
-| enabled no-load current of the transistor blocks, VIN plus control rail | at most 100 | 38.228 | uA | tt vin=3.3 | 38.228 | 38.228 | met on the schematic |
+| cycle-averaged VOUT at 3.3 V and 1 mA, typical corner alone | at least 1.152, at most 1.248 | 1.2056 | V | tt iload=0.001 vin=3.3 | 1.2056 | 1.2056 | met on the schematic |
+| cycle-averaged VOUT at 3.3 V and 1 mA, every corner | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
+| cycle-averaged VOUT at 0.1 mA, VIN 2.7 to 3.6 V | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
+| cycle-averaged VOUT at 2 mA, VIN 2.7 to 3.6 V | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
+| cycle-averaged VOUT under mismatch at 0.1 mA, VIN 2.7 to 3.6 V | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
+| cycle-averaged VOUT under mismatch at 2 mA, VIN 2.7 to 3.6 V | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
+| VOUT ripple peak-to-peak at 0.1 mA, VIN 2.7 to 3.6 V | at most 40 |  | mV |  |  |  | not measured |
+| VOUT ripple peak-to-peak at 2 mA, VIN 2.7 to 3.6 V | at most 40 |  | mV |  |  |  | not measured |
+| efficiency at 3.3 V and 1 mA, VIN and control-rail power of the transistor blocks | at least 55 |  | % |  |  |  | not measured |
+| power-down release to VOUT within 4 % under a 1 mA load | at most 10 |  | us |  |  |  | not measured |
+| peak VIN current during wake-up | at most 25 |  | mA |  |  |  | not measured |
+| power-down current of the transistor blocks, VIN plus control rail | at most 5 | 4.0314 | uA | ff_cold temp=125 vin=3.6 | 4.0314 | 4.0314 | met on the schematic |
+| enabled no-load current of the transistor blocks, VIN plus control rail | at most 100 |  | uA |  |  |  | not measured |
 | untrimmed comparator input offset, mean plus and minus 3 sigma | at least -5, at most 5 | 15.302 | mV | tt, 3sigma of 30 samples | -14.878 | 15.302 | missed on the schematic |
-| model against transistors, efficiency at 3.3 V and 1 mA | at most 4 | 6.7397 | pts | ff_cold vin=3.3 | 2.1837 | 6.7397 | missed on the schematic |
+| model against transistors, efficiency at 3.3 V and 1 mA | at most 4 |  | pts |  |  |  | not measured |
 | self-checking controller bench, failed checks | at most 0 | 0 | count | tt | 0 | 0 | met |
 | controller outputs unknown after reset in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
-| routed controller, worst setup slack at the slow corner with 5 % derate | at least 0 | 1.42 | ns | tt | 1.42 | 1.42 | met |
-| routed controller, worst hold slack at the fast corner with 5 % derate | at least 0 | 0.117 | ns | tt | 0.117 | 0.117 | met |
+| routed controller, worst setup slack at the slow corner with 5 % derate | at least 0 | 1.418 | ns | tt | 1.418 | 1.418 | met |
+| routed controller, worst hold slack at the fast corner with 5 % derate | at least 0 | 0.115 | ns | tt | 0.115 | 0.115 | met |
 | routed controller, router and DRC violations | at most 0 | 0 | count | tt | 0 | 0 | met |
 | VOUT undershoot for a 0.1 to 2 mA step with a 100 ns edge | at most 50 |  | mV |  |  |  | not measured (stretch) |
-| model efficiency at 0.1 mA and 3.3 V | at least 50 | 33.92 | % | ss_hot vin=3.3 | 33.92 | 36.543 | missed on the schematic (stretch) |
+| model efficiency at 0.1 mA and 3.3 V | at least 50 |  | % |  |  |  | not measured (stretch) |
 | CLK rise to OUT for +1 mV and -1 mV, the slower of the two | at most 1 | 0.8547 | ns | ss_cold | 0.297 | 0.8547 | met on the schematic |
 | average VDD current at 160 MHz, OUT toggling every cycle | at most 50 | 81.446 | uA | tt | 81.446 | 81.446 | missed on the schematic |
+| sampling CLKG edge less strobe and decision at the latch output, +1 and -1 mV | at least 0.4 | 0.6353 | ns | ss_hot | 0.6353 | 2.133 | met on the schematic |
+| segment gate edge to strobe, the shorter of its on and off slots | at least 2 | 2.2175 | ns | ss_hot | 2.2175 | 2.8348 | met on the schematic |
+| segment gate edge to strobe at VIN 2.7 and 3.6 V | at least 2 | 2.2175 | ns | ss_hot vin=2.7 | 2.2175 | 2.8348 | met on the schematic |
+| trip point at VOUT through the divider, strobes in every slot and in one of four | at least 1.195, at most 1.205 | 1.2011 | V | tt every=4 | 1.1997 | 1.2011 | met on the schematic |
+| decisions against an input above 2 mV, strobes in every slot and in one of four | at most 0 | 0 | count | tt every=1 | 0 | 0 | met on the schematic |
 | level shifter delay, larger of both edges and both outputs | at most 1.5 | 1.106 | ns | ss_hot vin=3.6 | 0.37105 | 1.106 | met on the schematic |
 | level shifter delay under mismatch; the latch must flip in every sample | at most 1.5 | 0.66147 | ns | tt vin=2.7 sample 1 | 0.59026 | 0.66147 | met on the schematic |
 | level shifter VIN plus VDD current with IN held high or low | at most 100 | 2.9114 | nA | ss_hot | 0.10708 | 2.9114 | met on the schematic |
 | CLK edge at the enable gate to the 125 um segment switch on or off | at most 2 | 1.8958 | ns | ss_hot vin=2.7 | 0.70347 | 1.8958 | met on the schematic |
 | phase-1 and phase-2 enables of the co-simulated controller high together | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
-| PH1 and PH2 phase windows of the co-simulated controller high together | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
-| PD asserted inside a conducting phase to VOUT below 50 mV, no load | at most 5 | 2.3967 | us | ff_cold temp=125 vin=3.6 | 2.3967 | 2.3967 | met on the schematic |
+| PH1 and PH2 phase windows from the phase generator beside the co-simulated controller high together | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
+| PH1 and PH2 of the phase generator high together, under the enable gating | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
+| slots whose PH1 and PH2 differ from the slot count after reset, two releases, 150 slots | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
+| wrong slots as above at the crossings of supply and temperature | at most 0 | 0 | count | ss_cold temp=-40 vdd=1.08 | 0 | 0 | met on the schematic |
+| PD asserted inside a conducting phase to VOUT below 50 mV, no load | at most 5 | 2.396 | us | ff_cold temp=125 vin=3.6 | 2.396 | 2.396 | met on the schematic |
 | S1 and S3 gates on together while VIN and VDD ramp in either order, PD high or low | at most 0 | 7.2549 | ns | ff_cold | 0 | 7.2549 | missed on the schematic |
-| largest VIN plus VDD current once both supplies have ramped, CLK held low | at most 1000 | 6.8345 | uA | ff_cold | 5.4565 | 6.8345 | met on the schematic |
-| largest VOUT while VIN and VDD ramp in either order, PD high or low | at most 1.32 | 0.0020288 | V | ff_cold | 0.00062931 | 0.0020288 | met on the schematic |
-| cycle-averaged VOUT at 3.6 V and 0.1 mA | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
-| cycle-averaged VOUT at 3.6 V and 2 mA | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
-| cycle-averaged VOUT under mismatch at 3.6 V and 0.1 mA | at least 1.152, at most 1.248 | 1.2323 | V | tt iload=0.0001 vin=3.6 sample 3 | 1.213 | 1.2323 | met on the schematic |
-| cycle-averaged VOUT under mismatch at 3.6 V and 2 mA | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
-| VOUT ripple peak-to-peak at 3.6 V and 0.1 mA | at most 40 |  | mV |  |  |  | not measured |
-| power-down release to VOUT within 4 % under a 1 mA load, 2.7 V | at most 10 | 2.6807 | us | ss_hot vin=2.7 | 2.4248 | 2.6807 | met on the schematic |
-| peak VIN current during wake-up, 2.7 V | at most 25 | 23.12 | mA | ff_cold vin=2.7 | 18.786 | 23.12 | met on the schematic |
+| largest VIN plus VDD current once both supplies have ramped, CLK held low | at most 1000 | 6.837 | uA | ff_cold | 5.4567 | 6.837 | met on the schematic |
+| largest VOUT while VIN and VDD ramp in either order, PD high or low | at most 1.32 | 0.0020293 | V | ff_cold | 0.00062934 | 0.0020293 | met on the schematic |
+| mean comparator trip point at VOUT in the 0.1 mA window | at least 1.195, at most 1.205 | 1.2005 | V | tt vin=2.7 | 1.2 | 1.2005 | met on the schematic |
+| mean comparator trip point at VOUT in the 2 mA window | at least 1.195, at most 1.205 | 1.2003 | V | tt vin=3.6 | 1.2003 | 1.2003 | met on the schematic |
+| cycle-averaged VOUT at 3.6 V and 0.1 mA | at least 1.152, at most 1.248 | 1.2205 | V | ff_cold vin=3.6 | 1.2048 | 1.2205 | met on the schematic |
+| cycle-averaged VOUT at 3.6 V and 2 mA | at least 1.152, at most 1.248 | 1.207 | V | ff_cold vin=3.6 | 1.1955 | 1.207 | met on the schematic |
+| cycle-averaged VOUT under mismatch at 3.6 V and 0.1 mA | at least 1.152, at most 1.248 | 1.2243 | V | tt vin=3.6 sample 2 | 1.1994 | 1.2243 | met on the schematic |
+| cycle-averaged VOUT under mismatch at 3.6 V and 2 mA | at least 1.152, at most 1.248 | 1.1885 | V | tt vin=3.6 sample 3 | 1.1885 | 1.2012 | met on the schematic |
+| VOUT ripple peak-to-peak at 3.6 V and 0.1 mA | at most 40 | 39.728 | mV | ff_cold vin=3.6 | 15.883 | 39.728 | met on the schematic |
 | model loss in the TOP and BOT parasitics at 3.3 V, 20 MHz, every phase conducting | at most 150 | 117.34 | uW | tt vin=3.3 | 117.34 | 117.34 | met on the schematic |
 
-The table below gives the regulation runs behind the folded rows, one for
-each corner, point and sample, from the same run. The efficiency is taken
-over the eight measured periods at every point; the row holds it at 3.3 V,
-1 mA only.
+The table below gives the load-range runs behind the folded rows, one for
+each corner, supply and sample, from the same run. Each run releases PD
+under 1 mA, holds 0.1 mA, steps to 2 mA in 100 ns and holds 2 mA.
 
-| Corner | VIN | Load | Sample | VOUT average | Ripple | Efficiency |
-|---|---|---|---|---|---|---|
-| ff_cold | 2.7 V | 0.1 mA |  | stopped at 1.70 us |  |  |
-| ff_cold | 3.6 V | 0.1 mA |  | 1.2309 V | 32.5 mV | 35.0 % |
-| ff_cold | 3.3 V | 1 mA |  | 1.2197 V | 69.3 mV | 64.3 % |
-| ff_cold | 2.7 V | 2 mA |  | stopped at 1.70 us |  |  |
-| ff_cold | 3.6 V | 2 mA |  | 1.1891 V | 107.9 mV | 54.2 % |
-| ss_cold | 2.7 V | 0.1 mA |  | 1.2021 V | 5.8 mV | 32.7 % |
-| ss_cold | 3.6 V | 0.1 mA |  | stopped at 0.80 us |  |  |
-| ss_cold | 3.3 V | 1 mA |  | 1.2004 V | 27.9 mV | 62.6 % |
-| ss_cold | 2.7 V | 2 mA |  | 1.1728 V | 66.3 mV | 61.3 % |
-| ss_cold | 3.6 V | 2 mA |  | stopped at 0.80 us |  |  |
-| ss_hot | 2.7 V | 0.1 mA |  | 1.2009 V | 5.8 mV | 33.0 % |
-| ss_hot | 3.6 V | 0.1 mA |  | 1.2075 V | 15.7 mV | 54.7 % |
-| ss_hot | 3.3 V | 1 mA |  | 1.1962 V | 29.7 mV | 52.0 % |
-| ss_hot | 2.7 V | 2 mA |  | 1.1451 V | 11.3 mV | 55.8 % |
-| ss_hot | 3.6 V | 2 mA |  | 1.1960 V | 111.5 mV | 50.9 % |
-| tt | 2.7 V | 0.1 mA |  | 1.2119 V | 2.4 mV | 23.8 % |
-| tt | 2.7 V | 0.1 mA | 1 | 1.2096 V | 2.6 mV | 25.3 % |
-| tt | 2.7 V | 0.1 mA | 2 | 1.2235 V | 2.4 mV | 22.6 % |
-| tt | 2.7 V | 0.1 mA | 3 | stopped at 0.71 us |  |  |
-| tt | 2.7 V | 0.1 mA | 4 | 1.2008 V | 19.1 mV | 29.4 % |
-| tt | 2.7 V | 0.1 mA | 5 | 1.2086 V | 4.4 mV | 22.8 % |
-| tt | 3.6 V | 0.1 mA |  | 1.2181 V | 11.1 mV | 38.8 % |
-| tt | 3.6 V | 0.1 mA | 1 | 1.2166 V | 13.2 mV | 33.0 % |
-| tt | 3.6 V | 0.1 mA | 2 | 1.2294 V | 7.4 mV | 44.8 % |
-| tt | 3.6 V | 0.1 mA | 3 | 1.2323 V | 7.5 mV | 35.2 % |
-| tt | 3.6 V | 0.1 mA | 4 | 1.2130 V | 17.4 mV | 52.2 % |
-| tt | 3.6 V | 0.1 mA | 5 | 1.2138 V | 7.9 mV | 35.5 % |
-| tt | 3.3 V | 1 mA |  | 1.1974 V | 49.5 mV | 58.3 % |
-| tt | 2.7 V | 2 mA |  | 1.1705 V | 43.3 mV | 59.9 % |
-| tt | 2.7 V | 2 mA | 1 | 1.1818 V | 61.0 mV | 60.3 % |
-| tt | 2.7 V | 2 mA | 2 | 1.1754 V | 44.2 mV | 59.5 % |
-| tt | 2.7 V | 2 mA | 3 | stopped at 0.71 us |  |  |
-| tt | 2.7 V | 2 mA | 4 | 1.1373 V | 67.8 mV | 60.2 % |
-| tt | 2.7 V | 2 mA | 5 | stopped at 2.20 us |  |  |
-| tt | 3.6 V | 2 mA |  | 1.1884 V | 74.1 mV | 53.5 % |
-| tt | 3.6 V | 2 mA | 1 | 1.1852 V | 63.8 mV | 55.1 % |
-| tt | 3.6 V | 2 mA | 2 | 1.1956 V | 69.3 mV | 57.0 % |
-| tt | 3.6 V | 2 mA | 3 | 1.1854 V | 93.7 mV | 55.8 % |
-| tt | 3.6 V | 2 mA | 4 | stopped at 2.23 us |  |  |
-| tt | 3.6 V | 2 mA | 5 | 1.1821 V | 60.6 mV | 56.7 % |
+| Corner | VIN | Sample | VOUT 0.1 mA | Ripple 0.1 mA | VOUT 2 mA | Ripple 2 mA | Wake-up | In-rush | Undershoot |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_cold | 2.7 V | | 1.2022 V | 8.2 mV | 1.1739 V | 76.9 mV | 2.45 us | 24.2 mA | 70.1 mV |
+| ff_cold | 3.6 V | | 1.2205 V | 39.7 mV | 1.2070 V | 81.4 mV | 1.53 us | 14.4 mA | 40.7 mV |
+| ss_cold | 2.7 V | | stopped at 3.02 us | | | | | | |
+| ss_cold | 3.6 V | | 1.2060 V | 15.9 mV | 1.1960 V | 70.3 mV | 2.17 us | 15.6 mA | 33.3 mV |
+| ss_hot | 2.7 V | | 1.2010 V | 5.3 mV | 1.1301 V | 15.6 mV | 2.83 us | 22.0 mA | 71.7 mV |
+| ss_hot | 3.6 V | | 1.2135 V | 27.1 mV | 1.1956 V | 102.9 mV | 2.31 us | 12.6 mA | 54.2 mV |
+| tt | 2.7 V | | 1.2029 V | 9.0 mV | 1.1919 V | 13.6 mV | 2.58 us | 22.6 mA | 37.0 mV |
+| tt | 2.7 V | 1 | stopped at 3.39 us | | | | | | |
+| tt | 2.7 V | 2 | 1.2071 V | 11.6 mV | 1.1917 V | 13.5 mV | 2.58 us | 22.5 mA | 35.7 mV |
+| tt | 2.7 V | 3 | 1.1942 V | 5.4 mV | 1.1684 V | 72.5 mV | 2.58 us | 22.6 mA | 68.6 mV |
+| tt | 2.7 V | 4 | 1.2079 V | 8.9 mV | 1.1924 V | 13.3 mV | 2.58 us | 22.6 mA | 29.8 mV |
+| tt | 2.7 V | 5 | 1.2037 V | 9.5 mV | 1.1918 V | 13.5 mV | 2.58 us | 22.5 mA | 31.1 mV |
+| tt | 3.6 V | | 1.2048 V | 23.4 mV | 1.1955 V | 58.7 mV | 2.08 us | 14.0 mA | 33.9 mV |
+| tt | 3.6 V | 1 | 1.1994 V | 8.4 mV | 1.1912 V | 60.6 mV | 2.09 us | 14.1 mA | 32.1 mV |
+| tt | 3.6 V | 2 | 1.2243 V | 31.2 mV | 1.1968 V | 66.9 mV | 2.09 us | 14.0 mA | 49.2 mV |
+| tt | 3.6 V | 3 | 1.2018 V | 23.1 mV | 1.1885 V | 71.8 mV | 2.09 us | 14.3 mA | 50.1 mV |
+| tt | 3.6 V | 4 | 1.2127 V | 12.7 mV | 1.2012 V | 66.6 mV | 2.09 us | 13.9 mA | 36.3 mV |
+| tt | 3.6 V | 5 | 1.2053 V | 10.0 mV | 1.1964 V | 59.3 mV | 2.08 us | 13.9 mA | 38.7 mV |
 
-The model against the transistors at 3.3 V, 1 mA: 56.2 against 58.3 % at
-tt, 54.5 against 52.0 % at ss_hot, 57.0 against 62.6 % at ss_cold and 57.5
-against 64.3 % at ff_cold.
+The regulation runs at 3.3 V and 1 mA gave 1.2056 V, 48.4 mV and 58.6 % at
+tt, 1.2031 V, 53.7 mV and 59.3 % at ss_cold, and 1.2065 V, 65.4 mV and
+56.1 % at ff_cold; the one at ss_hot stopped at 3.14 us. The model against
+the transistors at 3.3 V, 1 mA: 55.5 against 58.6 % at tt, 56.5 against
+59.3 % at ss_cold and 56.8 against 56.1 % at ff_cold.
 
 The table below gives the figures of the routed controller, from the flow
 bench of the same run. They come from ORFS on
@@ -159,15 +151,15 @@ rule set is nominal, so the wires are not moved to their RC corners.
 
 | Figure | Value | Corner |
 |---|---|---|
-| worst setup slack (cmp to en_strobe) | 1.420 ns | slow, 1.08 V, 125 C |
-| worst hold slack (release synchroniser, flop to flop) | 0.117 ns | fast, 1.32 V, -40 C |
+| worst setup slack | 1.418 ns | slow, 1.08 V, 125 C |
+| worst hold slack | 0.115 ns | fast, 1.32 V, -40 C |
 | router, antenna and DRC violations | 0 | |
-| power at 160 MHz, default switching activity | 352.2 uW | typical, 1.2 V, 25 C |
+| power at 160 MHz, default switching activity | 353.0 uW | typical, 1.2 V, 25 C |
 | standard cells, fill excluded | 132 cells, 2460.3 um2 | |
 
-The flip-flops take 72 % of this power and the clock tree 27 %. The
-efficiency row counts the transistor blocks only, and the controller runs in
-the loop through d_cosim, so this power is in no simulated figure.
+The efficiency row counts the transistor blocks only, the phase generator
+among them, and the controller runs in the loop through d_cosim, so its own
+power is in no simulated figure.
 
 ## 3 Set-up and use
 
@@ -181,8 +173,8 @@ Two commands do all the set-up on a fresh machine:
 | `make sweep` | model efficiency and ripple from 10 uA to 2 mA at 2.7, 3.3 and 3.6 V and -40, 25 and 125 C, with two full-circuit runs for comparison, into `doc/sweep.csv` and `doc/sweep.png` |
 
 `.ci/run` installs what these use and calls `make test`. The typical run
-takes about 6 CPU-minutes. Some full-circuit runs at other points still
-stop with ngspice's "timestep too small" (doc/design_notes.rst 4.5).
+takes about 12 CPU-minutes. Some full-circuit runs at other points still
+stop with ngspice's "timestep too small" (doc/design_notes.rst 4.12).
 
 The project needs these tools on PATH: ngspice 45 with XSPICE d_cosim,
 Verilator, Icarus Verilog, Magic, KLayout's Python module, Python 3 with
