@@ -241,9 +241,9 @@ from their schematics.
    * - Run
      - What was run
    * - CI
-     - The last whole CI run (``bash .ci/run`` on a clean clone, 8 cores,
-       70 minutes of wall time, 353 CPU-minutes). Its table is in
-       ``README.md``.
+     - The last whole CI run (``bash .ci/run`` on a clean clone of commit
+       cd0fba1, 8 cores, 81 minutes of wall time, 604 CPU-minutes, second-order
+       gear). Its table is in ``README.md``.
    * - WK
      - One wake-up run at tt, 3.3 V (section 5).
    * - LY
@@ -263,36 +263,39 @@ at every point, and its best figure is given.
    :header: "Row", "Condition", "Limit", "Figures", "Status", "Run", "Source"
    :widths: 12, 22, 11, 27, 10, 6, 12
 
-   "function_tt", "VOUT average, 3.3 V, 1 mA, tt", "1.152 to 1.248 V", "1.197 V", "met", "CI", "extracted core"
-   "function", "VOUT average, 3.3 V, 1 mA, every corner", "1.152 to 1.248 V", "1.196 to 1.220 V at the four corners", "met", "CI", "extracted core"
-   "vout_avg", "VOUT average, 0.1 to 2 mA, 2.7 to 3.6 V", "1.152 to 1.248 V", "worst 1.145 V at ss_hot, 2.7 V, 2 mA; 11 other points 1.173 to 1.231 V; ff_cold 2.7 V and ss_cold 3.6 V stopped", "unmet", "CI", "extracted core"
-   "vout_mismatch", "as vout_avg, 5 samples at tt", "1.152 to 1.248 V", "worst 1.137 V (2.7 V, 2 mA, sample 4); 15 others 1.175 to 1.232 V; 4 stopped", "unmet", "CI", "extracted core"
-   "ripple", "VOUT peak-to-peak, 0.1 and 2 mA", "at most 40 mV", "worst 111.5 mV at ss_hot, 3.6 V, 2 mA; 2.4 to 32.5 mV at 0.1 mA; 4 runs stopped", "unmet", "CI", "extracted core"
-   "efficiency", "3.3 V, 1 mA, VIN and VDD power", "at least 55 %", "52.0 % at ss_hot; 58.3 to 64.3 % at the other corners", "unmet", "CI", "extracted core"
-   "wakeup_time", "release to VOUT within 4 %, 1 mA", "at most 10 us", "worst 2.68 us at ss_hot, 2.7 V, best 1.18 us", "met", "CI", "extracted core"
-   "inrush_peak", "peak VIN current in wake-up", "at most 25 mA", "worst 23.1 mA at ff_cold, 2.7 V, best 8.7 mA", "met", "CI", "extracted core"
-   "powerdown_current", "ff_cold, 125 C, 3.6 V", "at most 5 uA", "3.93 uA", "met", "CI", "extracted core"
-   "noload_current", "enabled, no load, tt, 3.3 V, three whole refresh cycles", "at most 100 uA", "38.2 uA (1.36 uA from VIN, 36.9 uA from VDD)", "met", "CI", "extracted core"
-   "comparator_offset", "mean and 3 sigma, 30 samples at tt", "-5 to 5 mV", "-14.88 to 15.30 mV", "unmet", "CI", "extracted"
-   "model_agreement", "model against transistors, 3.3 V, 1 mA", "at most 4 pts", "worst 6.74 pts at ff_cold, 2.18 at tt, 2.49 at ss_hot, 5.59 at ss_cold", "unmet", "CI", "model"
+   "function_tt", "VOUT average, 3.3 V, 1 mA, tt", "1.152 to 1.248 V", "1.206 V", "met", "CI", "extracted core"
+   "function", "VOUT average, 3.3 V, 1 mA, every corner", "1.152 to 1.248 V", "1.203 to 1.207 V at tt, ss_cold and ff_cold; ss_hot stopped", "unmet", "CI", "extracted core"
+   "vout_avg_light", "VOUT average, 0.1 mA, 2.7 and 3.6 V", "1.152 to 1.248 V", "1.201 to 1.221 V at seven points; ss_cold, 2.7 V stopped", "unmet", "CI", "extracted core"
+   "vout_avg_full", "VOUT average, 2 mA, 2.7 and 3.6 V", "1.152 to 1.248 V", "worst 1.130 V at ss_hot, 2.7 V; 1.174 to 1.207 V at five other points; ss_cold, 2.7 V stopped", "unmet", "CI", "extracted core"
+   "vout_mismatch_light", "as vout_avg_light, 5 samples at tt", "1.152 to 1.248 V", "1.194 to 1.224 V in nine runs; sample 1 at 2.7 V stopped", "unmet", "CI", "extracted core"
+   "vout_mismatch_full", "as vout_avg_full, 5 samples at tt", "1.152 to 1.248 V", "1.168 to 1.201 V in nine runs; sample 1 at 2.7 V stopped", "unmet", "CI", "extracted core"
+   "ripple_light", "VOUT peak-to-peak, 0.1 mA", "at most 40 mV", "5.3 to 39.7 mV at seven points; ss_cold, 2.7 V stopped", "unmet", "CI", "extracted core"
+   "ripple_full", "VOUT peak-to-peak, 2 mA", "at most 40 mV", "worst 102.9 mV at ss_hot, 3.6 V; 13.6 and 15.6 mV at tt and ss_hot, 2.7 V", "unmet", "CI", "extracted core"
+   "efficiency", "3.3 V, 1 mA, VIN and VDD power", "at least 55 %", "56.1 to 59.3 % at tt, ss_cold and ff_cold; ss_hot stopped", "unmet", "CI", "extracted core"
+   "wakeup_time", "release to VOUT within 4 %, 1 mA", "at most 10 us", "1.53 to 2.83 us at seven points; ss_cold, 2.7 V stopped later in its run", "unmet", "CI", "extracted core"
+   "inrush_peak", "peak VIN current in the wake-up stage", "at most 25 mA", "12.6 to 24.2 mA at seven points; ss_cold, 2.7 V stopped later in its run", "unmet", "CI", "extracted core"
+   "powerdown_current", "ff_cold, 125 C, 3.6 V", "at most 5 uA", "4.03 uA", "met", "CI", "extracted core"
+   "noload_current", "enabled, no load, tt, 3.3 V, three whole refresh cycles", "at most 100 uA", "the run stopped at 5.65 us", "unmet", "CI", "extracted core"
+   "comparator_offset", "mean and 3 sigma, 30 samples at tt", "-5 to 5 mV", "-14.88 to 15.30 mV, out of reach", "unmet", "CI", "extracted"
+   "model_agreement", "model against transistors, 3.3 V, 1 mA", "at most 4 pts", "0.78 to 3.15 pts at tt, ss_cold and ff_cold; ss_hot stopped", "unmet", "CI", "model"
    "logic_bench", "self-checking controller bench", "0 failures", "0", "met", "CI", "RTL"
    "logic_reset", "unknown outputs after reset", "0", "0", "met", "CI", "RTL"
-   "flow_setup_slack", "routed controller, slow corner, 5 % derate", "at least 0 ns", "1.420 ns", "met", "CI", "routed"
-   "flow_hold_slack", "routed controller, fast corner, 5 % derate", "at least 0 ns", "0.117 ns", "met", "CI", "routed"
+   "flow_setup_slack", "routed controller, slow corner, 5 % derate", "at least 0 ns", "1.418 ns", "met", "CI", "routed"
+   "flow_hold_slack", "routed controller, fast corner, 5 % derate", "at least 0 ns", "0.115 ns", "met", "CI", "routed"
    "flow_violations", "routed controller, router and DRC", "0", "0", "met", "CI", "routed"
-   "undershoot", "0.1 to 2 mA step, 100 ns edge (stretch)", "at most 50 mV", "not measured, the load-step bench is left out of the CI run", "stretch", "CI", "schematic"
-   "efficiency_light", "model, 0.1 mA, 3.3 V (stretch)", "at least 50 %", "33.9 to 36.5 %", "stretch, missed", "CI", "model"
+   "undershoot", "0.1 to 2 mA step, 100 ns edge (stretch)", "at most 50 mV", "29.8 to 71.7 mV; ss_cold, 2.7 V stopped", "stretch, missed", "CI", "extracted core"
+   "efficiency_light", "model, 0.1 mA, 3.3 V (stretch)", "at least 50 %", "32.1 to 33.9 %", "stretch, missed", "CI", "model"
    "powerdown_discharge", "PD in a conducting phase to VOUT below 50 mV", "at most 5 us", "2.40 us at ff_cold, 125 C, 3.6 V", "met", "CI", "extracted core"
    "powerseq_overlap", "S1 and S3 gates on together, supply ramps", "0 ns", "worst 7.25 ns at ff_cold, best 0 ns at ss_cold", "unmet", "CI", "extracted core"
-   "powerseq_current", "VIN and VDD current after the ramps", "at most 1000 uA", "worst 6.71 uA at ff_cold, best 5.45 uA", "met", "CI", "schematic"
-   "powerseq_vout", "largest VOUT during the ramps", "at most 1.32 V", "worst 2.03 mV at ff_cold, best 0.62 mV", "met", "CI", "schematic"
-   "vout_avg_3v6_light", "VOUT average, 3.6 V, 0.1 mA", "1.152 to 1.248 V", "1.208 to 1.231 V, ss_cold stopped", "unmet", "CI", "extracted core"
-   "vout_avg_3v6_full", "VOUT average, 3.6 V, 2 mA", "1.152 to 1.248 V", "1.188 to 1.196 V, ss_cold stopped", "unmet", "CI", "extracted core"
-   "vout_mismatch_3v6_light", "as above, 5 samples", "1.152 to 1.248 V", "1.213 to 1.232 V", "met", "CI", "extracted core"
-   "vout_mismatch_3v6_full", "as above, 5 samples", "1.152 to 1.248 V", "1.182 to 1.196 V in 4 of 5 samples, 1 stopped", "unmet", "CI", "extracted core"
-   "ripple_3v6_light", "VOUT peak-to-peak, 3.6 V, 0.1 mA", "at most 40 mV", "11.1 to 32.5 mV, ss_cold stopped", "unmet", "CI", "extracted core"
-   "wakeup_time_2v7", "as wakeup_time, 2.7 V", "at most 10 us", "2.42 to 2.68 us", "met", "CI", "extracted core"
-   "inrush_peak_2v7", "as inrush_peak, 2.7 V", "at most 25 mA", "18.8 to 23.1 mA", "met", "CI", "extracted core"
+   "powerseq_current", "VIN and VDD current after the ramps", "at most 1000 uA", "worst 6.84 uA at ff_cold, best 5.46 uA", "met", "CI", "schematic"
+   "powerseq_vout", "largest VOUT during the ramps", "at most 1.32 V", "worst 2.03 mV at ff_cold, best 0.63 mV", "met", "CI", "schematic"
+   "threshold_light", "comparator trip at VOUT, 0.1 mA window, tt", "1.195 to 1.205 V", "1.2000 and 1.2005 V at 3.6 and 2.7 V", "met", "CI", "extracted core"
+   "threshold_full", "comparator trip at VOUT, 2 mA window, tt, 3.6 V", "1.195 to 1.205 V", "1.2003 V", "met", "CI", "extracted core"
+   "vout_avg_3v6_light", "VOUT average, 3.6 V, 0.1 mA", "1.152 to 1.248 V", "1.205 to 1.221 V", "met", "CI", "extracted core"
+   "vout_avg_3v6_full", "VOUT average, 3.6 V, 2 mA", "1.152 to 1.248 V", "1.196 to 1.207 V", "met", "CI", "extracted core"
+   "vout_mismatch_3v6_light", "as above, 5 samples", "1.152 to 1.248 V", "1.199 to 1.224 V", "met", "CI", "extracted core"
+   "vout_mismatch_3v6_full", "as above, 5 samples", "1.152 to 1.248 V", "1.189 to 1.201 V", "met", "CI", "extracted core"
+   "ripple_3v6_light", "VOUT peak-to-peak, 3.6 V, 0.1 mA", "at most 40 mV", "15.9 to 39.7 mV", "met", "CI", "extracted core"
    "comparator_decision", "CLK to OUT for +1 and -1 mV", "at most 1 ns", "worst 0.855 ns at ss_cold, best 0.297 ns", "met", "CI", "extracted"
    "comparator_power", "VDD current at 160 MHz, tt", "at most 50 uA", "81.4 uA", "unmet", "CI", "extracted"
    "level_shifter_delay", "both edges and outputs", "at most 1.5 ns", "worst 1.106 ns at ss_hot, 3.6 V, best 0.371 ns", "met", "CI", "schematic"
@@ -300,7 +303,11 @@ at every point, and its best figure is given.
    "level_shifter_static", "IN held high or low", "at most 100 nA", "worst 2.91 nA at ss_hot, best 0.107 nA", "met", "CI", "schematic"
    "command_path", "enable gate to 125 um segment", "at most 2 ns", "worst 1.896 ns at ss_hot, 2.7 V, best 0.703 ns", "met", "CI", "extracted core"
    "cosim_overlap", "phase-1 and phase-2 enables together", "0 ns", "0 ns at the four corners", "met", "CI", "schematic"
-   "phase_window_overlap", "PH1 and PH2 of the phase generator beside the co-simulated controller together", "0 ns", "0 ns at the four corners", "met", "PG", "schematic"
+   "strobe_margin", "sampling edge less strobe and decision", "at least 0.4 ns", "0.635 to 2.133 ns, least at ss_hot", "met", "CI", "extracted"
+   "strobe_delay", "segment gate edge to strobe", "at least 2 ns", "2.22 to 2.83 ns", "met", "CI", "extracted"
+   "comparator_threshold", "trip at VOUT, comparator and divider alone, tt", "1.195 to 1.205 V", "1.1997 and 1.2011 V at one strobe a slot and one in four", "met", "CI", "extracted"
+   "comparator_wrong_decisions", "decisions against an input above 2 mV, tt", "0", "0", "met", "CI", "extracted"
+   "phase_window_overlap", "PH1 and PH2 of the phase generator beside the co-simulated controller together", "0 ns", "0 ns at the four corners", "met", "CI", "schematic"
    "phase_gen_overlap", "PH1 and PH2 of the phase generator together, gating load", "0 ns", "0 ns at the four corners", "met", "PG", "schematic"
    "phase_gen_states", "slots with wrong windows after two releases, 150 slots", "0", "0 at the four corners", "met", "PG", "schematic"
    "phase_gen_states_crossings", "as phase_gen_states at -40 and 125 C, 1.08 and 1.32 V, ss and ff", "0", "0 at all eight points, and at the same points of tt", "met", "PG", "schematic"
@@ -333,7 +340,7 @@ and segments 2 and 5 join after the window, and the large parts once the
 rules of 1.2 allow them. The comparator decides every phase from the first
 slot after release, so the phases stop once VOUT is above its threshold.
 
-The table below gives the timing figures.
+The table below gives the timing figures. The CI figures leave out the load-range run at ss_cold, 2.7 V, which stopped after its wake-up stage.
 
 .. list-table::
    :header-rows: 1
@@ -348,7 +355,7 @@ The table below gives the timing figures.
      - at most 5 us
      - CI
    * - PD falling to VOUT within 4 %, 1 mA load
-     - 2.03 to 2.74 us
+     - 1.53 to 2.83 us
      - at most 10 us
      - CI
    * - the same at tt, 3.3 V
@@ -356,7 +363,7 @@ The table below gives the timing figures.
      -
      - WK
    * - peak VIN pin current during wake-up
-     - 11.2 to 24.0 mA
+     - 12.6 to 24.2 mA
      - at most 25 mA
      - CI
    * - the same at tt, 3.3 V
@@ -364,7 +371,7 @@ The table below gives the timing figures.
      -
      - WK
    * - VIN and VDD current in power-down, ff_cold, 125 C, 3.6 V
-     - 4.43 uA
+     - 4.03 uA
      - at most 5 uA
      - CI
 
