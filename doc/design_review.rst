@@ -242,17 +242,15 @@ made and the test or run that covers it.
        rule stopped at several points, and the whole CI took 535
        CPU-minutes.
      - high
-     - Settings compared on 200 ns of the full circuit and on the decks
-       that stopped; looser charge tolerances stopped the runs at the clock
-       edges. The stops came from the trapezoidal rule's undamped ringing on
-       the clock nets, and the full-circuit benches now set ``xmu=0.4``
-       (design notes 4.5, 4.6). The phase windows and the release
-       synchroniser moved into the controller (204 MOS fewer), the drawn
-       core runs from its merged extraction, and the regulation window is
-       eight periods after settling: 4.3 to 7 CPU-minutes a regulation
-       run, 353 CPU-minutes for the whole CI with the no-load bench in it.
-       The load step now has its figure from the load-range bench, and the
-       CI stays above 200 CPU-minutes.
+     - Settings compared on 200 ns of the full circuit, on the decks that
+       stopped and against a 32-period reference run (design notes 4.5,
+       4.6, 4.12). The trapezoidal rule took wrong comparator decisions and
+       missed the reference, and the full-circuit benches now use
+       second-order gear, which still misses the reference and stopped in
+       four runs of the last whole CI. The wake-up and both load ends share
+       one load-range run per supply point. The whole CI took 604
+       CPU-minutes and 81 minutes on 8 cores (``ci_time`` and
+       ``integration`` in ``signoff/pending``).
      - CPU time of every bench in the design notes; each row at every
        corner in the whole CI, where a run that stopped leaves its row in
        ``signoff/pending``.
@@ -372,7 +370,9 @@ that covers it.
        runs gave no figure.
      - Merged devices keep the schematic's drain and source, with their
        areas and perimeters on the right nets. The full-circuit benches use
-       second-order gear integration (design notes 3.10, 4.5).
+       second-order gear integration (design notes 3.10, 4.12); four runs
+       of the last whole CI still stopped, and a tighter reltol is the next
+       setting (``integration`` in ``signoff/pending``).
      - Known-answer tests of the merge with a reversed first finger; the
        whole CI, where a run that stopped leaves its row in
        ``signoff/pending``.
