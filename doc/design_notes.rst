@@ -633,7 +633,12 @@ a slot and 5.5 mV with one in four, and the trip point moves by less than
 1.188 V and the wrong decisions seen in the full circuit came from the
 integration tolerance, not from the kickback, so no neutralisation was
 added. The load-range bench prints the trip point and the wrong decisions
-in both of its windows.
+in both of its windows. At tt, 2.7 V, 2 mA VOUT stays below the trip
+through the whole full-load window, every decision is "low" and no trip
+point exists; the first load-range bench failed its post-processing there,
+which voided every figure of the run. A window of one-sided decisions now
+gives its wrong decisions and strobe count alone, and the full-load trip
+row stands at 3.6 V.
 
 4. Simulation time
 ==================
