@@ -8,7 +8,9 @@ segments of width 1:2:5, and a clocked comparator adds them one per clock
 slot while VOUT is below its threshold, so the effective switch resistance
 falls as the load rises and the wake-up in-rush stays limited.
 
-The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst). Nothing is signed
+off yet: the three drawn cells pass their own sign-off, and the macro's
+open rows and parts stand in `signoff/pending` (section 2).
 
 ## 1 Block diagram
 
