@@ -1133,8 +1133,22 @@ and in sample 1 at tt, 2.7 V at 3.386 us, both in the 0.1 mA stage after
 the load edge at 3.0 us; the regulation run at ss_hot, 3.3 V, 1 mA at
 3.143 us; and the no-load run at 5.65 us. Gear with reltol 3e-4 matched the
 reference within 0.1 mV on the earlier circuit at about twice the CPU time
-of the trapezoidal rule and has not been run at these points; it is the
-next setting to try, and with it the whole CI needs fewer or shorter runs.
+of the trapezoidal rule.
+
+After that CI run, gear with reltol 3e-4 was run outside CI on the final
+circuit (``signoff sim`` with that setting in a scratch copy). It ran
+through three of the four points where plain gear stopped: the load range
+at ss_cold, 2.7 V (1.2021 V at 0.1 mA, 1.1814 V and 67.6 mV at 2 mA,
+2.60 us, 24.2 mA, 32.9 CPU-minutes), the load range at tt, 2.7 V, sample 1
+(1.1988 and 1.1913 V) and the regulation run at ss_hot, 3.3 V, 1 mA
+(1.2005 V, 29.1 mV, 55.9 %, 15.3 CPU-minutes). The no-load run was not
+tried. Over the 32 reference periods it gave 1200.95 mV and 53.95 mV (1384
+CPU-seconds), 2.4 mV and 8.0 mV from the reference, so on this circuit it
+misses the comparison too. The bang-bang loop's limit cycle moves with any
+change of the integration error, so the comparison of one trajectory over
+32 periods may not settle below a few millivolts for any setting cheaper
+than the reference; the next step is a longer comparison or one on the
+distribution of the figures rather than on one run.
 
 4.13 Run time with gear and the load-range bench
 ------------------------------------------------
