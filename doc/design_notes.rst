@@ -43,6 +43,14 @@ not fallen to 50 mV 5 us after PD rose (tt, 125 C). A 40 um device leaves
 the 300 ohm rppd in control: VOUT falls below 50 mV 2.4 us after PD at
 ff_cold, 125 C, 3.6 V.
 
+At ss_hot the same device took 5.20 us (full circuit, outside CI), because
+its gate sees only the slow corner's 1.08 V VDD and the thick-oxide channel,
+not the rppd, sets the current there. The 2 nF output alone behind the
+device and the rppd at ss, 125 C took 4.72 us to 50 mV at 40 um and 2.67 us
+at 80 um, with a peak of 3.8 mA at ff_cold instead of 3.2 mA. The device is
+now 80 um, and powerdown_discharge is judged at every corner at 3.6 V; the
+full circuit gave 3.57 us at ss_hot (``signoff sim``, powerdown bench).
+
 1.5 True single-phase clock flops
 ---------------------------------
 Flops of nine to fifteen devices were tried in the phase generator and the
@@ -546,6 +554,15 @@ out after release until VOUT has crossed the threshold once or the small
 parts alone have run 16 phases to their last slot after the wake-up window;
 the large parts joining at the end of the window with VOUT still low gave
 39.1 mA of in-rush at ss_hot, 3.6 V.
+
+The comparator gives one bit a strobe, so whether a phase lifted VOUT can't
+be observed, and a full phase after a skipped one must not count. The logic
+bench therefore also checks the rule from the outputs alone, apart from its
+reference model: large parts may appear only after two phases that both
+conducted in their last slot, and a conducting phase after a full phase
+that followed a skipped one is counted as covered (283 times in one run).
+The planted patch ``tests/faults/large_after_one_phase.patch``, which lets
+one full phase count, fails the bench.
 
 3.6 Comparator strobe gating
 ----------------------------

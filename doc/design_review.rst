@@ -439,8 +439,9 @@ that covers it.
      - The load-range bench's activity figures.
    * - T12
      - VOUT discharge 5.20 us at ss_hot, outside CI.
-     - Open.
-     - ``powerdown_discharge``.
+     - Discharge NMOS widened from 40 to 80 um; the row is judged at every
+       corner at 3.6 V (design notes 1.4).
+     - ``powerdown_discharge`` at every corner.
    * - T13
      - The stretch row undershoot had no figure.
      - The load-range bench steps the load from 0.1 to 2 mA with a 100 ns
@@ -457,8 +458,12 @@ that covers it.
    * - W1
      - A rule that counts a phase only when it lifted VOUT can't be
        observed with one bit a strobe.
-     - Open, with T2.
-     - ``logic`` bench.
+     - The large parts join only after two phases that both conducted in
+       their last slot, and a skipped phase clears the count. The logic
+       bench checks this from the outputs, with a phase after a skipped
+       phase as a covered case, and a planted patch that lets one full
+       phase count fails it (design notes 3.5).
+     - ``logic`` bench, fault ``large_after_one_phase``.
    * - W2
      - The CPU table left out the load-range run's length and the phase
        generator.

@@ -91,11 +91,11 @@ xa4l  A_S4L  EN_S4L PH2    VDD VSS sg13g2_and2_1
 * ---------------------------------------------------------------------------
 * VOUT discharge
 * ---------------------------------------------------------------------------
-* The rppd sets the peak near 3 mA at 1.2 V. The hv NMOS takes VOUT above
-* the core-device rating during a failed wake-up; with only VDD on its gate
-* it needs 40 um to stay well below the rppd, so that 2 nF discharge with
-* a time constant near 1 us.
-xdis  vdis   PD     VSS    VSS sg13_hv_nmos w=40u   l=0.45u ng=8
+* The rppd sets the peak near 4 mA at 1.2 V, fast corner. The hv NMOS takes
+* VOUT above the core-device rating during a failed wake-up. With only VDD
+* on its gate it sets the time at ss, 125 C: at 40 um 2 nF took 4.7 us to
+* 50 mV there, at 80 um 2.7 us.
+xdis  vdis   PD     VSS    VSS sg13_hv_nmos w=80u   l=0.45u ng=16
 xrdis VOUT   vdis   VSS        rppd         w=4u    l=4.5u
 
 .ends pd_block

@@ -180,6 +180,14 @@ module controller_tb;
   int last_wake_period;
   int first_awake_period;
 
+  // Phase history seen at the outputs, for the large-part rule
+  bit seen_conducted;
+  bit seen_full_last;
+  bit seen_full_before;
+  bit seen_skipped_last;
+  bit seen_skipped_before;
+  int covered_skip_clears;
+
   assign seen = {en_s1_wake, en_s1_small, en_s1_large, en_seg1, en_seg2,
                  en_seg5, en_s3_small, en_s3_large, en_s4_small, en_s4_large,
                  en_strobe};
@@ -257,6 +265,25 @@ module controller_tb;
     if ((slot % 4 == 3 || !ref_run && slot % 4 != 0) && en_strobe)
       fail($sformatf("strobe enabled in unused slot %0d", slot));
 
+    // A full phase counts only after a conducting phase of the other kind,
+    // and a skipped phase clears the count, whatever the comparator read.
+    if ((en_s1_large && slot == 1 || en_s3_large && slot == 6) &&
+        !(seen_full_last && seen_full_before))
+      fail("large parts without two full phases before");
+    if ((slot == 1 && phase1_any || slot == 5 && phase2_any) &&
+        seen_full_last && seen_skipped_before)
+      covered_skip_clears++;
+    if (slot % 4 == 1)
+      seen_conducted = 1'b0;
+    if (phase1_any || phase2_any)
+      seen_conducted = 1'b1;
+    if (slot % 4 == 3) begin
+      seen_full_before    = seen_full_last;
+      seen_full_last      = slot == 3 ? phase1_any : phase2_any;
+      seen_skipped_before = seen_skipped_last;
+      seen_skipped_last   = !seen_conducted;
+    end
+
     if (en_s1_wake)
       last_wake_period = ref_period();
     if (en_s1_small && first_awake_period < 0)
@@ -284,8 +311,13 @@ module controller_tb;
   endtask
 
   always @(negedge rst_n) begin
-    last_wake_period   = -1;
-    first_awake_period = -1;
+    last_wake_period    = -1;
+    first_awake_period  = -1;
+    seen_conducted      = 1'b0;
+    seen_full_last      = 1'b0;
+    seen_full_before    = 1'b0;
+    seen_skipped_last   = 1'b0;
+    seen_skipped_before = 1'b0;
   end
 
   // ---------------------------------------------------------------------------
@@ -451,6 +483,8 @@ module controller_tb;
       fail("seg5 never on");
     if (covered_large == 0)
       fail("large parts never on");
+    if (covered_skip_clears == 0)
+      fail("no full phase after a skipped phase");
 
     finish();
   end
@@ -462,9 +496,10 @@ module controller_tb;
   end
 
   task automatic finish();
-    $display("covered: hold-off %0d, repeated phase 1 %0d, large by count %0d, by crossing %0d, locked out %0d, strobe idle %0d",
+    $display("covered: hold-off %0d, repeated phase 1 %0d, large by count %0d, by crossing %0d, locked out %0d, strobe idle %0d, full after skipped %0d",
              covered_holdoff, covered_repeat_phase1, covered_large_by_count,
-             covered_large_by_crossing, covered_locked_out, covered_strobe_idle);
+             covered_large_by_crossing, covered_locked_out, covered_strobe_idle,
+             covered_skip_clears);
     $display("failures = %0d", failures);
     $finish;
   endtask
