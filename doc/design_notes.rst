@@ -208,6 +208,19 @@ TOP at VIN, puts close to the full VIN across the oxide for a moment. The
 lengths are not changed yet; the case is open for the next change of the
 power stage.
 
+The process specification (SG13G2 Process Specification, sections on the
+HV-NMOS and HV-PMOS) rates the thick oxide at 3.3 V gate-to-source at 27 C
+for the NMOS at L 0.6 um and more and the PMOS at L 0.5 um and more, and
+gives no rating for shorter devices. The rows gate_oxide_light and
+gate_oxide_full hold every power switch to 3.3 V in both load-range
+windows. The whole CI run before them read 2.75 to 2.83 V at 2.7 V and
+3.62 to 4.11 V at 3.6 V. At tt, 3.6 V, 2 mA the largest is S4 small: its gate
+at VIN while BOT dips to -0.455 V as S3 pulls TOP down at the start of
+phase 2 (4.06 V). S1 small follows with 3.63 V (gate at -0.05 V, source at
+VIN), and the segments with 3.15 V. A gate swing that follows VIN can't
+stay within 3.3 V at 3.6 V, so the drivers need a swing that does not grow
+with VIN, and phase 2 must hold S3 until S4 has brought BOT to VSS.
+
 1.13 Large parts coming and going at 2.7 V and 2 mA
 ---------------------------------------------------
 At ss_cold, 2.7 V, 2 mA the run to 3.3 us shows a cycle of about eight

@@ -434,9 +434,10 @@ that covers it.
      - DRC, LVS and the analog rows of the drawn cells.
    * - T11
      - 3.22 V across the oxide of the 0.45 um devices, bound by no row.
-     - Printed in both load-range windows (``vox_thin_v``, ``vox_max_v``);
-       no row yet.
-     - The load-range bench's activity figures.
+     - Rows gate_oxide_light and gate_oxide_full at 3.3 V, the process
+       specification's thick-oxide rating; open at 3.6 V, where S4 small
+       and S1 small exceed it (design notes 1.12).
+     - ``gate_oxide_light``, ``gate_oxide_full`` at every corner.
    * - T12
      - VOUT discharge 5.20 us at ss_hot, outside CI.
      - Discharge NMOS widened from 40 to 80 um; the row is judged at every
