@@ -38,11 +38,18 @@ $(LAYOUT_GDS) &: $(LAYOUT_SCRIPT) layout/extblock.py
 EXTRACTED := $(LAYOUT_CELLS:%=build/extracted/%.merged.spice)
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+# Capacitance-only extraction leaves the switch's straps at zero ohm, so the
+# strap resistance computed from the GDS goes in series into the merged
+# netlist, where every bench sees it.
+STRAPS_seg_switch := BOT VOUT
+
 extracted: $(EXTRACTED)
 
-build/extracted/%.merged.spice: $(LAYOUT_BUILD)/%.gds layout/merge_extracted.py signoff/%_layout.toml spice/%.spice
+build/extracted/%.merged.spice: $(LAYOUT_BUILD)/%.gds layout/merge_extracted.py layout/strap_resistance.py signoff/%_layout.toml spice/%.spice
 	@mkdir -p build/extracted
-	signoff extract signoff/$*_layout.toml $* > build/extracted/$*.log 2>&1 || \
+	signoff extract $(if $(STRAPS_$*),-D merged=) signoff/$*_layout.toml $* > build/extracted/$*.log 2>&1 || \
 	    { cat build/extracted/$*.log; exit 1; }
+	$(if $(STRAPS_$*),$(KLAYOUT_PY) layout/strap_resistance.py $< $(STRAPS_$*) > build/extracted/$*.straps)
 	$(PYTHON) layout/merge_extracted.py --library $(STDCELL_SPICE) \
+	    $(if $(STRAPS_$*),--straps build/extracted/$*.straps) \
 	    build/extracted/$*.spice spice/$*.spice $@

@@ -142,3 +142,35 @@ def test_missing_schematic_fails(tmp_path):
         ["merge", os.path.join(CASES, "merge_reversed.spice"),
          str(tmp_path / "absent.spice"), str(out)]) == 1
     assert not out.exists()
+
+
+# ---------------------------------------------------------------------------
+# Strap resistance
+# ---------------------------------------------------------------------------
+
+def with_straps(case):
+    straps = merge_extracted.read_straps(read(case))
+    return merge_extracted.add_straps(merged("merge_known.spice"), straps)
+
+
+def test_straps_sit_between_port_and_devices():
+    lines = with_straps("merge_straps.txt")
+    straps = [line.split() for line in lines if line.startswith("Rstrap")]
+    assert straps == [["Rstrap_A", "A", "A_strap", "0.50000", "tc1=0.00353"],
+                      ["Rstrap_B", "B", "B_strap", "1.25000", "tc1=0.00353"]]
+    terminals, _ = devices(lines)["Xm0"]
+    assert terminals[:4] == ["A_strap", "G", "B_strap", "VSS"]
+    assert "X6 A_strap B_strap rppd l=5u w=4u" in lines
+    assert "Cw0 A VSS 1.5e-15" in lines
+    assert lines[-1] == ".ends cell"
+
+
+@pytest.mark.parametrize("case", ["merge_straps_garbled.txt", "merge_straps_no_port.txt"])
+def test_unusable_straps_fail(case):
+    with pytest.raises(merge_extracted.NetlistError):
+        with_straps(case)
+
+
+def test_empty_straps_fail():
+    with pytest.raises(merge_extracted.NetlistError, match="no strap"):
+        merge_extracted.read_straps(["* nothing\n"])
