@@ -66,16 +66,19 @@ proc gate_row_y {inst side} {
 proc left_edge {inst} { return [stripe_x $inst 0] }
 proc right_edge {inst} { global dev; lassign $dev($inst) w l nf cx cy; return [stripe_x $inst $nf] }
 
-# metal3 strap across a device at y1..y2, with via2 on every stripe of the parity
-proc strap {inst parity y1 y2 {x_left ""} {x_right ""}} {
+# metal3 strap across a device at y1..y2, with via2 on every stripe of the
+# parity, over via_y1..via_y2 where the strap reaches past the stripes
+proc strap {inst parity y1 y2 {x_left ""} {x_right ""} {via_y1 ""} {via_y2 ""}} {
     global dev
     lassign $dev($inst) w l nf cx cy
     if {$x_left eq ""} { set x_left [expr {[left_edge $inst] - 0.15}] }
     if {$x_right eq ""} { set x_right [expr {[right_edge $inst] + 0.15}] }
+    if {$via_y1 eq ""} { set via_y1 $y1 }
+    if {$via_y2 eq ""} { set via_y2 $y2 }
     rect metal3 $x_left $y1 $x_right $y2
     for {set i $parity} {$i <= $nf} {incr i 2} {
         set x [stripe_x $inst $i]
-        rect via2 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]
+        rect via2 [expr {$x - 0.1}] [expr {$via_y1 + 0.05}] [expr {$x + 0.1}] [expr {$via_y2 - 0.05}]
     }
 }
 
@@ -163,13 +166,31 @@ set n1_x [expr {$ballast_w / 2.0 + 1.0}]
 rect metal3 [expr {$n1_x - 2.0}] $src_y1 [expr {$n1_x + 2.0}] [expr {$r_top + 0.16}]
 rect via2 [expr {$n1_x - 1.9}] [expr {$r_top - 0.11}] [expr {$n1_x + 1.9}] [expr {$r_top + 0.11}]
 
-# VOUT: under the row from segment 2 to the bottom end of the ballast
-set vout_x1 [expr {$n1_x - 2.0}]
-set vout_x2 [expr {[left_edge xm2] + 1.0}]
-rect metal3 $vout_x1 [expr {-$seg_w / 2.0 - 2.2}] $vout_x2 [expr {-$seg_w / 2.0 - 1.2}]
-rect metal3 [expr {$vout_x2 - 1.2}] [expr {-$seg_w / 2.0 - 2.2}] $vout_x2 $src_y2
-rect metal3 $vout_x1 [expr {-$seg_w / 2.0 - 2.2}] [expr {$n1_x + 2.0}] [expr {$r_bot + 0.16}]
+# VOUT: down a leg as wide as the strap, left of segment 2, to a bar that
+# runs to the bottom end of the ballast
+set strap_h   [expr {$src_y2 - $src_y1}]
+set leg_x1    [expr {[left_edge xm2] - 0.2}]
+set leg_x2    [expr {$leg_x1 + $strap_h}]
+set bar_y1    [expr {-$seg_w / 2.0 - 2.2}]
+set bar_y2    [expr {-$seg_w / 2.0 - 1.2}]
+set vout_x1   [expr {$n1_x - 2.0}]
+rect metal3 $vout_x1 $bar_y1 $leg_x2 $bar_y2
+rect metal3 $leg_x1 $bar_y1 $leg_x2 $src_y2
+rect metal3 $vout_x1 $bar_y1 [expr {$n1_x + 2.0}] [expr {$r_bot + 0.16}]
 rect via2 [expr {$n1_x - 1.9}] [expr {$r_bot - 0.11}] [expr {$n1_x + 1.9}] [expr {$r_bot + 0.11}]
+
+# Metal4 and Metal5 over the BOT strap, the VOUT strap and its leg, joined
+# by via arrays along their whole length
+proc metal_stack {x1 y1 x2 y2} {
+    rect metal4 $x1 $y1 $x2 $y2
+    rect metal5 $x1 $y1 $x2 $y2
+    rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect via4 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+set strap_x2 [expr {[right_edge xm5] + 0.15}]
+metal_stack [expr {[left_edge xm1] - 0.15}] $bot_y1 $strap_x2 $bot_y2
+metal_stack $leg_x1 $src_y1 $strap_x2 $src_y2
+metal_stack $leg_x1 $bar_y1 $leg_x2 $src_y1
 
 # gates, each brought up in metal1 to its port
 set gate_top [expr {$seg_w / 2.0 + 1.4}]
@@ -196,7 +217,7 @@ rect metal1 [expr {$ring_x2 - 0.15}] $ring_y1 [expr {$ring_x2 + 0.15}] $ring_y2
 # ports
 set bot_x [expr {[right_edge xm5] - 2.0}]
 port_label BOT  metal3 $bot_x $bot_y1 [expr {$bot_x + 1.0}] $bot_y2 1
-port_label VOUT metal3 [expr {$vout_x2 - 1.2}] [expr {-$seg_w / 2.0 - 2.2}] $vout_x2 [expr {-$seg_w / 2.0 - 1.2}] 2
+port_label VOUT metal3 $leg_x1 $bar_y1 $leg_x2 $bar_y2 2
 set index 3
 foreach {inst port} {xm1 GS1 xm2 GS2 xm5 GS5} {
     set xc [lindex $dev($inst) 3]
@@ -244,34 +265,39 @@ set last_right [lindex $columns end 1]
 set res_cx [expr {$last_right + 3.0 + $slew_w / 2.0}]
 resistor xr $slew_w $slew_l $res_cx [expr {$p_top / 2.0}]
 
-# supply straps: sources on even stripes
+# Supply straps, sources on even stripes. Each strap is 0.6 um wide and
+# reaches out over the gate row, because the stage-1 drain strap leaves no
+# room for it over the active.
 set first_x [lindex $columns 0 0]
 set rail_x1 [expr {$first_x - 3.0}]
-set vss_y1 0.06
+set vss_y1 -0.24
 set vss_y2 0.36
 set vin_y1 [expr {$p_top - 0.36}]
-set vin_y2 [expr {$p_top - 0.06}]
+set vin_y2 [expr {$p_top + 0.24}]
 for {set k 1} {$k <= 4} {incr k} {
-    strap xn$k 0 $vss_y1 $vss_y2 [expr {$rail_x1 + 0.2}]
-    strap xp$k 0 $vin_y1 $vin_y2 [expr {$rail_x1 + 0.2}]
+    strap xn$k 0 $vss_y1 $vss_y2 [expr {$rail_x1 + 0.15}] "" 0.06 $vss_y2
+    strap xp$k 0 $vin_y1 $vin_y2 [expr {$rail_x1 + 0.15}] "" $vin_y1 [expr {$p_top - 0.06}]
 }
 
-# taps and well
+# taps and well, their metal1 rails 0.6 um wide
 set vss_rail -1.2
 set vin_rail [expr {$p_top + 1.2}]
 set rail_x2 [expr {$res_cx + $slew_w / 2.0 + 1.0}]
 tap p $rail_x1 $rail_x2 $vss_rail
 tap n $rail_x1 [expr {$last_right + 1.0}] $vin_rail
+rect metal1 [expr {$rail_x1 - 0.05}] [expr {$vss_rail - 0.3}] [expr {$rail_x2 + 0.05}] [expr {$vss_rail + 0.3}]
+rect metal1 [expr {$rail_x1 - 0.05}] [expr {$vin_rail - 0.3}] [expr {$last_right + 1.05}] [expr {$vin_rail + 0.3}]
 rect nwell [expr {$rail_x1 - 0.9}] 3.8 [expr {$last_right + 1.9}] [expr {$vin_rail + 0.9}]
 
-# straps down and up to the rails
-set stack_x [expr {$rail_x1 + 0.45}]
-rect metal2 [expr {$stack_x - 0.25}] [expr {$vss_rail - 0.15}] [expr {$stack_x + 0.25}] $vss_y2
-rect via1 [expr {$stack_x - 0.1}] [expr {$vss_rail - 0.1}] [expr {$stack_x + 0.1}] [expr {$vss_rail + 0.1}]
-rect via2 [expr {$stack_x - 0.1}] [expr {$vss_y1 + 0.05}] [expr {$stack_x + 0.1}] [expr {$vss_y2 - 0.05}]
-rect metal2 [expr {$stack_x - 0.25}] $vin_y1 [expr {$stack_x + 0.25}] [expr {$vin_rail + 0.15}]
-rect via1 [expr {$stack_x - 0.1}] [expr {$vin_rail - 0.1}] [expr {$stack_x + 0.1}] [expr {$vin_rail + 0.1}]
-rect via2 [expr {$stack_x - 0.1}] [expr {$vin_y1 + 0.05}] [expr {$stack_x + 0.1}] [expr {$vin_y2 - 0.05}]
+# straps down and up to the rails, 0.8 um of metal2 with via arrays at both ends
+set stack_x1 [expr {$rail_x1 + 0.15}]
+set stack_x2 [expr {$rail_x1 + 0.95}]
+rect metal2 $stack_x1 [expr {$vss_rail - 0.3}] $stack_x2 $vss_y2
+rect via1 [expr {$stack_x1 + 0.05}] [expr {$vss_rail - 0.25}] [expr {$stack_x2 - 0.05}] [expr {$vss_rail + 0.25}]
+rect via2 [expr {$stack_x1 + 0.05}] [expr {$vss_y1 + 0.05}] [expr {$stack_x2 - 0.05}] [expr {$vss_y2 - 0.05}]
+rect metal2 $stack_x1 $vin_y1 $stack_x2 [expr {$vin_rail + 0.3}]
+rect via1 [expr {$stack_x1 + 0.05}] [expr {$vin_rail - 0.25}] [expr {$stack_x2 - 0.05}] [expr {$vin_rail + 0.25}]
+rect via2 [expr {$stack_x1 + 0.05}] [expr {$vin_y1 + 0.05}] [expr {$stack_x2 - 0.05}] [expr {$vin_y2 - 0.05}]
 
 # stage gates: metal1 riser left of each column
 for {set k 1} {$k <= 4} {incr k} {
@@ -313,8 +339,8 @@ rect metal2 [expr {$res_cx - 1.0}] [expr {$r_top - 0.15}] [expr {$res_cx + 1.0}]
 set in_x [expr {$first_x - 1.2}]
 port_label IN  metal1 $in_x [expr {$mid_y - 0.25}] [expr {$in_x + 0.5}] [expr {$mid_y + 0.25}] 1
 port_label OUT metal2 [expr {$res_cx - 1.0}] [expr {$r_top - 0.15}] [expr {$res_cx + 1.0}] [expr {$r_top + 0.15}] 2
-port_label VIN metal1 $rail_x1 [expr {$vin_rail - 0.15}] [expr {$rail_x1 + 1.0}] [expr {$vin_rail + 0.15}] 3
-port_label VSS metal1 $rail_x1 [expr {$vss_rail - 0.15}] [expr {$rail_x1 + 1.0}] [expr {$vss_rail + 0.15}] 4
+port_label VIN metal1 $rail_x1 [expr {$vin_rail - 0.3}] [expr {$rail_x1 + 1.0}] [expr {$vin_rail + 0.3}] 3
+port_label VSS metal1 $rail_x1 [expr {$vss_rail - 0.3}] [expr {$rail_x1 + 1.0}] [expr {$vss_rail + 0.3}] 4
 
 finish gate_driver
 
