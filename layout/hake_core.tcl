@@ -362,28 +362,33 @@ gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gd
 load comparator -force
 edit
 
-# The tail is split into its two fingers and each input device into two
-# units of two half-width fingers, drain in the middle. Each half of the row
-# runs tail, dummy, A B, dummy, latch, inverter from its end to the axis, so
-# that both inputs share one centroid and lp, ln, set and clr stay short
-# beside the axis. With the latch at the ends of the row and the pair in the
-# middle, lp and ln carried 18 fF of wiring each and the wiring alone cost
-# 0.6 ns at ss_cold. The dummies are one finger, gate and outer stripe on
-# VSS, so that the risers of INP and INN both run between tail stripes: a
-# dummy with VSS next to a riser gave INN 0.8 fF more to tail than INP, and
-# the kickback of the tail edge through it outweighed 1 mV. Right-hand
-# devices repeat the left ones mirrored, on the partner nets; with an even
-# number of fingers the stripe order is the same on both sides.
+# The tail is split into its two fingers and each input device into four
+# single fingers. Each half of the row runs tail, dummy, four input fingers,
+# dummy, latch, inverter from its end to the axis, so that lp, ln, set and
+# clr stay short beside the axis. With the latch at the ends of the row and
+# the pair in the middle, lp and ln carried 18 fF of wiring each and the
+# wiring alone cost 0.6 ns at ss_cold. Right-hand devices repeat the left
+# ones mirrored, on the partner nets (INP and INN, dp and dn), so that every
+# coupling of one input has its twin on the other. The input fingers run
+# INP INN INN INP on the left and so INN INP INP INN on the right: both
+# inputs share one centroid, and each meets the dummy at the row's end on
+# one side and the dummy beside the latch on the other. With INP outer on
+# both sides, the input couplings differed by up to 0.09 fF. The dummies
+# are one finger, gate and outer stripe on VSS, so that no input riser runs
+# next to a VSS stripe: a dummy with VSS next to a riser gave INN 0.8 fF
+# more to tail than INP, and the kickback of the tail edge through it
+# outweighed 1 mV.
 proc finger {spec} { lassign $spec w l nf; return [list [expr {$w / $nf}] $l 1] }
 proc fingers {spec} { lassign $spec w l nf; return [list [expr {$w / $nf}] $l $nf] }
-proc unit {spec} { lassign $spec w l nf; return [list [expr {$w / $nf / 2.0}] $l 2] }
-proc dummy {spec} { lassign $spec w l nf; return [list [expr {$w / $nf / 2.0}] $l 1] }
+proc single {spec} { lassign $spec w l nf; return [list [expr {$w / $nf / 2.0}] $l 1] }
 set row [list \
     n xtail1 [finger $cmp_tail]   {VSS tail}  CLK \
-    n xdum1  [dummy $cmp_pair]    {VSS tail}  VSS \
-    n xinp1  [unit $cmp_pair]     {tail dp}   INP \
-    n xinn1  [unit $cmp_pair]     {tail dn}   INN \
-    n xdum3  [dummy $cmp_pair]    {tail VSS}  VSS \
+    n xdum1  [single $cmp_pair]   {VSS tail}  VSS \
+    n xinp1  [single $cmp_pair]   {tail dp}   INP \
+    n xinn1  [single $cmp_pair]   {tail dn}   INN \
+    n xinn2  [single $cmp_pair]   {dn tail}   INN \
+    n xinp2  [single $cmp_pair]   {tail dp}   INP \
+    n xdum3  [single $cmp_pair]   {tail VSS}  VSS \
     n xlnp   [fingers $cmp_latn]  {dp lp}     ln \
     p xrdp   [fingers $cmp_reset] {VDD dp}    CLK \
     p xlpp   [fingers $cmp_latp]  {VDD lp}    ln \
@@ -397,10 +402,12 @@ set row [list \
     p xlpn   [fingers $cmp_latp]  {VDD ln}    lp \
     p xrdn   [fingers $cmp_reset] {dn VDD}    CLK \
     n xlnn   [fingers $cmp_latn]  {dn ln}     lp \
-    n xdum4  [dummy $cmp_pair]    {VSS tail}  VSS \
-    n xinn2  [unit $cmp_pair]     {tail dn}   INN \
-    n xinp2  [unit $cmp_pair]     {tail dp}   INP \
-    n xdum2  [dummy $cmp_pair]    {tail VSS}  VSS \
+    n xdum4  [single $cmp_pair]   {VSS tail}  VSS \
+    n xinn3  [single $cmp_pair]   {dn tail}   INN \
+    n xinp3  [single $cmp_pair]   {tail dp}   INP \
+    n xinp4  [single $cmp_pair]   {dp tail}   INP \
+    n xinn4  [single $cmp_pair]   {dn tail}   INN \
+    n xdum2  [single $cmp_pair]   {tail VSS}  VSS \
     n xtail2 [finger $cmp_tail]   {tail VSS}  CLK \
 ]
 
@@ -597,9 +604,31 @@ foreach pair $tracks {
     incr index
 }
 
-# ports on the tracks
+# Closed p+ guard ring round the whole comparator. It has its own return:
+# a riser on its left side joins the VSS track only at the VSS port, so
+# that substrate current collected by the ring does not flow along the
+# row's VSS wiring.
+set ring_x1 -3.5
+set ring_x2 [expr {$row_right + 3.5}]
+set ring_y1 [expr {$rail_y - 1.5}]
+set ring_y2 [expr {$nor_y + 3.78 + 1.5}]
+tap lp $ring_x1 $ring_x2 $ring_y1
+tap lp $ring_x1 $ring_x2 $ring_y2
+foreach x [list $ring_x1 $ring_x2] {
+    rect psubdiff [expr {$x - 0.25}] $ring_y1 [expr {$x + 0.25}] $ring_y2
+    rect psubdiffcont [expr {$x - 0.08}] [expr {$ring_y1 + 0.3}] [expr {$x + 0.08}] [expr {$ring_y2 - 0.3}]
+    rect metal1 [expr {$x - 0.15}] $ring_y1 [expr {$x + 0.15}] $ring_y2
+}
+set vss_y [track_y VSS 0.0]
+set vss_left [expr {$axis - [reach VSS 0] - 0.3}]
+via via1 $ring_x1 $vss_y
+rect metal2 [expr {$ring_x1 - 0.15}] [expr {$vss_y - 0.3}] [expr {$ring_x1 + 0.15}] [expr {$vss_y + 0.3}]
+via via2 $ring_x1 $vss_y
+rect metal3 [expr {$ring_x1 - 0.15}] [expr {$vss_y - 0.15}] $vss_left [expr {$vss_y + 0.15}]
+
+# ports on the tracks, VSS where the ring's return meets its track
 set index 1
-foreach net {INP INN CLK OUT VDD VSS} {
+foreach net {INP INN CLK OUT VDD} {
     set xs {}
     foreach item $stubs { if {[lindex $item 0] eq $net} { lappend xs [lindex $item 1] } }
     set x [lindex [lsort -real $xs] 0]
@@ -607,6 +636,7 @@ foreach net {INP INN CLK OUT VDD VSS} {
     port_label $net metal3 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}] $index
     incr index
 }
+port_label VSS metal3 [expr {$ring_x1 - 0.15}] [expr {$vss_y - 0.15}] [expr {$ring_x1 + 0.45}] [expr {$vss_y + 0.15}] $index
 
 finish comparator
 
