@@ -228,6 +228,12 @@ port_label VSS metal1 $ring_x1 [expr {$ring_y1 - 0.15}] [expr {$ring_x1 + 2.0}] 
 
 finish seg_switch
 
+set seg_gate_x    [list [lindex $dev(xm1) 3] [lindex $dev(xm2) 3] [lindex $dev(xm5) 3]]
+set seg_gate_top  $gate_top
+set seg_ring_y2   $ring_y2
+set seg_bot_box   [list $bot_x $bot_y1 [expr {$bot_x + 1.0}] $bot_y2]
+set seg_vout_box  [list $leg_x1 $bar_y1 $leg_x2 $bar_y2]
+
 # ---------------------------------------------------------------------------
 # gate_driver: NMOS row below, PMOS row above, one column per stage
 # ---------------------------------------------------------------------------
@@ -343,6 +349,121 @@ port_label VIN metal1 $rail_x1 [expr {$vin_rail - 0.3}] [expr {$rail_x1 + 1.0}] 
 port_label VSS metal1 $rail_x1 [expr {$vss_rail - 0.3}] [expr {$rail_x1 + 1.0}] [expr {$vss_rail + 0.3}] 4
 
 finish gate_driver
+
+# ---------------------------------------------------------------------------
+# seg_stage: seg_switch with its three gate drivers stacked above it
+# ---------------------------------------------------------------------------
+
+# The driver of segment 5 sits lowest, so that the largest gate has the
+# shortest net. Each driver's output lies above its own gate port or, for
+# segments 2 and 1, reaches it through a Metal5 run between the switch and
+# the drivers; gate nets rise and fall on Metal4.
+load seg_stage -force
+edit
+
+set drv_bottom    [expr {$vss_rail - 0.25}]
+set drv_height    [expr {$vin_rail + 0.9 - $drv_bottom}]
+set drv_gap       2.0
+set drv_x         [expr {[lindex $seg_gate_x 2] - $res_cx}]
+set drv_y0        [expr {$seg_ring_y2 + 0.25 + 3.2 - $drv_bottom}]
+set out_x         [expr {$drv_x + $res_cx}]
+set pad_y1        [expr {$seg_gate_top - 0.5}]
+set pad_y2        $seg_gate_top
+
+box 0 0 0 0
+getcell seg_switch child 0 0 parent 0um 0um
+select clear
+
+# via stack from a metal1 pad up to metal4, centred on x y
+proc stack_to_metal4 {x y} {
+    rect metal2 [expr {$x - 0.4}] [expr {$y - 0.25}] [expr {$x + 0.4}] [expr {$y + 0.25}]
+    rect metal3 [expr {$x - 0.4}] [expr {$y - 0.25}] [expr {$x + 0.4}] [expr {$y + 0.25}]
+    rect via1 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
+    rect via2 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
+    rect via3 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
+}
+
+set index 0
+set run_y [expr {$seg_ring_y2 + 1.2}]
+foreach segment {5 2 1} column {2 1 0} {
+    set y0 [expr {$drv_y0 + $index * ($drv_height + $drv_gap)}]
+    box 0 0 0 0
+    getcell gate_driver child 0 0 parent [g5 $drv_x]um [g5 $y0]um
+    select clear
+
+    # output pad up to metal4, stepped right for the upper drivers
+    set gate_x [lindex $seg_gate_x $column]
+    set out_y [expr {$y0 + $r_top}]
+    set riser_x [expr {$out_x + 2.5 * $index}]
+    rect via2 [expr {$out_x - 0.5}] [expr {$out_y - 0.1}] [expr {$out_x + 0.5}] [expr {$out_y + 0.1}]
+    rect metal3 [expr {$out_x - 0.5}] [expr {$out_y - 0.3}] [expr {$riser_x + 0.5}] [expr {$out_y + 0.3}]
+    rect via3 [expr {$riser_x - 0.3}] [expr {$out_y - 0.2}] [expr {$riser_x + 0.3}] [expr {$out_y + 0.2}]
+
+    # down to the gate port, on metal5 across where the port lies left
+    set pad_y [expr {($pad_y1 + $pad_y2) / 2.0}]
+    stack_to_metal4 $gate_x $pad_y
+    if {$index == 0} {
+        rect metal4 [expr {$gate_x - 0.5}] [expr {$pad_y - 0.25}] [expr {$gate_x + 0.5}] [expr {$out_y + 0.3}]
+    } else {
+        set y [expr {$run_y + 1.4 * ($index - 1)}]
+        rect metal4 [expr {$riser_x - 0.5}] [expr {$y - 0.4}] [expr {$riser_x + 0.5}] [expr {$out_y + 0.3}]
+        rect metal5 [expr {$gate_x - 0.5}] [expr {$y - 0.4}] [expr {$riser_x + 0.5}] [expr {$y + 0.4}]
+        rect metal4 [expr {$gate_x - 0.5}] [expr {$pad_y - 0.25}] [expr {$gate_x + 0.5}] [expr {$y + 0.4}]
+        rect via4 [expr {$riser_x - 0.3}] [expr {$y - 0.3}] [expr {$riser_x + 0.3}] [expr {$y + 0.3}]
+        rect via4 [expr {$gate_x - 0.3}] [expr {$y - 0.3}] [expr {$gate_x + 0.3}] [expr {$y + 0.3}]
+    }
+    set gate_label_y($segment) [expr {$pad_y + 1.0}]
+
+    # supply rails out to the buses on the left
+    set vss_y [expr {$y0 + $vss_rail}]
+    set vin_y [expr {$y0 + $vin_rail}]
+    lappend vss_ys $vss_y
+    lappend vin_ys $vin_y
+    set in_pad($segment) [list [expr {$drv_x + $in_x}] [expr {$y0 + $mid_y - 0.25}] \
+        [expr {$drv_x + $in_x + 0.5}] [expr {$y0 + $mid_y + 0.25}]]
+    incr index
+}
+
+# supply buses: metal2 left of the drivers, VSS down to the switch's ring
+set rail_left [expr {$drv_x + $rail_x1}]
+set vss_bus_x [expr {$rail_left - 1.6}]
+set vin_bus_x [expr {$rail_left - 3.2}]
+set top_y [expr {[lindex $vin_ys end] + 0.3}]
+rect metal2 [expr {$vss_bus_x - 0.4}] [expr {$seg_ring_y2 - 0.15}] [expr {$vss_bus_x + 0.4}] [expr {[lindex $vss_ys end] + 0.3}]
+rect via1 [expr {$vss_bus_x - 0.3}] [expr {$seg_ring_y2 - 0.1}] [expr {$vss_bus_x + 0.3}] [expr {$seg_ring_y2 + 0.1}]
+rect metal2 [expr {$vin_bus_x - 0.4}] [expr {[lindex $vin_ys 0] - 0.3}] [expr {$vin_bus_x + 0.4}] $top_y
+foreach y $vss_ys {
+    rect metal1 [expr {$vss_bus_x - 0.4}] [expr {$y - 0.3}] $rail_left [expr {$y + 0.3}]
+    rect via1 [expr {$vss_bus_x - 0.3}] [expr {$y - 0.25}] [expr {$vss_bus_x + 0.3}] [expr {$y + 0.25}]
+}
+foreach y $vin_ys {
+    rect metal1 [expr {$vin_bus_x - 0.4}] [expr {$y - 0.3}] $rail_left [expr {$y + 0.3}]
+    rect via1 [expr {$vin_bus_x - 0.3}] [expr {$y - 0.25}] [expr {$vin_bus_x + 0.3}] [expr {$y + 0.25}]
+}
+
+# ports, each on metal of this cell over the port of the cell below
+lassign $seg_bot_box x1 y1 x2 y2
+rect metal3 $x1 $y1 $x2 $y2
+port_label BOT metal3 $x1 $y1 $x2 $y2 1
+lassign $seg_vout_box x1 y1 x2 y2
+rect metal3 $x1 $y1 $x2 $y2
+port_label VOUT metal3 $x1 $y1 $x2 $y2 2
+set index 3
+foreach segment {1 2 5} {
+    lassign $in_pad($segment) x1 y1 x2 y2
+    rect metal1 $x1 $y1 $x2 $y2
+    port_label IN$segment metal1 $x1 $y1 $x2 $y2 $index
+    incr index
+}
+foreach segment {1 2 5} column {0 1 2} {
+    set x [lindex $seg_gate_x $column]
+    port_label GS$segment metal4 [expr {$x - 0.5}] $gate_label_y($segment) [expr {$x + 0.5}] [expr {$gate_label_y($segment) + 0.5}] $index
+    incr index
+}
+port_label VIN metal2 [expr {$vin_bus_x - 0.4}] [expr {$top_y - 0.8}] [expr {$vin_bus_x + 0.4}] $top_y 9
+port_label VSS metal2 [expr {$vss_bus_x - 0.4}] [expr {$seg_ring_y2 + 0.2}] [expr {$vss_bus_x + 0.4}] [expr {$seg_ring_y2 + 1.0}] 10
+
+finish seg_stage
 
 # ---------------------------------------------------------------------------
 # comparator: one row mirrored about the input pair, NOR latch above

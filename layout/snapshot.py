@@ -6,9 +6,10 @@
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = [("seg_switch", "seg_switch: segmented output switch"),
-         ("gate_driver", "gate_driver: segment gate driver"),
-         ("comparator", "comparator: clocked comparator")]
+ROWS = [[("seg_stage", "seg_stage: switch with its three drivers"),
+         ("comparator", "comparator: clocked comparator")],
+        [("seg_switch", "seg_switch: segmented output switch"),
+         ("gate_driver", "gate_driver: segment gate driver")]]
 TITLE = (250, 0)
 GAP = 8.0
 SCALE_UM = 10.0
@@ -17,20 +18,23 @@ WIDTH = 1800
 layout = db.Layout()
 top = layout.create_cell("hake_core")
 title_layer = layout.layer(*TITLE)
-x = 0.0
-height = 0.0
-for name, title in CELLS:
-    other = db.Layout()
-    other.read(f"build/layout/{name}.gds")
-    cell = layout.create_cell(name)
-    cell.copy_tree(other.top_cell())
-    bbox = cell.dbbox()
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - bbox.left, -bbox.bottom)))
-    top.shapes(title_layer).insert(db.DText(title, x, bbox.height() + 2.5))
-    height = max(height, bbox.height())
-    x += bbox.width() + GAP
+y = 0.0
+for row in reversed(ROWS):
+    x = 0.0
+    height = 0.0
+    for name, title in row:
+        other = db.Layout()
+        other.read(f"build/layout/{name}.gds")
+        cell = layout.create_cell(name)
+        cell.copy_tree(other.top_cell())
+        bbox = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - bbox.left, y - bbox.bottom)))
+        top.shapes(title_layer).insert(db.DText(title, x, y + bbox.height() + 2.5))
+        height = max(height, bbox.height())
+        x += bbox.width() + GAP
+    y += height + GAP
 
-# scale bar under the first cell
+# scale bar under the bottom row
 bar_y = -2.5
 top.shapes(title_layer).insert(db.DBox(0.0, bar_y - 0.3, SCALE_UM, bar_y))
 top.shapes(title_layer).insert(db.DText(f"{SCALE_UM:g} um", SCALE_UM + 1.0, bar_y - 0.9))

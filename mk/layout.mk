@@ -4,7 +4,7 @@
 
 LAYOUT_BUILD  := $(BUILD)/layout
 LAYOUT_SCRIPT := layout/hake_core.tcl
-LAYOUT_CELLS  := seg_switch gate_driver comparator
+LAYOUT_CELLS  := seg_switch gate_driver seg_stage comparator
 LAYOUT_GDS    := $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds)
 MAGIC_RC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY    ?= $(or $(PYTHON_EXE),python3)
@@ -42,14 +42,21 @@ STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 # strap resistance computed from the GDS goes in series into the merged
 # netlist, where every bench sees it.
 STRAPS_seg_switch := BOT VOUT
+STRAPS_seg_stage  := BOT VOUT
+
+# schematics of the cells that a drawn cell places
+LIBRARIES_seg_stage := spice/gate_driver.spice spice/seg_switch.spice
 
 extracted: $(EXTRACTED)
 
-build/extracted/%.merged.spice: $(LAYOUT_BUILD)/%.gds layout/merge_extracted.py layout/strap_resistance.py signoff/%_layout.toml spice/%.spice
+.SECONDEXPANSION:
+build/extracted/%.merged.spice: $(LAYOUT_BUILD)/%.gds layout/merge_extracted.py layout/strap_resistance.py \
+        signoff/%_layout.toml spice/%.spice $$(LIBRARIES_$$*)
 	@mkdir -p build/extracted
 	signoff extract $(if $(STRAPS_$*),-D merged=) signoff/$*_layout.toml $* > build/extracted/$*.log 2>&1 || \
 	    { cat build/extracted/$*.log; exit 1; }
 	$(if $(STRAPS_$*),$(KLAYOUT_PY) layout/strap_resistance.py $< $(STRAPS_$*) > build/extracted/$*.straps)
 	$(PYTHON) layout/merge_extracted.py --library $(STDCELL_SPICE) \
+	    $(foreach library,$(LIBRARIES_$*),--library $(library)) \
 	    $(if $(STRAPS_$*),--straps build/extracted/$*.straps) \
 	    build/extracted/$*.spice spice/$*.spice $@

@@ -47,10 +47,6 @@ xd1w   lb_s1w  g1w  VIN VSS gate_driver
 xd1s   lb_s1s  g1s  VIN VSS gate_driver
 xd1l   lb_s1l  g1l  VIN VSS gate_driver_large
 
-xdg1   l_seg1  gs1  VIN VSS gate_driver
-xdg2   l_seg2  gs2  VIN VSS gate_driver
-xdg5   l_seg5  gs5  VIN VSS gate_driver
-
 * S3 gates return to VOUT, not VSS, to save gate charge and oxide stress
 xd3s   l_s3s   g3s  VIN VOUT gate_driver
 xd3l   l_s3l   g3l  VIN VOUT gate_driver_large
@@ -62,19 +58,19 @@ xd4l   l_s4l   g4l  VIN VSS gate_driver_large
 * Power stage
 * ---------------------------------------------------------------------------
 xps    VIN top bot VOUT g1w g1s g1l g3s g3l g4s g4l VSS power_stage
-xseg   bot VOUT gs1 gs2 gs5 VSS seg_switch
+
+* segmented switch with its own drivers, drawn as one cell
+xstage bot VOUT l_seg1 l_seg2 l_seg5 gs1 gs2 gs5 VIN VSS seg_stage
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads
 * ---------------------------------------------------------------------------
 * Gate nets run about 100 um from driver to switch array, at roughly
-* 0.2 fF/um; control nets about 50 um.
+* 0.2 fF/um; control nets about 50 um. The segment gate nets are drawn in
+* seg_stage and carry none.
 xw1w   g1w  VSS cparasitic c=20f
 xw1s   g1s  VSS cparasitic c=20f
 xw1l   g1l  VSS cparasitic c=40f
-xwg1   gs1  VSS cparasitic c=20f
-xwg2   gs2  VSS cparasitic c=20f
-xwg5   gs5  VSS cparasitic c=20f
 xw3s   g3s  VSS cparasitic c=20f
 xw3l   g3l  VSS cparasitic c=40f
 xw4s   g4s  VSS cparasitic c=20f

@@ -262,6 +262,22 @@ def test_driver_edge_stuck_gate_fails(tmp_path):
     assert "t_edge_ns" not in values and "t_fall_ns" not in values, log
 
 
+@pytest.mark.parametrize("case, rise, fall", [
+    ("stage_edge_known.cir", 0.6, 0.8),
+    ("stage_edge_swapped.cir", 0.6, 0.8),
+])
+def test_stage_edge_takes_the_slowest_gate(case, rise, fall, tmp_path):
+    values, log = run("stage_edge", case, tmp_path)
+    assert values["t_rise_ns"] == pytest.approx(rise, abs=0.01), log
+    assert values["t_fall_ns"] == pytest.approx(fall, abs=0.01), log
+    assert values["t_edge_ns"] == pytest.approx(fall, abs=0.01), log
+
+
+def test_stage_edge_stuck_gate_fails(tmp_path):
+    values, log = run("stage_edge", "stage_edge_stuck.cir", tmp_path)
+    assert "t_edge_ns" not in values and "t_rise_ns" not in values, log
+
+
 @pytest.mark.parametrize("case, up, down", [
     ("comparator_decision_known.cir", 0.3, 0.6),
     ("comparator_decision_swapped.cir", 0.6, 0.3),

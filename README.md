@@ -198,7 +198,7 @@ The table below gives the layout of the repository.
 | `flow/` | the controller's ORFS settings, constraints, post-tree repair and its timing and report scripts |
 | `benches/` | ngspice benches, one per figure group, and the regulation bench's activity script |
 | `model/` | Python model of the converter, its block decks and command bench, and the sweep script |
-| `layout/` | Magic script of the drawn core (seg_switch, gate_driver, comparator) and its GDS post-step |
+| `layout/` | Magic script of the drawn core (seg_switch, gate_driver, seg_stage, comparator), its GDS post-step, the merge of extracted fingers and the strap-resistance script |
 | `signoff/` | the sign-off configuration of the macro (its parts under `signoff/parts/`), the analog configurations of the drawn cells, the locked limits and the pending list |
 | `tests/` | known-answer tests of the benches' measurements, and planted faults |
 | `doc/` | design review, design notes and a picture of the drawn core |
