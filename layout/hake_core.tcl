@@ -66,16 +66,19 @@ proc gate_row_y {inst side} {
 proc left_edge {inst} { return [stripe_x $inst 0] }
 proc right_edge {inst} { global dev; lassign $dev($inst) w l nf cx cy; return [stripe_x $inst $nf] }
 
-# metal3 strap across a device at y1..y2, with via2 on every stripe of the parity
-proc strap {inst parity y1 y2 {x_left ""} {x_right ""}} {
+# metal3 strap across a device at y1..y2, with via2 on every stripe of the
+# parity, over via_y1..via_y2 where the strap reaches past the stripes
+proc strap {inst parity y1 y2 {x_left ""} {x_right ""} {via_y1 ""} {via_y2 ""}} {
     global dev
     lassign $dev($inst) w l nf cx cy
     if {$x_left eq ""} { set x_left [expr {[left_edge $inst] - 0.15}] }
     if {$x_right eq ""} { set x_right [expr {[right_edge $inst] + 0.15}] }
+    if {$via_y1 eq ""} { set via_y1 $y1 }
+    if {$via_y2 eq ""} { set via_y2 $y2 }
     rect metal3 $x_left $y1 $x_right $y2
     for {set i $parity} {$i <= $nf} {incr i 2} {
         set x [stripe_x $inst $i]
-        rect via2 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]
+        rect via2 [expr {$x - 0.1}] [expr {$via_y1 + 0.05}] [expr {$x + 0.1}] [expr {$via_y2 - 0.05}]
     }
 }
 
@@ -163,13 +166,31 @@ set n1_x [expr {$ballast_w / 2.0 + 1.0}]
 rect metal3 [expr {$n1_x - 2.0}] $src_y1 [expr {$n1_x + 2.0}] [expr {$r_top + 0.16}]
 rect via2 [expr {$n1_x - 1.9}] [expr {$r_top - 0.11}] [expr {$n1_x + 1.9}] [expr {$r_top + 0.11}]
 
-# VOUT: under the row from segment 2 to the bottom end of the ballast
-set vout_x1 [expr {$n1_x - 2.0}]
-set vout_x2 [expr {[left_edge xm2] + 1.0}]
-rect metal3 $vout_x1 [expr {-$seg_w / 2.0 - 2.2}] $vout_x2 [expr {-$seg_w / 2.0 - 1.2}]
-rect metal3 [expr {$vout_x2 - 1.2}] [expr {-$seg_w / 2.0 - 2.2}] $vout_x2 $src_y2
-rect metal3 $vout_x1 [expr {-$seg_w / 2.0 - 2.2}] [expr {$n1_x + 2.0}] [expr {$r_bot + 0.16}]
+# VOUT: down a leg as wide as the strap, left of segment 2, to a bar that
+# runs to the bottom end of the ballast
+set strap_h   [expr {$src_y2 - $src_y1}]
+set leg_x1    [expr {[left_edge xm2] - 0.2}]
+set leg_x2    [expr {$leg_x1 + $strap_h}]
+set bar_y1    [expr {-$seg_w / 2.0 - 2.2}]
+set bar_y2    [expr {-$seg_w / 2.0 - 1.2}]
+set vout_x1   [expr {$n1_x - 2.0}]
+rect metal3 $vout_x1 $bar_y1 $leg_x2 $bar_y2
+rect metal3 $leg_x1 $bar_y1 $leg_x2 $src_y2
+rect metal3 $vout_x1 $bar_y1 [expr {$n1_x + 2.0}] [expr {$r_bot + 0.16}]
 rect via2 [expr {$n1_x - 1.9}] [expr {$r_bot - 0.11}] [expr {$n1_x + 1.9}] [expr {$r_bot + 0.11}]
+
+# Metal4 and Metal5 over the BOT strap, the VOUT strap and its leg, joined
+# by via arrays along their whole length
+proc metal_stack {x1 y1 x2 y2} {
+    rect metal4 $x1 $y1 $x2 $y2
+    rect metal5 $x1 $y1 $x2 $y2
+    rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect via4 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+set strap_x2 [expr {[right_edge xm5] + 0.15}]
+metal_stack [expr {[left_edge xm1] - 0.15}] $bot_y1 $strap_x2 $bot_y2
+metal_stack $leg_x1 $src_y1 $strap_x2 $src_y2
+metal_stack $leg_x1 $bar_y1 $leg_x2 $src_y1
 
 # gates, each brought up in metal1 to its port
 set gate_top [expr {$seg_w / 2.0 + 1.4}]
@@ -196,7 +217,7 @@ rect metal1 [expr {$ring_x2 - 0.15}] $ring_y1 [expr {$ring_x2 + 0.15}] $ring_y2
 # ports
 set bot_x [expr {[right_edge xm5] - 2.0}]
 port_label BOT  metal3 $bot_x $bot_y1 [expr {$bot_x + 1.0}] $bot_y2 1
-port_label VOUT metal3 [expr {$vout_x2 - 1.2}] [expr {-$seg_w / 2.0 - 2.2}] $vout_x2 [expr {-$seg_w / 2.0 - 1.2}] 2
+port_label VOUT metal3 $leg_x1 $bar_y1 $leg_x2 $bar_y2 2
 set index 3
 foreach {inst port} {xm1 GS1 xm2 GS2 xm5 GS5} {
     set xc [lindex $dev($inst) 3]
@@ -206,6 +227,12 @@ foreach {inst port} {xm1 GS1 xm2 GS2 xm5 GS5} {
 port_label VSS metal1 $ring_x1 [expr {$ring_y1 - 0.15}] [expr {$ring_x1 + 2.0}] [expr {$ring_y1 + 0.15}] 6
 
 finish seg_switch
+
+set seg_gate_x    [list [lindex $dev(xm1) 3] [lindex $dev(xm2) 3] [lindex $dev(xm5) 3]]
+set seg_gate_top  $gate_top
+set seg_ring_y2   $ring_y2
+set seg_bot_box   [list $bot_x $bot_y1 [expr {$bot_x + 1.0}] $bot_y2]
+set seg_vout_box  [list $leg_x1 $bar_y1 $leg_x2 $bar_y2]
 
 # ---------------------------------------------------------------------------
 # gate_driver: NMOS row below, PMOS row above, one column per stage
@@ -244,34 +271,39 @@ set last_right [lindex $columns end 1]
 set res_cx [expr {$last_right + 3.0 + $slew_w / 2.0}]
 resistor xr $slew_w $slew_l $res_cx [expr {$p_top / 2.0}]
 
-# supply straps: sources on even stripes
+# Supply straps, sources on even stripes. Each strap is 0.6 um wide and
+# reaches out over the gate row, because the stage-1 drain strap leaves no
+# room for it over the active.
 set first_x [lindex $columns 0 0]
 set rail_x1 [expr {$first_x - 3.0}]
-set vss_y1 0.06
+set vss_y1 -0.24
 set vss_y2 0.36
 set vin_y1 [expr {$p_top - 0.36}]
-set vin_y2 [expr {$p_top - 0.06}]
+set vin_y2 [expr {$p_top + 0.24}]
 for {set k 1} {$k <= 4} {incr k} {
-    strap xn$k 0 $vss_y1 $vss_y2 [expr {$rail_x1 + 0.2}]
-    strap xp$k 0 $vin_y1 $vin_y2 [expr {$rail_x1 + 0.2}]
+    strap xn$k 0 $vss_y1 $vss_y2 [expr {$rail_x1 + 0.15}] "" 0.06 $vss_y2
+    strap xp$k 0 $vin_y1 $vin_y2 [expr {$rail_x1 + 0.15}] "" $vin_y1 [expr {$p_top - 0.06}]
 }
 
-# taps and well
+# taps and well, their metal1 rails 0.6 um wide
 set vss_rail -1.2
 set vin_rail [expr {$p_top + 1.2}]
 set rail_x2 [expr {$res_cx + $slew_w / 2.0 + 1.0}]
 tap p $rail_x1 $rail_x2 $vss_rail
 tap n $rail_x1 [expr {$last_right + 1.0}] $vin_rail
+rect metal1 [expr {$rail_x1 - 0.05}] [expr {$vss_rail - 0.3}] [expr {$rail_x2 + 0.05}] [expr {$vss_rail + 0.3}]
+rect metal1 [expr {$rail_x1 - 0.05}] [expr {$vin_rail - 0.3}] [expr {$last_right + 1.05}] [expr {$vin_rail + 0.3}]
 rect nwell [expr {$rail_x1 - 0.9}] 3.8 [expr {$last_right + 1.9}] [expr {$vin_rail + 0.9}]
 
-# straps down and up to the rails
-set stack_x [expr {$rail_x1 + 0.45}]
-rect metal2 [expr {$stack_x - 0.25}] [expr {$vss_rail - 0.15}] [expr {$stack_x + 0.25}] $vss_y2
-rect via1 [expr {$stack_x - 0.1}] [expr {$vss_rail - 0.1}] [expr {$stack_x + 0.1}] [expr {$vss_rail + 0.1}]
-rect via2 [expr {$stack_x - 0.1}] [expr {$vss_y1 + 0.05}] [expr {$stack_x + 0.1}] [expr {$vss_y2 - 0.05}]
-rect metal2 [expr {$stack_x - 0.25}] $vin_y1 [expr {$stack_x + 0.25}] [expr {$vin_rail + 0.15}]
-rect via1 [expr {$stack_x - 0.1}] [expr {$vin_rail - 0.1}] [expr {$stack_x + 0.1}] [expr {$vin_rail + 0.1}]
-rect via2 [expr {$stack_x - 0.1}] [expr {$vin_y1 + 0.05}] [expr {$stack_x + 0.1}] [expr {$vin_y2 - 0.05}]
+# straps down and up to the rails, 0.8 um of metal2 with via arrays at both ends
+set stack_x1 [expr {$rail_x1 + 0.15}]
+set stack_x2 [expr {$rail_x1 + 0.95}]
+rect metal2 $stack_x1 [expr {$vss_rail - 0.3}] $stack_x2 $vss_y2
+rect via1 [expr {$stack_x1 + 0.05}] [expr {$vss_rail - 0.25}] [expr {$stack_x2 - 0.05}] [expr {$vss_rail + 0.25}]
+rect via2 [expr {$stack_x1 + 0.05}] [expr {$vss_y1 + 0.05}] [expr {$stack_x2 - 0.05}] [expr {$vss_y2 - 0.05}]
+rect metal2 $stack_x1 $vin_y1 $stack_x2 [expr {$vin_rail + 0.3}]
+rect via1 [expr {$stack_x1 + 0.05}] [expr {$vin_rail - 0.25}] [expr {$stack_x2 - 0.05}] [expr {$vin_rail + 0.25}]
+rect via2 [expr {$stack_x1 + 0.05}] [expr {$vin_y1 + 0.05}] [expr {$stack_x2 - 0.05}] [expr {$vin_y2 - 0.05}]
 
 # stage gates: metal1 riser left of each column
 for {set k 1} {$k <= 4} {incr k} {
@@ -313,10 +345,125 @@ rect metal2 [expr {$res_cx - 1.0}] [expr {$r_top - 0.15}] [expr {$res_cx + 1.0}]
 set in_x [expr {$first_x - 1.2}]
 port_label IN  metal1 $in_x [expr {$mid_y - 0.25}] [expr {$in_x + 0.5}] [expr {$mid_y + 0.25}] 1
 port_label OUT metal2 [expr {$res_cx - 1.0}] [expr {$r_top - 0.15}] [expr {$res_cx + 1.0}] [expr {$r_top + 0.15}] 2
-port_label VIN metal1 $rail_x1 [expr {$vin_rail - 0.15}] [expr {$rail_x1 + 1.0}] [expr {$vin_rail + 0.15}] 3
-port_label VSS metal1 $rail_x1 [expr {$vss_rail - 0.15}] [expr {$rail_x1 + 1.0}] [expr {$vss_rail + 0.15}] 4
+port_label VIN metal1 $rail_x1 [expr {$vin_rail - 0.3}] [expr {$rail_x1 + 1.0}] [expr {$vin_rail + 0.3}] 3
+port_label VSS metal1 $rail_x1 [expr {$vss_rail - 0.3}] [expr {$rail_x1 + 1.0}] [expr {$vss_rail + 0.3}] 4
 
 finish gate_driver
+
+# ---------------------------------------------------------------------------
+# seg_stage: seg_switch with its three gate drivers stacked above it
+# ---------------------------------------------------------------------------
+
+# The driver of segment 5 sits lowest, so that the largest gate has the
+# shortest net. Each driver's output lies above its own gate port or, for
+# segments 2 and 1, reaches it through a Metal5 run between the switch and
+# the drivers; gate nets rise and fall on Metal4.
+load seg_stage -force
+edit
+
+set drv_bottom    [expr {$vss_rail - 0.25}]
+set drv_height    [expr {$vin_rail + 0.9 - $drv_bottom}]
+set drv_gap       2.0
+set drv_x         [expr {[lindex $seg_gate_x 2] - $res_cx}]
+set drv_y0        [expr {$seg_ring_y2 + 0.25 + 3.2 - $drv_bottom}]
+set out_x         [expr {$drv_x + $res_cx}]
+set pad_y1        [expr {$seg_gate_top - 0.5}]
+set pad_y2        $seg_gate_top
+
+box 0 0 0 0
+getcell seg_switch child 0 0 parent 0um 0um
+select clear
+
+# via stack from a metal1 pad up to metal4, centred on x y
+proc stack_to_metal4 {x y} {
+    rect metal2 [expr {$x - 0.4}] [expr {$y - 0.25}] [expr {$x + 0.4}] [expr {$y + 0.25}]
+    rect metal3 [expr {$x - 0.4}] [expr {$y - 0.25}] [expr {$x + 0.4}] [expr {$y + 0.25}]
+    rect via1 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
+    rect via2 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
+    rect via3 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
+}
+
+set index 0
+set run_y [expr {$seg_ring_y2 + 1.2}]
+foreach segment {5 2 1} column {2 1 0} {
+    set y0 [expr {$drv_y0 + $index * ($drv_height + $drv_gap)}]
+    box 0 0 0 0
+    getcell gate_driver child 0 0 parent [g5 $drv_x]um [g5 $y0]um
+    select clear
+
+    # output pad up to metal4, stepped right for the upper drivers
+    set gate_x [lindex $seg_gate_x $column]
+    set out_y [expr {$y0 + $r_top}]
+    set riser_x [expr {$out_x + 2.5 * $index}]
+    rect via2 [expr {$out_x - 0.5}] [expr {$out_y - 0.1}] [expr {$out_x + 0.5}] [expr {$out_y + 0.1}]
+    rect metal3 [expr {$out_x - 0.5}] [expr {$out_y - 0.3}] [expr {$riser_x + 0.5}] [expr {$out_y + 0.3}]
+    rect via3 [expr {$riser_x - 0.3}] [expr {$out_y - 0.2}] [expr {$riser_x + 0.3}] [expr {$out_y + 0.2}]
+
+    # down to the gate port, on metal5 across where the port lies left
+    set pad_y [expr {($pad_y1 + $pad_y2) / 2.0}]
+    stack_to_metal4 $gate_x $pad_y
+    if {$index == 0} {
+        rect metal4 [expr {$gate_x - 0.5}] [expr {$pad_y - 0.25}] [expr {$gate_x + 0.5}] [expr {$out_y + 0.3}]
+    } else {
+        set y [expr {$run_y + 1.4 * ($index - 1)}]
+        rect metal4 [expr {$riser_x - 0.5}] [expr {$y - 0.4}] [expr {$riser_x + 0.5}] [expr {$out_y + 0.3}]
+        rect metal5 [expr {$gate_x - 0.5}] [expr {$y - 0.4}] [expr {$riser_x + 0.5}] [expr {$y + 0.4}]
+        rect metal4 [expr {$gate_x - 0.5}] [expr {$pad_y - 0.25}] [expr {$gate_x + 0.5}] [expr {$y + 0.4}]
+        rect via4 [expr {$riser_x - 0.3}] [expr {$y - 0.3}] [expr {$riser_x + 0.3}] [expr {$y + 0.3}]
+        rect via4 [expr {$gate_x - 0.3}] [expr {$y - 0.3}] [expr {$gate_x + 0.3}] [expr {$y + 0.3}]
+    }
+    set gate_label_y($segment) [expr {$pad_y + 1.0}]
+
+    # supply rails out to the buses on the left
+    set vss_y [expr {$y0 + $vss_rail}]
+    set vin_y [expr {$y0 + $vin_rail}]
+    lappend vss_ys $vss_y
+    lappend vin_ys $vin_y
+    set in_pad($segment) [list [expr {$drv_x + $in_x}] [expr {$y0 + $mid_y - 0.25}] \
+        [expr {$drv_x + $in_x + 0.5}] [expr {$y0 + $mid_y + 0.25}]]
+    incr index
+}
+
+# supply buses: metal2 left of the drivers, VSS down to the switch's ring
+set rail_left [expr {$drv_x + $rail_x1}]
+set vss_bus_x [expr {$rail_left - 1.6}]
+set vin_bus_x [expr {$rail_left - 3.2}]
+set top_y [expr {[lindex $vin_ys end] + 0.3}]
+rect metal2 [expr {$vss_bus_x - 0.4}] [expr {$seg_ring_y2 - 0.15}] [expr {$vss_bus_x + 0.4}] [expr {[lindex $vss_ys end] + 0.3}]
+rect via1 [expr {$vss_bus_x - 0.3}] [expr {$seg_ring_y2 - 0.1}] [expr {$vss_bus_x + 0.3}] [expr {$seg_ring_y2 + 0.1}]
+rect metal2 [expr {$vin_bus_x - 0.4}] [expr {[lindex $vin_ys 0] - 0.3}] [expr {$vin_bus_x + 0.4}] $top_y
+foreach y $vss_ys {
+    rect metal1 [expr {$vss_bus_x - 0.4}] [expr {$y - 0.3}] $rail_left [expr {$y + 0.3}]
+    rect via1 [expr {$vss_bus_x - 0.3}] [expr {$y - 0.25}] [expr {$vss_bus_x + 0.3}] [expr {$y + 0.25}]
+}
+foreach y $vin_ys {
+    rect metal1 [expr {$vin_bus_x - 0.4}] [expr {$y - 0.3}] $rail_left [expr {$y + 0.3}]
+    rect via1 [expr {$vin_bus_x - 0.3}] [expr {$y - 0.25}] [expr {$vin_bus_x + 0.3}] [expr {$y + 0.25}]
+}
+
+# ports, each on metal of this cell over the port of the cell below
+lassign $seg_bot_box x1 y1 x2 y2
+rect metal3 $x1 $y1 $x2 $y2
+port_label BOT metal3 $x1 $y1 $x2 $y2 1
+lassign $seg_vout_box x1 y1 x2 y2
+rect metal3 $x1 $y1 $x2 $y2
+port_label VOUT metal3 $x1 $y1 $x2 $y2 2
+set index 3
+foreach segment {1 2 5} {
+    lassign $in_pad($segment) x1 y1 x2 y2
+    rect metal1 $x1 $y1 $x2 $y2
+    port_label IN$segment metal1 $x1 $y1 $x2 $y2 $index
+    incr index
+}
+foreach segment {1 2 5} column {0 1 2} {
+    set x [lindex $seg_gate_x $column]
+    port_label GS$segment metal4 [expr {$x - 0.5}] $gate_label_y($segment) [expr {$x + 0.5}] [expr {$gate_label_y($segment) + 0.5}] $index
+    incr index
+}
+port_label VIN metal2 [expr {$vin_bus_x - 0.4}] [expr {$top_y - 0.8}] [expr {$vin_bus_x + 0.4}] $top_y 9
+port_label VSS metal2 [expr {$vss_bus_x - 0.4}] [expr {$seg_ring_y2 + 0.2}] [expr {$vss_bus_x + 0.4}] [expr {$seg_ring_y2 + 1.0}] 10
+
+finish seg_stage
 
 # ---------------------------------------------------------------------------
 # comparator: one row mirrored about the input pair, NOR latch above
@@ -336,28 +483,33 @@ gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gd
 load comparator -force
 edit
 
-# The tail is split into its two fingers and each input device into two
-# units of two half-width fingers, drain in the middle. Each half of the row
-# runs tail, dummy, A B, dummy, latch, inverter from its end to the axis, so
-# that both inputs share one centroid and lp, ln, set and clr stay short
-# beside the axis. With the latch at the ends of the row and the pair in the
-# middle, lp and ln carried 18 fF of wiring each and the wiring alone cost
-# 0.6 ns at ss_cold. The dummies are one finger, gate and outer stripe on
-# VSS, so that the risers of INP and INN both run between tail stripes: a
-# dummy with VSS next to a riser gave INN 0.8 fF more to tail than INP, and
-# the kickback of the tail edge through it outweighed 1 mV. Right-hand
-# devices repeat the left ones mirrored, on the partner nets; with an even
-# number of fingers the stripe order is the same on both sides.
+# The tail is split into its two fingers and each input device into four
+# single fingers. Each half of the row runs tail, dummy, four input fingers,
+# dummy, latch, inverter from its end to the axis, so that lp, ln, set and
+# clr stay short beside the axis. With the latch at the ends of the row and
+# the pair in the middle, lp and ln carried 18 fF of wiring each and the
+# wiring alone cost 0.6 ns at ss_cold. Right-hand devices repeat the left
+# ones mirrored, on the partner nets (INP and INN, dp and dn), so that every
+# coupling of one input has its twin on the other. The input fingers run
+# INP INN INN INP on the left and so INN INP INP INN on the right: both
+# inputs share one centroid, and each meets the dummy at the row's end on
+# one side and the dummy beside the latch on the other. With INP outer on
+# both sides, the input couplings differed by up to 0.09 fF. The dummies
+# are one finger, gate and outer stripe on VSS, so that no input riser runs
+# next to a VSS stripe: a dummy with VSS next to a riser gave INN 0.8 fF
+# more to tail than INP, and the kickback of the tail edge through it
+# outweighed 1 mV.
 proc finger {spec} { lassign $spec w l nf; return [list [expr {$w / $nf}] $l 1] }
 proc fingers {spec} { lassign $spec w l nf; return [list [expr {$w / $nf}] $l $nf] }
-proc unit {spec} { lassign $spec w l nf; return [list [expr {$w / $nf / 2.0}] $l 2] }
-proc dummy {spec} { lassign $spec w l nf; return [list [expr {$w / $nf / 2.0}] $l 1] }
+proc single {spec} { lassign $spec w l nf; return [list [expr {$w / $nf / 2.0}] $l 1] }
 set row [list \
     n xtail1 [finger $cmp_tail]   {VSS tail}  CLK \
-    n xdum1  [dummy $cmp_pair]    {VSS tail}  VSS \
-    n xinp1  [unit $cmp_pair]     {tail dp}   INP \
-    n xinn1  [unit $cmp_pair]     {tail dn}   INN \
-    n xdum3  [dummy $cmp_pair]    {tail VSS}  VSS \
+    n xdum1  [single $cmp_pair]   {VSS tail}  VSS \
+    n xinp1  [single $cmp_pair]   {tail dp}   INP \
+    n xinn1  [single $cmp_pair]   {tail dn}   INN \
+    n xinn2  [single $cmp_pair]   {dn tail}   INN \
+    n xinp2  [single $cmp_pair]   {tail dp}   INP \
+    n xdum3  [single $cmp_pair]   {tail VSS}  VSS \
     n xlnp   [fingers $cmp_latn]  {dp lp}     ln \
     p xrdp   [fingers $cmp_reset] {VDD dp}    CLK \
     p xlpp   [fingers $cmp_latp]  {VDD lp}    ln \
@@ -371,10 +523,12 @@ set row [list \
     p xlpn   [fingers $cmp_latp]  {VDD ln}    lp \
     p xrdn   [fingers $cmp_reset] {dn VDD}    CLK \
     n xlnn   [fingers $cmp_latn]  {dn ln}     lp \
-    n xdum4  [dummy $cmp_pair]    {VSS tail}  VSS \
-    n xinn2  [unit $cmp_pair]     {tail dn}   INN \
-    n xinp2  [unit $cmp_pair]     {tail dp}   INP \
-    n xdum2  [dummy $cmp_pair]    {tail VSS}  VSS \
+    n xdum4  [single $cmp_pair]   {VSS tail}  VSS \
+    n xinn3  [single $cmp_pair]   {dn tail}   INN \
+    n xinp3  [single $cmp_pair]   {tail dp}   INP \
+    n xinp4  [single $cmp_pair]   {dp tail}   INP \
+    n xinn4  [single $cmp_pair]   {dn tail}   INN \
+    n xdum2  [single $cmp_pair]   {tail VSS}  VSS \
     n xtail2 [finger $cmp_tail]   {tail VSS}  CLK \
 ]
 
@@ -571,9 +725,31 @@ foreach pair $tracks {
     incr index
 }
 
-# ports on the tracks
+# Closed p+ guard ring round the whole comparator. It has its own return:
+# a riser on its left side joins the VSS track only at the VSS port, so
+# that substrate current collected by the ring does not flow along the
+# row's VSS wiring.
+set ring_x1 -3.5
+set ring_x2 [expr {$row_right + 3.5}]
+set ring_y1 [expr {$rail_y - 1.5}]
+set ring_y2 [expr {$nor_y + 3.78 + 1.5}]
+tap lp $ring_x1 $ring_x2 $ring_y1
+tap lp $ring_x1 $ring_x2 $ring_y2
+foreach x [list $ring_x1 $ring_x2] {
+    rect psubdiff [expr {$x - 0.25}] $ring_y1 [expr {$x + 0.25}] $ring_y2
+    rect psubdiffcont [expr {$x - 0.08}] [expr {$ring_y1 + 0.3}] [expr {$x + 0.08}] [expr {$ring_y2 - 0.3}]
+    rect metal1 [expr {$x - 0.15}] $ring_y1 [expr {$x + 0.15}] $ring_y2
+}
+set vss_y [track_y VSS 0.0]
+set vss_left [expr {$axis - [reach VSS 0] - 0.3}]
+via via1 $ring_x1 $vss_y
+rect metal2 [expr {$ring_x1 - 0.15}] [expr {$vss_y - 0.3}] [expr {$ring_x1 + 0.15}] [expr {$vss_y + 0.3}]
+via via2 $ring_x1 $vss_y
+rect metal3 [expr {$ring_x1 - 0.15}] [expr {$vss_y - 0.15}] $vss_left [expr {$vss_y + 0.15}]
+
+# ports on the tracks, VSS where the ring's return meets its track
 set index 1
-foreach net {INP INN CLK OUT VDD VSS} {
+foreach net {INP INN CLK OUT VDD} {
     set xs {}
     foreach item $stubs { if {[lindex $item 0] eq $net} { lappend xs [lindex $item 1] } }
     set x [lindex [lsort -real $xs] 0]
@@ -581,6 +757,7 @@ foreach net {INP INN CLK OUT VDD VSS} {
     port_label $net metal3 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}] $index
     incr index
 }
+port_label VSS metal3 [expr {$ring_x1 - 0.15}] [expr {$vss_y - 0.15}] [expr {$ring_x1 + 0.45}] [expr {$vss_y + 0.15}] $index
 
 finish comparator
 
