@@ -1226,20 +1226,45 @@ ss_hot and ff_cold. The table below gives the figures of those runs.
    ============= ========= ========== ========================================
    Cell          Area      Wiring C   Row on the extracted netlist
    ============= ========= ========== ========================================
-   seg_switch    604 um2   81.8 fF    BOT to VOUT, all segments on, 2.7 V,
-                                      2 mA: 14.5 to 38.5 ohm (at most 40)
+   seg_switch    604 um2   92.2 fF    BOT to VOUT, all segments on, 2.7 V,
+                                      2 mA, straps included: 15.06 ohm at
+                                      ff_cold, 23.16 at tt, 39.53 at ss_hot
+                                      (at most 40)
    gate_driver   422 um2   42.7 fF    edge into the 125 um segment: 0.25 to
                                       0.38 ns (at most 1 ns)
-   comparator    1574 um2  125.1 fF   decision for 1 mV: 0.55 ns at tt,
-                                      0.90 ns at ss_hot, 0.36 ns at ff_cold
-                                      (at most 1 ns)
+   seg_stage     2613 um2  -          switch with its three drivers, gate
+                                      edge 0.253 to 0.390 ns (at most 1 ns)
+   comparator    1992 um2  -          decision for 1 mV: 0.558 ns at tt,
+                                      0.913 ns at ss_hot, 0.370 ns at
+                                      ff_cold (at most 1 ns)
    ============= ========= ========== ========================================
 
 The switch and the driver are rows of multi-finger devices whose stripes
-are strapped on metal3, with a substrate ring or tap rails. The comparator is
-one row mirrored about its latch, with the input pair split between the two
-ends and the NOR latch above a channel of metal3 tracks. ``doc/core_layout.png`` shows the three cells
-(``layout/snapshot.py``).
+are strapped on Metal3, with a substrate ring or tap rails. Metal4 and
+Metal5 run over the switch's BOT and VOUT straps with via arrays along
+their length, and VOUT leaves through a leg as wide as its strap (1.9 um).
+The driver's supply straps are 0.6 um wide with via arrays to their rails.
+The three segment drivers stand above the switch in ``seg_stage``, segment
+5 nearest, and their gate nets are drawn on Metal4 and Metal5 (12.2, 14.5
+and 22.3 fF on GS1, GS2 and GS5, where the cell wiring and a 20 fF estimate
+gave 25.2 to 40.6 fF). The comparator is one row mirrored about its latch,
+with the NOR latch above a channel of Metal3 tracks, inside a closed p+
+guard ring that meets VSS only at the VSS port. Its input fingers run INP
+INN INN INP on the left and mirror with the partner nets on the right, so
+the inputs share one centroid and each meets both dummies; the input
+couplings now differ by at most 0.044 fF (to CLK, at the track crossover on
+the axis), where INP as the outer unit gave up to 0.086 fF.
+``doc/core_layout.png`` shows the cells (``layout/snapshot.py``).
+
+Capacitance-only extraction gives wires no resistance, so the switch's BOT
+and VOUT straps are computed from the GDS by ``layout/strap_resistance.py``.
+It solves the strap metal on a 0.05 um grid with the kit's ITF sheet and
+via resistances, the current entering in equal shares at each Via2 contact
+and leaving at a 1 um square at the port label. The merge puts the result in
+series between each port and its devices, as a resistor with the
+temperature coefficient of the kit's Rparasitic (0.00353 per K): BOT 0.338
+and VOUT 0.372 ohm at 25 C, 0.458 and 0.504 ohm at 125 C. Every bench that
+places the switch sees them.
 
 5.1 Thick-oxide marker over a lone tap
 --------------------------------------
@@ -1426,6 +1451,31 @@ right-hand latch PMOS had kept the stripe order of a one-finger device
 0.48 fF more than lp to CLK. The CLK edge then pushed the decision one way
 for both signs of 1 mV. With an even number of fingers the mirror keeps the
 stripe order, and lp and ln now differ by less than 0.01 fF to every net.
+
+5.9 Strap resistance against the switch row
+-------------------------------------------
+With Metal3 straps alone in series, switch_resistance at ss_hot rose from
+38.48 to 40.34 ohm against 40. Metal4 and Metal5 over both straps brought it
+to 39.53 ohm. They cut the strap resistance by about 40 % rather than two
+thirds, because near the Metal3 port the current drops back through Via3
+and the Via2 contacts add about 0.1 ohm a strap.
+
+5.10 Kit resistor in the merged netlist
+---------------------------------------
+signoff reads neither the kit's Rparasitic subcircuit nor an expression as
+a resistor value, so the merge writes a plain resistor with the kit's
+temperature coefficient. The kit's res_rpara factor is 1 at every corner.
+
+5.11 pSD missing two levels down
+--------------------------------
+Magic left pSD out of the rppd cells that seg_stage reaches through two
+levels of hierarchy, and LVS found no resistor. ``layout/extblock.py`` adds
+the same box that Magic draws elsewhere.
+
+5.12 Guard-ring return below the Metal2 area rule
+-------------------------------------------------
+The 0.3 by 0.3 um Metal2 pad at the comparator ring's return broke M2.d
+(0.144 um2 at least); it is 0.3 by 0.6 um.
 
 6. Crossings
 ============
