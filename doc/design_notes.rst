@@ -188,13 +188,40 @@ so far, each from a full-circuit run:
   window), vout_avg 1.192 against 1.197 V and efficiency 50.5 against
   55.0 %. It was not kept.
 
-With these three attempts the ripple row at 2 mA and 3.6 V is taken as out
-of reach for this architecture, as the plan expected: one skipped phase
-alone lets 2 mA take 25 mV from the 2 nF output, and a slot of the
-segmented switch at 3.6 V returns 15 to 25 mV, so the band between the
-lowest and highest VOUT of a few periods is near 40 mV before the
-comparator's one-slot latency. The second interleaved phase named as later
-work is the fix.
+These attempts were once taken to put the row out of reach. That claim is
+withdrawn: a review run on the extracted core with the early strobe gave
+33.7 mV at tt, 3.6 V, 2 mA with S3 small at 40 um and S4 small at 24 um,
+against 74.1 mV, so the row is not out of reach at tt, and no sizing that
+flattens the charge of one slot over the corners has run yet.
+
+The same two sizes were run again on the present circuit (late strobe,
+phase generator, drawn core before its straps), load-range bench, plain
+second-order gear, ``signoff sim`` outside CI:
+
+.. table:: Phase-2 small path matched to phase 1, 2 mA window
+
+   ================ ================= =============== ====================
+   Point            Ripple            VOUT            Before (last CI)
+   ================ ================= =============== ====================
+   tt, 3.6 V        105.0 mV          1.1951 V        58.7 mV, 1.1955 V
+   ff_cold, 3.6 V   61.0 mV           1.1937 V        81.4 mV, 1.2070 V
+   ss_hot, 2.7 V    17.6 mV           1.1269 V        15.6 mV, 1.1301 V
+   ss_cold, 2.7 V   stopped, 5.24 us                  stopped, 3.02 us
+   ================ ================= =============== ====================
+
+At tt, 3.6 V the weaker phase 2 now runs to its last slot, continuous
+conduction follows, and the large parts joined in five phases of the
+window, one slot lifting VOUT by 60.1 mV (26.5 mV before, with no large
+phase). The late strobe, which sees most of a slot's charge, had already
+taken the 33.7 mV case's benefit, and the matched path hands the surplus
+to the large parts. The change was not kept. The charge of one slot still
+spreads about four to one with VIN alone, because the drive across a
+phase-1 path (VIN - VCFLY - VOUT) is about 0.15 V at 2.7 V and 0.6 V at
+3.6 V. A segment gate clamped to a fixed swing leaves the segments in
+triode there and does not flatten that part; segment ballasts flatten the
+corner part only. At 2 mA a skipped period costs 50 mV of the 2 nF output,
+so the loop must not skip a period at 3.6 V, while one slot of the small
+path there lifts VOUT by 22 to 37 mV.
 
 1.12 Gate-oxide voltage of the 0.45 um switches
 -----------------------------------------------
@@ -1179,6 +1206,45 @@ change of the integration error, so the comparison of one trajectory over
 32 periods may not settle below a few millivolts for any setting cheaper
 than the reference; the next step is a longer comparison or one on the
 distribution of the figures rather than on one run.
+
+The stop of the regulation run at ss_hot, 3.3 V, 1 mA (3.14279 us) was
+traced on a copy of the CI deck with every node saved from 3.12 us. It lies
+inside a comparator decision: CMPCLK at 1.04 V of 1.08 V, the latch nodes
+regenerating (LN 0.67 to 0.41 V and LP 0.68 to 0.59 V over the last four
+points), CLR moving by 0.12 V in one step, and the accepted steps 50 to 70
+ps long right up to the stop. The step then falls eight-fold per failed
+attempt to 6.25e-22 s, the resolution of a double at 3.1 us, with no node
+named. No input of the controller's bridge lies near its threshold there
+(CMP and CLK at the pins both at 0 V), and no XSPICE event falls there. The
+femtofarad nodes of the latch hold less charge than the default chgtol
+(1e-14 C), so the truncation error of the decision itself barely limits the
+step. The table gives the same deck under single changes.
+
+.. table:: Stopped deck, ss_hot, 3.3 V, 1 mA, single changes
+
+   ===================================== ============ ============ =========
+   Change                                Result       VOUT, ripple CPU
+   ===================================== ============ ============ =========
+   none (plain second-order gear)        stop 3.143us -            569 s
+   bridge thresholds 0.3 and 0.7 VDD     ran through  1.1988 V,    616 s
+                                                      36.4 mV
+   gmin 1e-11                            ran through  1.1980 V,    613 s
+                                                      32.0 mV
+   reltol 3e-4                           ran through  1.2005 V,    949 s
+                                                      29.1 mV
+   chgtol 1e-15                          ran through  1.1992 V     1314 s
+   chgtol 1e-16                          ended by hand after 30 min
+   ===================================== ============ ============ =========
+
+Any change of the deck moves the stop, so the two that pass at no cost say
+nothing about the next point. The settings that integrate the latch more
+closely (reltol 3e-4, a lower chgtol) cost 1.5 to 2.1 times the CPU time.
+On the present budget, about 600 CPU-minutes for 81 minutes of CI on 8
+cores, 1.5 times the full-circuit part would take the CI to about 115
+minutes, past the point where it can't land, so plain second-order gear
+stays, and each run that still stops stands in ``signoff/pending`` with its
+time. The run of the phase-2 change of 1.11 at ss_cold, 2.7 V stopped the
+same way at 5.236 us.
 
 4.13 Run time with gear and the load-range bench
 ------------------------------------------------
