@@ -7,14 +7,22 @@ CONFIG  := signoff/hake_rail.toml
 BUILD   := build
 PYTHON  ?= python3
 
-.PHONY: all build typical test unit signoff clean
+.PHONY: all build typical test unit signoff clean python-deps
 
 # whole circuit at the typical corner
 all: typical
 
 include $(wildcard mk/*.mk)
 
-build: controller-so layout extracted
+build: python-deps controller-so layout extracted
+
+# Python packages of the post scripts, the model and the tests
+python-deps: $(BUILD)/python-deps.stamp
+
+$(BUILD)/python-deps.stamp: requirements.txt
+	@mkdir -p $(BUILD)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@touch $@
 
 # signoff sim exits non-zero when a row misses; that is reported, not a
 # build failure. The target fails only when no figure came back.
@@ -34,7 +42,7 @@ typical: build
 # CI: unit tests of the project's own measurements, then the sign-off
 test: build unit signoff
 
-unit:
+unit: python-deps
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/ (the included limits file is none), each

@@ -174,7 +174,10 @@ Two commands do all the set-up on a fresh machine:
 | `make flow-bench` | places and routes the controller from an empty folder (1.5 to 2 CPU-minutes, under 2 minutes of wall time) and prints its slack, violations, power and cell figures |
 | `make sweep` | model efficiency and ripple from 10 uA to 2 mA at 2.7, 3.3 and 3.6 V and -40, 25 and 125 C, with two full-circuit runs for comparison, into `doc/sweep.csv` and `doc/sweep.png` |
 
-`.ci/run` installs what these use and calls `make test`. The typical run
+`make` and `make test` install the Python packages of `requirements.txt`
+themselves. On a machine without make, install it first
+(`apt-get install make patch`); `.ci/run` does that and then calls `make
+test`. The typical run
 takes about 12 CPU-minutes. Some full-circuit runs at other points still
 stop with ngspice's "timestep too small" (doc/design_notes.rst 4.12).
 
