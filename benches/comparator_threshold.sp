@@ -12,7 +12,10 @@ Comparator trip point at VOUT through the divider, at one strobe rate
 * ---------------------------------------------------------------------------
 vvin   vin     0       {vin}
 vvdd   vdd     0       {vdd}
-vpd    pd      0       0
+
+* power-down released after 22 ns, so the strobe loop starts from reset
+vpd    pds     0       pwl(0 {vdd} 22n {vdd} 22.1n 0)
+rpd    pds     pd      1k
 
 * 160 MHz clock behind 50 ohm with 100 ps edges, as on the board
 vclk   clks    0       pulse(0 {vdd} 0 100p 100p 3.025n {tclk})
