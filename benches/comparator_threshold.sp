@@ -13,7 +13,8 @@ Comparator trip point at VOUT through the divider, at one strobe rate
 vvin   vin     0       {vin}
 vvdd   vdd     0       {vdd}
 
-* power-down released after 22 ns, so the strobe loop starts from reset
+* Power-down is released 22 ns in, so that the strobe loop starts from its
+* reset.
 vpd    pds     0       pwl(0 {vdd} 22n {vdd} 22.1n 0)
 rpd    pds     pd      1k
 

@@ -13,7 +13,8 @@ Strobe timing against the command path and the comparator decision
 vvin   vin     0       {vin}
 vvdd   vdd     0       {vdd}
 
-* power-down released after 22 ns, with CLK low, so the strobe loop starts from reset
+* Power-down is released 22 ns in, with CLK low, so that the strobe loop
+* starts from its reset.
 vpd    pds     0       pwl(0 {vdd} 22n {vdd} 22.1n 0)
 rpd    pds     pd      1k
 
@@ -73,8 +74,8 @@ xwfb   vfb     0       cparasitic c=10f
 * ---------------------------------------------------------------------------
 * Slots 120 and 121 come well after the strobe loop has locked and the
 * divider's kickback has settled. The gate edge of a slot is the segment
-* conducting (VOUT + 1.0 V, rising) or off (VOUT + 0.3 V,
-* falling), and the strobe delay is the shorter of the two slots'. The
+* conducting (VOUT + 1.0 V, rising) or off (VOUT + 0.3 V, falling), and the
+* strobe delay is the shorter of the two slots'. The
 * decision is taken at CMP, the latch output that the controller reads, so
 * the margin holds the latch's own delay. Each CMP edge is looked for only
 * before the next strobe, so a wrong or missing decision fails the run.
