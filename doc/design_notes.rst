@@ -697,6 +697,82 @@ which voided every figure of the run. A window of one-sided decisions now
 gives its wrong decisions and strobe count alone, and the full-load trip
 row stands at 3.6 V.
 
+3.11 Strobe timed back from the sampling edge
+---------------------------------------------
+The forward delay of 3.9 put the strobe 3.6 to 4.3 ns into the slot, latest
+at ss_hot and earliest at ff_cold, where a slot carries the most charge.
+CMPCLK now rises a controlled delay after CLKG falls, and the delay is held
+by a loop in ``spice/strobe_dll.spice`` (46 MOS), which replaces the two
+delay cells and the inverter in pd_block. A replica of the comparator at a
+sixteenth of its widths is strobed by CMPCLK itself, with about 0.9 mV
+across its inputs. Its decision, delayed by a ``sg13g2_dlygate4sd3_1`` that
+covers the output latch, switches a charge pump on a 384 fF MIM capacitor:
+up from that edge to the sampling edge, down from the falling CLKG edge to
+that edge, in strobed slots only. The up pump is about seven times the
+stronger, so the delayed decision settles about 0.37 ns ahead of the
+sampling edge at tt and ss_cold. The control voltage starves the pull-up of
+the inverter that starts the strobe. Power-down holds it at VSS, the
+earliest strobe, and the loop moves the strobe later from there.
+
+The strobe block bench releases power-down 22 ns in, runs 0.8 us, and
+measures the strobe of slots 120 to 122 and the lock time
+(``strobe_lock_us``, release to the last strobe more than 50 ps from that of
+slot 120). The table below compares the forward delay with the loop
+(``signoff sim``, block bench, outside CI) at the corner's default VIN; the
+strobe delay is the least over VIN 2.7, 3.3 and 3.6 V.
+
+.. csv-table:: Strobe timing at the corners, forward delay and loop
+   :header: "Corner", "Strobe, forward (ns)", "Strobe, loop (ns)", "Delay, forward (ns)", "Delay, loop (ns)", "Margin, forward (ns)", "Margin, loop (ns)", "Lock (us)"
+
+   "tt", "3.89", "4.83", "2.50", "3.44", "1.60", "0.65", "0.18"
+   "ss_hot", "4.34", "4.23", "2.22", "2.10", "0.64", "0.75", "0.34"
+   "ss_cold", "4.21", "4.23", "2.51", "2.52", "0.70", "0.68", "0.35"
+   "ff_cold", "3.64", "5.20", "2.67", "4.22", "2.13", "0.58", "0.07"
+
+The fast corner now strobes latest, 1.56 ns later than before, and each
+decision there comes at least 4.2 ns after the gate edge instead of 2.7 ns.
+The slow corners keep about the strobe they had. At ss_hot it is 0.11 ns
+earlier than before, because the replica decides later than the comparator
+(below), and the strobe delay there is 2.10 ns against the 2 ns row. The
+loop draws 17.7 uA at tt with a strobe in every slot, in a block bench
+taken with a 96 fF control capacitor (4.2 uA controlled delay, 5.5 uA delay
+cell, 1.0 uA pump, 0.9 uA replica bias, about 6 uA for the replica by
+difference), against 11.3 uA for the cells it replaces. The replica and its
+delay cell run only in strobed slots.
+
+The comparator and divider alone give a trip point of 1.2000 and 1.2012 V
+at one strobe a slot and one in four (1.1997 and 1.2011 V with the forward
+delay), with no wrong decision in 142 and 36 strobes, and the reference's
+lift at the strobe fell from 22.7 and 5.5 mV to 14.4 and 4.2 mV.
+
+Problems met on the way:
+
+- A first loop pumped down only while CMPCLK was high and the replica had
+  not decided. A control voltage at the late end gives no strobe and so no
+  pump, and the loop stalled there. The down pump now runs from the falling
+  CLKG edge in every strobed slot, so a strobe that never comes pumps down
+  through the whole low half.
+- The first loop drew 30 uA at tt: a replica at one eighth strobed in every
+  slot and a 16 um long pump device switched by the clock, whose gate alone
+  cost about 4 uA. The replica is now at a sixteenth and strobed by CMPCLK,
+  and the long device's gate stays at VDD behind a short switch.
+- With the up pump through a 1 um PMOS the delayed decision settled 0.57 ns
+  ahead of the edge at tt and 0.80 ns at ff_cold, because the pump ratio
+  follows the control voltage. A 0.13 um up device and a 20 um down device
+  give 0.36 to 0.38 ns.
+- At ff_cold the strobe locks about 2.1 ns into the low half, where the
+  starved PMOS is below threshold. With 96 fF on the control node the loop
+  jumped between 4.9 and 5.8 ns from slot to slot and missed strobes; 384 fF
+  gives a smooth lock in 0.07 us there and 0.18 to 0.35 us elsewhere.
+- The replica's input common mode is 0.58 V at tt and 0.61 V at ss_cold,
+  not 0.9 V, so it decides 0.16 to 0.24 ns later than the comparator's
+  slower direction. That moves the strobe earlier, the safe way, and is not
+  corrected.
+- The earliest strobe the loop can give is 4.14 ns into the slot at ss_hot
+  and 4.05 ns at ss_cold, and it locks at 4.23 ns at both, so little range
+  is left at the early end; a loop pinned there still leaves about 0.65 ns
+  of margin.
+
 4. Simulation time
 ==================
 
