@@ -485,5 +485,9 @@ that covers it.
    * - W5
      - A strobe timed from the command path is earliest at the fast
        corner.
-     - Open: the strobe is timed forward from the clock edge.
-     - ``strobe_delay`` at every corner.
+     - A loop with a sixteenth-size replica of the comparator times the
+       strobe back from the sampling edge; ff_cold now strobes latest
+       (5.20 ns into the slot against 4.23 ns at ss_hot and ss_cold,
+       design notes 3.11).
+     - ``strobe_delay``, ``strobe_margin`` and ``strobe_lock`` at every
+       corner.
