@@ -223,6 +223,45 @@ corner part only. At 2 mA a skipped period costs 50 mV of the 2 nF output,
 so the loop must not skip a period at 3.6 V, while one slot of the small
 path there lifts VOUT by 22 to 37 mV.
 
+A second attempt flattened the corner part of the spread as well: the
+matched phase-2 small path, and every segment ballasted in proportion and
+widened twice over so that the three together keep their resistance at
+ss_hot, 2.7 V (segment 1 50 um behind its 150 ohm, segment 2 100 um behind
+75 ohm, segment 5 250 um behind 30 ohm; schematic switch in place of the
+drawn one). It ran at every corner and both supplies (load-range bench,
+plain gear, ``signoff sim`` outside CI, 19.4 to 25.7 CPU-minutes a run):
+
+.. table:: Matched phase-2 path and segments ballasted in proportion, 2 mA
+
+   ========= ============================ ============================
+   Corner    2.7 V: ripple, VOUT          3.6 V: ripple, VOUT
+   ========= ============================ ============================
+   tt        14.1 mV, 1.1776 V            112.4 mV, 1.2001 V
+   ss_hot    16.8 mV, 1.1303 V            93.7 mV, 1.1968 V
+   ss_cold   13.8 mV, 1.1766 V            95.8 mV, 1.1939 V
+   ff_cold   77.6 mV, 1.1808 V            53.6 mV, 1.1961 V
+   ========= ============================ ============================
+
+The fast corner at 3.6 V fell from 81.4 to 53.6 mV, where no large part
+joined and the largest lift in one slot was 16.0 mV. Everywhere else at
+3.6 V the large parts joined (two to four phases of each kind in the
+window) and lifted VOUT by 51.5 to 73.6 mV in one slot, and the in-rush at
+ss_hot, 3.6 V reached 25.3 mA. The change was not kept.
+
+Both runs point at the same two causes. A strong phase-2 path equalises
+CFLY with VOUT within one slot, so a slot of the large parts lifts VOUT by
+about (VCFLY - VOUT) Cfly / (Cfly + Cout), 0.13 of a difference of about
+0.5 V at 3.6 V and 0.1 V at 2.7 V; no fixed resistance both holds that
+below 20 mV at 3.6 V and keeps the output resistance that ss_hot, 2.7 V
+needs. Without the large parts, the slot-by-slot trace of the fast corner
+at 3.6 V shows each phase running to its last slot with one slot of
+latency, VOUT 18 mV above the trip at the end of it, and then four to five
+idle slots falling by 7 mV each: lifts of 10 to 16 mV a slot against the
+6.25 mV a slot that 2 mA takes from 2 nF. The row needs lifts near 8 mV a
+slot at 3.6 V without losing the 2.7 V end, so the phase charge must follow
+VIN: a gate swing held near 2.7 V for every switch (which also holds the
+oxide rows), or large parts kept out at high VIN.
+
 1.12 Gate-oxide voltage of the 0.45 um switches
 -----------------------------------------------
 The segments and S3 use L 0.45 um on the expectation that their oxide sees
