@@ -21,34 +21,56 @@ xdut   vin_p vdd_p 0 vout clk_p pd_p vref_p hake_rail
 .control
 set num_threads=1
 save v(vout) v(vin_p) i(vmin) i(vmdd) v(xdut.gs1) v(xdut.g4s)
-tran 1n 24u
 
-* Conducting phases: segment 1 on in phase 1, the small S4 part in phase 2
-let gate_half = mean(v(vin_p)) / 2
-let conducting = ((v(xdut.gs1) gt gate_half) + (v(xdut.g4s) gt gate_half)) gt 0
-let last = length(conducting) - 1
-let phases = floor(mean(conducting[1,last] gt conducting[0,last-1]) * last + 0.5)
+* The run pauses every 2 us from 10 us on and ends once four refresh starts
+* lie behind it, at the latest at 24 us, because the refreshes come 1.2 to
+* 10 us apart and each microsecond of the full circuit costs 4 to 5
+* CPU-minutes.
+let t_end = 24e-6
+let t_check = 10e-6
+let found = 0
+stop when time > $&t_check
+tran 1n $&t_end
 
-* A refresh starts with a conducting phase after at least 1 us (20 periods)
-* with none. Counting begins after the 40-period wake-up window.
+* A refresh starts with a conducting phase (segment 1 or the small S4 part)
+* after at least 1 us (20 periods) with none. Counting begins after the
+* 40-period wake-up window.
 let t_count = 2.1e-6
 let quiet = 1e-6
 let starts = vector(4) * 0
-let found = 0
-let t_fall = -1
-let k = 1
-while k le phases
-  meas tran t_rise when conducting=0.5 rise=$&k
-  if t_rise gt t_count
-    if t_fall lt 0 | t_rise - t_fall ge quiet
-      if found lt 4
-        let starts[found] = t_rise
-        let found = found + 1
+let searching = 1
+while searching gt 0
+  let gate_half = mean(v(vin_p)) / 2
+  let conducting = ((v(xdut.gs1) gt gate_half) + (v(xdut.g4s) gt gate_half)) gt 0
+  let last = length(conducting) - 1
+  let phases = floor(mean(conducting[1,last] gt conducting[0,last-1]) * last + 0.5)
+  let found = 0
+  let t_fall = -1
+  let k = 1
+  while k le phases
+    meas tran t_rise when conducting=0.5 rise=$&k
+    if t_rise gt t_count
+      if t_fall lt 0 | t_rise - t_fall ge quiet
+        if found lt 4
+          let starts[found] = t_rise
+          let found = found + 1
+        end
       end
     end
+    meas tran t_fall when conducting=0.5 fall=$&k
+    let k = k + 1
   end
-  meas tran t_fall when conducting=0.5 fall=$&k
-  let k = k + 1
+  let t_reached = time[length(time) - 1]
+  let searching = 0
+  if found lt 4
+    if t_reached lt t_end - 1e-9
+      let searching = 1
+      let t_check = t_check + 2e-6
+      delete all
+      stop when time > $&t_check
+      resume
+    end
+  end
 end
 print found
 

@@ -1186,6 +1186,19 @@ the refreshes lift VOUT by different amounts, so the intervals ran from 1.2
 to 9.8 us and three whole cycles did not fit in 18 us. The bench keeps its
 24 us and its start from 1.19 V.
 
+With the phase generator, the late strobe and second-order gear, the full
+circuit costs about 4.2 CPU-minutes per simulated microsecond at tt, idle
+or not, so the 24 us run alone would take about 100 CPU-minutes, and under
+CI's three runs a core it would still be running well past the 120
+minutes a CI run may take. The bench now pauses the transient (``stop
+when``) at 10 us and every 2 us after that, counts the refresh starts in
+what it has, and resumes only while fewer than four lie behind it, up to
+24 us. The average is the same, over the same three cycles, and a run with
+short cycles ends early. signoff reads the paused run like any other (a
+0.6 us trial with pauses every 0.1 us, ``signoff sim`` outside CI), and the
+known-answer case, whose fourth start comes at 8.2 us, ends at the first
+pause.
+
 4.10 Phase windows and release synchroniser in the controller
 -------------------------------------------------------------
 The phase generator (a four-flop Johnson counter of ``sg13g2_dfrbp_1`` and

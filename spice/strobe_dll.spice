@@ -105,4 +105,8 @@ xi1n   xb     x      VSS    VSS  sg13_lv_nmos  w=0.15u  l=0.5u
 xi1p   xb     x      VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.5u
 xi2    CLKDN  xb            VDD  VSS    sg13g2_inv_1
 
+* estimated wire loads
+xwx    x      VSS         cparasitic    c=2f
+xwxb   xb     VSS         cparasitic    c=5f
+
 .ends strobe_dll
