@@ -784,6 +784,16 @@ at one strobe a slot and one in four (1.1997 and 1.2011 V with the forward
 delay), with no wrong decision in 142 and 36 strobes, and the reference's
 lift at the strobe fell from 22.7 and 5.5 mV to 14.4 and 4.2 mV.
 
+Estimated wire loads of 2 and 5 fF were then added on the controlled
+delay's internal nodes, after a full-circuit load-range run at ff_cold,
+3.6 V stopped at 0.443 us with the inverter after the slow ramp switching
+within one 0.25 ns step. The block bench then gave a margin of 0.632 ns at
+tt, 0.445 ns at ss_hot, 0.490 ns at ss_cold and 0.562 ns at ff_cold, a
+strobe delay of at least 3.46, 2.40, 2.71 and 4.23 ns, and lock within
+0.20 us. At ss_hot the loop sits at its earliest strobe (lock 3 ns), so the
+slow corners are now timed by the fixed part of the delay, with 0.045 ns
+above the 0.4 ns row.
+
 Problems met on the way:
 
 - A first loop pumped down only while CMPCLK was high and the replica had
