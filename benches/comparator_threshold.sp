@@ -12,11 +12,7 @@ Comparator trip point at VOUT through the divider, at one strobe rate
 * ---------------------------------------------------------------------------
 vvin   vin     0       {vin}
 vvdd   vdd     0       {vdd}
-
-* Power-down is released 22 ns in, so that the strobe loop starts from its
-* reset.
-vpd    pds     0       pwl(0 {vdd} 22n {vdd} 22.1n 0)
-rpd    pds     pd      1k
+vpd    pd      0       0
 
 * 160 MHz clock behind 50 ohm with 100 ps edges, as on the board
 vclk   clks    0       pulse(0 {vdd} 0 100p 100p 3.025n {tclk})

@@ -12,11 +12,7 @@ Strobe timing against the command path and the comparator decision
 * ---------------------------------------------------------------------------
 vvin   vin     0       {vin}
 vvdd   vdd     0       {vdd}
-
-* Power-down is released 22 ns in, with CLK low, so that the strobe loop
-* starts from its reset.
-vpd    pds     0       pwl(0 {vdd} 22n {vdd} 22.1n 0)
-rpd    pds     pd      1k
+vpd    pd      0       0
 
 * 160 MHz clock behind 50 ohm with 100 ps edges, as on the board
 vclk   clks    0       pulse(0 {vdd} 0 100p 100p 3.025n {tclk})
@@ -72,28 +68,28 @@ xwfb   vfb     0       cparasitic c=10f
 * ---------------------------------------------------------------------------
 * Measurement
 * ---------------------------------------------------------------------------
-* Slots 120 and 121 come well after the strobe loop has locked and the
-* divider's kickback has settled. The gate edge of a slot is the segment
-* conducting (VOUT + 1.0 V, rising) or off (VOUT + 0.3 V, falling), and the
-* strobe delay is the shorter of the two slots'. The
+* Slots 66 and 67 come three time constants of the divider after the start,
+* when the kickback on its nodes has settled. The gate edge of a slot is
+* the segment conducting (VOUT + 1.0 V, rising) or off (VOUT + 0.3 V,
+* falling), and the strobe delay is the shorter of the two slots'. The
 * decision is taken at CMP, the latch output that the controller reads, so
 * the margin holds the latch's own delay. Each CMP edge is looked for only
 * before the next strobe, so a wrong or missing decision fails the run.
 
 .control
 set num_threads=1
-save v(clkg) v(cmpclk) v(cmp) v(gs1) v(vout) v(vdd) v(pd)
+save v(clkg) v(cmpclk) v(cmp) v(gs1) v(vout) v(vdd)
 
 * 20 ps step limit, as in the comparator speed bench
-tran 20p 795n 0 20p
+tran 20p 440n 0 20p
 
 let half = mean(v(vdd)) / 2
 let gate_on = mean(v(vout)) + 1.0
 let gate_off = mean(v(vout)) + 0.3
 set vhalf = "$&half"
-meas tran slot_a when v(clkg)=$vhalf rise=120
-meas tran slot_b when v(clkg)=$vhalf rise=121
-meas tran slot_c when v(clkg)=$vhalf rise=122
+meas tran slot_a when v(clkg)=$vhalf rise=66
+meas tran slot_b when v(clkg)=$vhalf rise=67
+meas tran slot_c when v(clkg)=$vhalf rise=68
 
 * gate edges and the strobe after each
 meas tran gate_up   when v(gs1)=$&gate_on  rise=1 from=$&slot_a to=$&slot_c
@@ -125,33 +121,6 @@ let t_decide_a_ns = 1e9 * (decide_a - strobe_a)
 let t_decide_b_ns = 1e9 * (decide_b - strobe_b)
 print delay_up_ns delay_down_ns t_strobe_ns t_decide_a_ns t_decide_b_ns
 print strobe_delay_ns strobe_margin_ns
-
-* Lock: the strobe of every slot from release on, against that of slot
-* 120. The loop has locked at the first slot after which no strobe is off
-* by more than 50 ps.
-meas tran release when v(pd)=$vhalf fall=1
-let slots = 120
-let t_slot = vector(slots)
-let k = 1
-while k <= slots
-  meas tran tc when v(clkg)=$vhalf rise=$&k
-  meas tran ts when v(cmpclk)=$vhalf rise=1 from=$&tc
-  let t_slot[k - 1] = ts - tc
-  let k = k + 1
-end
-let locked = 1
-let k = 0
-while k < slots
-  if abs(t_slot[k] - t_slot[slots - 1]) > 50p
-    let locked = k + 2
-  end
-  let k = k + 1
-end
-meas tran t_locked when v(clkg)=$vhalf rise=$&locked
-let strobe_lock_us = 1e6 * (t_locked - release)
-let t_first_ns = 1e9 * t_slot[0]
-let t_locked_ns = 1e9 * t_slot[slots - 1]
-print t_first_ns t_locked_ns strobe_lock_us
 .endc
 
 .end

@@ -55,9 +55,7 @@ from the first and last flop of a four-stage Johnson counter, which never
 change on the same edge, so neither window can glitch. S3 closes one delay
 cell (about 0.5 ns at tt) after S4, so that S4 holds BOT at VSS first.
 
-The comparator strobes late in the slot, at a time that a loop around a
-replica of the comparator sets so that the slowest decision still reaches
-the controller before the next clock edge. A phase whose
+The comparator strobes mid-slot on the falling clock edge. A phase whose
 non-overlap slot finds VOUT above the threshold is skipped. A conducting
 phase stops at the first slot edge after VOUT has crossed the threshold
 (hold-off). In phase 1 the segments join one per slot: segment 1 in slot 1,

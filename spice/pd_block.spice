@@ -16,17 +16,19 @@ xcs   clks   PD     CLK    VDD VSS sg13g2_nor2b_1
 xcb   CLKG   clks          VDD VSS sg13g2_buf_2
 
 * Comparator strobe in the slots that the controller enables, late in the
-* slot: CMPCLK rises when clkdn rises, a controlled delay after CLKG falls,
-* and ends on the rising CLKG edge where the controller samples. The delay
-* is locked to a replica of the comparator strobed by CMPCLK, so that its
-* decision and one delay cell end about 0.4 ns before the sampling edge and
-* the strobe moves later at the fast corners (benches/strobe_timing.sp).
-* STROBE_EN changes and clkdn falls only while CLKG is high, so the NOR
-* with CLKG applies them without a glitch. Gating through an AND or the
-* kit's latch-based sg13g2_lgcp_1 had put the strobe edge onto the
-* controller's output events 0.3 ns after CLKG, and the full-circuit runs
-* stopped there with "timestep too small".
-xdll  CLKG   CMPCLK STROBE_EN PD clkdn VDD VSS strobe_dll
+* slot: CMPCLK rises when a delayed copy of CLKG falls and ends on the
+* rising CLKG edge where the controller samples. The two delay cells set
+* the strobe 3.9 ns into the slot at tt and keep it 0.6 ns clear of that
+* edge, after the slowest decision through the latch, at ss_hot
+* (benches/strobe_timing.sp). STROBE_EN changes and the delayed clock rises
+* only while CLKG is high, so the NOR with CLKG applies them without a
+* glitch, and both strobe edges stay away from the controller's output
+* events 0.3 ns after CLKG. Gating through an AND or the kit's latch-based
+* sg13g2_lgcp_1 had put the strobe edge onto those events, and the
+* full-circuit runs stopped there with "timestep too small".
+xcd1  clkd1  CLKG          VDD VSS sg13g2_dlygate4sd3_1
+xcd2  clkd   clkd1         VDD VSS sg13g2_dlygate4sd2_1
+xci   clkdn  clkd          VDD VSS sg13g2_inv_1
 xcc   strobe_n STROBE_EN clkdn VDD VSS sg13g2_nand2_1
 xcg   CMPCLK CLKG  strobe_n VDD VSS sg13g2_nor2_2
 

@@ -435,21 +435,3 @@ def test_strobe_timing_late_decision_is_negative(tmp_path):
 def test_strobe_timing_stuck_output_fails(tmp_path):
     values, log = run("strobe_timing", "strobe_timing_stuck.cir", tmp_path)
     assert "strobe_margin_ns" not in values, log
-
-
-@pytest.mark.parametrize("case, lock, first", [
-    ("strobe_timing_known.cir", 0.003075, 3.9),
-    ("strobe_timing_locking.cir", 0.253075, 3.4),
-    ("strobe_timing_dropped.cir", 0.378075, 3.4),
-    ("strobe_timing_settling.cir", 0.378075, 3.9),
-])
-def test_strobe_timing_lock(case, lock, first, tmp_path):
-    values, log = run("strobe_timing", case, tmp_path)
-    assert values["strobe_lock_us"] == pytest.approx(lock, abs=2e-5), log
-    assert values["t_first_ns"] == pytest.approx(first, abs=0.005), log
-    assert values["t_locked_ns"] == pytest.approx(3.9, abs=0.005), log
-
-
-def test_strobe_timing_no_release_fails(tmp_path):
-    values, log = run("strobe_timing", "strobe_timing_no_release.cir", tmp_path)
-    assert "strobe_lock_us" not in values, log

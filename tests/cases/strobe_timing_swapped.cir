@@ -6,8 +6,7 @@ vvdd   vdd    0      1.2
 rvdd   vdd    0      10k
 vvout  vout   0      1.2
 rvout  vout   0      10k
-vpd    pd     0      pwl(0 1.2 22n 1.2 22.1n 0)
-vclkg  clkg   0      pulse(0 1.2 25.1n 50p 50p 3.075n 6.25n)
-vgate  gs1    0      pulse(0 3.3 26.8n 100p 100p 5.65n 12.5n)
-vstrb  cmpclk 0      pulse(0 1.2 29n 50p 50p 2.2n 6.25n)
-vcmp   cmp    0      pulse(0 1.2 30.1n 50p 50p 5.7n 12.5n)
+vclkg  clkg   0      pulse(0 1.2 0.1n 50p 50p 3.075n 6.25n)
+vgate  gs1    0      pulse(0 3.3 1.8n 100p 100p 5.65n 12.5n)
+vstrb  cmpclk 0      pulse(0 1.2 4.0n 50p 50p 2.2n 6.25n)
+vcmp   cmp    0      pulse(0 1.2 5.1n 50p 50p 5.7n 12.5n)

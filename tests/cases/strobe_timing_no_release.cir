@@ -1,10 +1,0 @@
-* strobe timing measurement, no power-down input: the release is not found
-* and the lock time must not be printed.
-vvdd   vdd    0      1.2
-rvdd   vdd    0      10k
-vvout  vout   0      1.2
-rvout  vout   0      10k
-vclkg  clkg   0      pulse(0 1.2 25.1n 50p 50p 3.075n 6.25n)
-vgate  gs1    0      pulse(0 3.3 26.3n 100p 100p 6.65n 12.5n)
-vstrb  cmpclk 0      pulse(0 1.2 29n 50p 50p 2.2n 6.25n)
-vcmp   cmp    0      pulse(0 1.2 29.6n 50p 50p 6.7n 12.5n)

@@ -35,11 +35,9 @@ small parts of S3 and S4. The large parts of S1, S3 and S4 join only in
 continuous conduction, when the two phases before both ran to their last
 slot, and never before VOUT has crossed the threshold once after release or
 the small parts have run 16 full phases after the 40-period wake-up window.
-The comparator strobes late in the slot, timed back from the sampling edge
-through a replica of its own decision (4.8 ns after the clock edge at tt,
-4.2 ns at the slow corners and 5.2 ns at ff_cold), only in the non-overlap
-slots and in the slots of a conducting phase whose decision the controller
-uses.
+The comparator strobes late in the slot, about 3.9 ns after the clock edge
+at tt, only in the non-overlap slots and in the slots of a conducting phase
+whose decision the controller uses.
 
 ## 2 Results
 
