@@ -736,31 +736,26 @@ which voided every figure of the run. A window of one-sided decisions now
 gives its wrong decisions and strobe count alone, and the full-load trip
 row stands at 3.6 V.
 
-3.11 Strobe timed back from the sampling edge
----------------------------------------------
-The forward delay of 3.9 put the strobe 3.6 to 4.3 ns into the slot, latest
-at ss_hot and earliest at ff_cold, where a slot carries the most charge.
-CMPCLK now rises a controlled delay after CLKG falls, and the delay is held
-by a loop in ``spice/strobe_dll.spice`` (46 MOS), which replaces the two
-delay cells and the inverter in pd_block. A replica of the comparator at a
-sixteenth of its widths is strobed by CMPCLK itself, with about 0.9 mV
-across its inputs. Its decision, delayed by a ``sg13g2_dlygate4sd3_1`` that
-covers the output latch, switches a charge pump on a 384 fF MIM capacitor:
-up from that edge to the sampling edge, down from the falling CLKG edge to
-that edge, in strobed slots only. The up pump is about seven times the
-stronger, so the delayed decision settles about 0.37 ns ahead of the
-sampling edge at tt and ss_cold. The control voltage starves the pull-up of
-the inverter that starts the strobe. Power-down holds it at VSS, the
-earliest strobe, and the loop moves the strobe later from there.
+3.11 Strobe timed back from the sampling edge, not kept
+-------------------------------------------------------
+A loop that times the strobe back from the sampling edge was built and run
+at block level, and left out of the macro because the full circuit stopped
+with it. CMPCLK rose a controlled delay after CLKG fell, and a loop of 46
+MOS, in place of the two delay cells and the inverter of pd_block, held the
+delay. A replica of the comparator at a sixteenth of its widths, strobed by
+CMPCLK itself with about 0.9 mV across its inputs, decided; its decision,
+delayed by a ``sg13g2_dlygate4sd3_1`` standing for the output latch,
+switched a charge pump on a 384 fF MIM capacitor, up from that edge to the
+sampling edge and down from the falling CLKG edge to that edge, in strobed
+slots only, with the up pump about seven times the stronger. The control
+voltage starved the pull-up of the inverter that started the strobe, and
+power-down held it at the earliest strobe.
 
-The strobe block bench releases power-down 22 ns in, runs 0.8 us, and
-measures the strobe of slots 120 to 122 and the lock time
-(``strobe_lock_us``, release to the last strobe more than 50 ps from that of
-slot 120). The table below compares the forward delay with the loop
-(``signoff sim``, block bench, outside CI) at the corner's default VIN; the
-strobe delay is the least over VIN 2.7, 3.3 and 3.6 V.
+The strobe block bench (``signoff sim``, outside CI, PD released 22 ns in,
+0.8 us, slots 120 to 122) gave the figures below against the forward delay,
+at the corner's default VIN; the delay is the least over 2.7, 3.3 and 3.6 V.
 
-.. csv-table:: Strobe timing at the corners, forward delay and loop
+.. csv-table:: Strobe timing, forward delay and the replica loop, block bench
    :header: "Corner", "Strobe, forward (ns)", "Strobe, loop (ns)", "Delay, forward (ns)", "Delay, loop (ns)", "Margin, forward (ns)", "Margin, loop (ns)", "Lock (us)"
 
    "tt", "3.89", "4.83", "2.50", "3.44", "1.60", "0.65", "0.18"
@@ -768,59 +763,37 @@ strobe delay is the least over VIN 2.7, 3.3 and 3.6 V.
    "ss_cold", "4.21", "4.23", "2.51", "2.52", "0.70", "0.68", "0.35"
    "ff_cold", "3.64", "5.20", "2.67", "4.22", "2.13", "0.58", "0.07"
 
-The fast corner now strobes latest, 1.56 ns later than before, and each
-decision there comes at least 4.2 ns after the gate edge instead of 2.7 ns.
-The slow corners keep about the strobe they had. At ss_hot it is 0.11 ns
-earlier than before, because the replica decides later than the comparator
-(below), and the strobe delay there is 2.10 ns against the 2 ns row. The
-loop draws 17.7 uA at tt with a strobe in every slot, in a block bench
-taken with a 96 fF control capacitor (4.2 uA controlled delay, 5.5 uA delay
-cell, 1.0 uA pump, 0.9 uA replica bias, about 6 uA for the replica by
-difference), against 11.3 uA for the cells it replaces. The replica and its
-delay cell run only in strobed slots.
+The fast corner strobed latest, as intended, and the trip point of the
+comparator and divider alone stayed at 1.2000 and 1.2012 V at the two
+strobe rates with no wrong decision. The loop drew 17.7 uA at tt with a
+strobe in every slot, against 11.3 uA for the cells it replaced. The
+regulation run at tt, 3.3 V, 1 mA ran through (1.2021 V, 55.9 %, 771
+CPU-seconds), but the load-range runs at ff_cold stopped with "timestep too
+small": at 3.6 V at 0.443 us, and, with estimated wire loads of 2 and 5 fF
+added on the delay's internal nodes, at 0.674 us at 3.6 V and 1.068 us at
+2.7 V. The traced stop lies in the controlled delay: at ff_cold the loop
+locks about 2.1 ns into the low half, where the starved PMOS is below
+threshold, so its node ramps by about 80 mV a step and the inverter after
+it switches within one 0.25 ns step. The delay stage needs a control range
+that keeps the starved device above threshold, or a starved stage that does
+not feed a fast inverter from a slow ramp, before the loop can go back in.
 
-The comparator and divider alone give a trip point of 1.2000 and 1.2012 V
-at one strobe a slot and one in four (1.1997 and 1.2011 V with the forward
-delay), with no wrong decision in 142 and 36 strobes, and the reference's
-lift at the strobe fell from 22.7 and 5.5 mV to 14.4 and 4.2 mV.
-
-Estimated wire loads of 2 and 5 fF were then added on the controlled
-delay's internal nodes, after a full-circuit load-range run at ff_cold,
-3.6 V stopped at 0.443 us with the inverter after the slow ramp switching
-within one 0.25 ns step. The block bench then gave a margin of 0.632 ns at
-tt, 0.445 ns at ss_hot, 0.490 ns at ss_cold and 0.562 ns at ff_cold, a
-strobe delay of at least 3.46, 2.40, 2.71 and 4.23 ns, and lock within
-0.20 us. At ss_hot the loop sits at its earliest strobe (lock 3 ns), so the
-slow corners are now timed by the fixed part of the delay, with 0.045 ns
-above the 0.4 ns row.
-
-Problems met on the way:
+Problems met in the block design:
 
 - A first loop pumped down only while CMPCLK was high and the replica had
-  not decided. A control voltage at the late end gives no strobe and so no
-  pump, and the loop stalled there. The down pump now runs from the falling
-  CLKG edge in every strobed slot, so a strobe that never comes pumps down
-  through the whole low half.
+  not decided, so a control voltage at the late end gave no strobe and no
+  pump, and the loop stalled there. The down pump ran from the falling CLKG
+  edge in every strobed slot instead.
 - The first loop drew 30 uA at tt: a replica at one eighth strobed in every
-  slot and a 16 um long pump device switched by the clock, whose gate alone
-  cost about 4 uA. The replica is now at a sixteenth and strobed by CMPCLK,
-  and the long device's gate stays at VDD behind a short switch.
-- With the up pump through a 1 um PMOS the delayed decision settled 0.57 ns
-  ahead of the edge at tt and 0.80 ns at ff_cold, because the pump ratio
-  follows the control voltage. A 0.13 um up device and a 20 um down device
-  give 0.36 to 0.38 ns.
-- At ff_cold the strobe locks about 2.1 ns into the low half, where the
-  starved PMOS is below threshold. With 96 fF on the control node the loop
-  jumped between 4.9 and 5.8 ns from slot to slot and missed strobes; 384 fF
-  gives a smooth lock in 0.07 us there and 0.18 to 0.35 us elsewhere.
-- The replica's input common mode is 0.58 V at tt and 0.61 V at ss_cold,
-  not 0.9 V, so it decides 0.16 to 0.24 ns later than the comparator's
-  slower direction. That moves the strobe earlier, the safe way, and is not
-  corrected.
-- The earliest strobe the loop can give is 4.14 ns into the slot at ss_hot
-  and 4.05 ns at ss_cold, and it locks at 4.23 ns at both, so little range
-  is left at the early end; a loop pinned there still leaves about 0.65 ns
-  of margin.
+  slot and a 16 um long pump device switched by the clock. A sixteenth-size
+  replica strobed by CMPCLK and the long device's gate held at VDD behind a
+  short switch brought it down.
+- With 96 fF on the control node the loop jumped between 4.9 and 5.8 ns
+  from slot to slot at ff_cold and missed strobes; 384 fF locked smoothly.
+- The replica's input common mode was 0.58 to 0.61 V rather than 0.9 V, so
+  it decided 0.16 to 0.24 ns after the comparator, the safe direction.
+- With the wire loads added, the loop sat at its earliest strobe at ss_hot,
+  with a margin of 0.445 ns against the 0.4 ns row.
 
 4. Simulation time
 ==================

@@ -485,9 +485,9 @@ that covers it.
    * - W5
      - A strobe timed from the command path is earliest at the fast
        corner.
-     - A loop with a sixteenth-size replica of the comparator times the
-       strobe back from the sampling edge; ff_cold now strobes latest
-       (5.20 ns into the slot against 4.23 ns at ss_hot and ss_cold,
-       design notes 3.11).
-     - ``strobe_delay``, ``strobe_margin`` and ``strobe_lock`` at every
-       corner.
+     - Open. A replica loop was built and met the strobe rows at block
+       level, with ff_cold strobing latest, but every full-circuit load-range
+       run at ff_cold stopped within 1.1 us in its controlled delay, so the
+       strobe stays on the forward delay (design notes 3.11).
+     - ``strobe_delay`` at every corner; ``strobe_replica`` in
+       ``signoff/pending``.
