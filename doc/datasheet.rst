@@ -325,7 +325,7 @@ twelve measured periods (``doc/design_notes.rst`` 1.10).
 PD is taken into the VDD domain without a synchroniser. Its rising edge
 stops the clock at the pin through one static gate, clears the controller
 and its two-flop release synchroniser at once, and through the
-synchroniser's output the phase generator, and turns on the VOUT discharge (a 40 um hv NMOS with a 300 ohm rppd). Every
+synchroniser's output the phase generator, and turns on the VOUT discharge (an 80 um hv NMOS with a 300 ohm rppd). Every
 enable is gated by PH1 or PH2, so a switch that conducts when PD rises
 opens within one gate delay of the reset.
 
@@ -464,53 +464,60 @@ the model with the transistors.
 8. Layout of the drawn core
 ===========================
 
-Three cells are drawn by ``layout/hake_core.tcl`` in Magic with its own
+Four cells are drawn by ``layout/hake_core.tcl`` in Magic with its own
 SG13G2 device generators and the kit's ``sg13g2_nor2_1``, placed and wired
 in Tcl. ``make layout`` writes ``build/layout/CELL.gds``, and
-``layout/extblock.py`` adds the EXTBlock layer over each rppd. The
-switches and the driver are rows of multi-finger devices with their stripes
-strapped on Metal3. The comparator is one row mirrored about its latch,
-with the input pair split between the two ends and the NOR latch above a
-channel of Metal3 tracks. The power stage, the divider, the phase
-generator, the power-down block, the level shifters and the controller are
-not drawn yet.
+``layout/extblock.py`` adds the EXTBlock and pSD layers that Magic leaves
+out over rppd. The switches and the driver are rows of multi-finger devices
+with their stripes strapped on Metal3. Metal4 and Metal5 run over the
+segmented switch's BOT and VOUT straps, VOUT leaves through a leg as wide as
+its strap, and the driver's supplies come in on 0.6 um straps with via
+arrays. ``seg_stage`` holds the segmented switch with its three gate-driver
+units beside it and the gate nets drawn. The comparator is one row mirrored
+about its latch, with the NOR latch above a channel of Metal3 tracks,
+inside a closed p+ guard ring with its own return to VSS, and its input
+fingers run INP INN INN INP on one side and mirrored on the other. The
+power stage, the divider, the phase generator, the power-down block, the
+level shifters and the controller are not drawn yet.
 
 Each drawn cell has its own analog configuration
-(``signoff/seg_switch_layout.toml``, ``signoff/gate_driver_layout.toml``
-and ``signoff/comparator_layout.toml``), which runs DRC in the kit's KLayout
-deck, LVS, capacitance-only extraction and one row on the extracted netlist
-at tt, ss_hot and ff_cold. All three ended SIGNOFF PASS in the CI run. The
-table below gives their figures from the extracted layouts (run LY).
+(``signoff/CELL_layout.toml``), which runs DRC in the kit's KLayout deck,
+LVS, capacitance-only extraction and one row on the extracted netlist at
+tt, ss_hot and ff_cold. The table below gives their figures from the
+extracted layouts (run LY).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 14 58
+   :widths: 16 12 72
 
    * - Cell
      - Area
-     - Wiring C
      - Row on the extracted netlist
    * - seg_switch
      - 604 um2
-     - 81.8 fF
-     - BOT to VOUT, all segments on, 2.7 V, 2 mA: 14.5 to 38.5 ohm
-       (at most 40 ohm)
+     - BOT to VOUT, all segments on, 2.7 V, 2 mA, straps included: 15.06
+       ohm at ff_cold, 23.16 ohm at tt, 39.53 ohm at ss_hot (at most 40 ohm)
    * - gate_driver
      - 422 um2
-     - 42.7 fF
      - edge into the 125 um segment: 0.25 to 0.38 ns (at most 1 ns)
+   * - seg_stage
+     - 2613 um2
+     - gate edge of the three segments: 0.253 to 0.390 ns (at most 1 ns)
    * - comparator
-     - 1574 um2
-     - 125.1 fF
-     - decision for 1 mV: 0.55 ns at tt, 0.90 ns at ss_hot, 0.36 ns at
+     - 1992 um2
+     - decision for 1 mV: 0.558 ns at tt, 0.913 ns at ss_hot, 0.370 ns at
        ff_cold (at most 1 ns)
 
-The full-circuit benches simulate the schematics of these cells, because
-Magic's extraction gives one device per finger and would add some 40 % to
-the time of every full-circuit run. The picture below is drawn by
-``layout/snapshot.py`` from the GDS of the three cells.
+Every full-circuit bench simulates the drawn cells from their merged
+extraction (``layout/merge_extracted.py``: the fingers of each device
+joined in the schematic's orientation, with the extracted wiring
+capacitance). Capacitance-only extraction gives wires no resistance, so the
+resistance of the switch's BOT and VOUT straps is computed from the GDS
+(``layout/strap_resistance.py``: 0.34 and 0.37 ohm at 25 C) and placed in
+series in the merged netlist with the temperature coefficient of the kit's
+metal. The picture below is drawn by ``layout/snapshot.py`` from the GDS.
 
 .. figure:: core_layout.png
    :width: 100 %
 
-   Drawn core, from left: seg_switch, gate_driver and comparator (layout)
+   Drawn core cells with their names and a scale bar (layout)
