@@ -370,9 +370,11 @@ that covers it.
        runs gave no figure.
      - Merged devices keep the schematic's drain and source, with their
        areas and perimeters on the right nets. The full-circuit benches use
-       second-order gear integration (design notes 3.10, 4.12); four runs
-       of the last whole CI still stopped, and a tighter reltol is the next
-       setting (``integration`` in ``signoff/pending``).
+       second-order gear integration (design notes 3.10, 4.12). A stop
+       traced to its last point lies in a comparator decision with 50 to 70
+       ps steps; reltol 3e-4 and a lower chgtol run through it at 1.5 to 2.1
+       times the CPU time, which CI can't give, so runs that still stop
+       stand in ``signoff/pending`` (``integration``).
      - Known-answer tests of the merge with a reversed first finger; the
        whole CI, where a run that stopped leaves its row in
        ``signoff/pending``.
@@ -380,8 +382,11 @@ that covers it.
      - tt, 3.6 V, 2 mA: ripple 74.1 mV, the phase-2 small path much
        stronger than the phase-1 one; the charge of one slot spreads eight
        to one over the corners.
-     - Not changed yet; the load-range bench now shows the limit cycle's
-       length and the controller's activity in both windows.
+     - Two sizings run at the corners and not kept: the phase-2 small path
+       matched (S3 small 40 um, S4 small 24 um) at four points, and that
+       with every segment ballasted in proportion at all eight; at 3.6 V
+       the large parts then lift VOUT by 50 to 74 mV in one slot (design
+       notes 1.11).
      - ``ripple_full`` and ``vout_avg_full`` at every corner.
    * - T3
      - The strobe fell 1.0 ns after the segment gates switched.
@@ -425,12 +430,18 @@ that covers it.
    * - T9
      - switch_resistance passes by 1.5 ohm while the straps' resistance is
        left out.
-     - Open.
-     - ``switch_resistance`` row.
+     - The straps' resistance, computed from the GDS at the corner's
+       temperature, is in series in the merged netlist, and Metal4 and
+       Metal5 over the straps bring the row to 39.53 ohm at ss_hot (design
+       notes 5, 5.9).
+     - ``switch_resistance`` row; known-answer tests of
+       ``layout/strap_resistance.py``.
    * - T10
      - Driver units away from their segments; no guard ring on the
        comparator; INP always the outer unit.
-     - Open.
+     - ``seg_stage`` draws the three driver units beside the switch with
+       their gate nets; the comparator has a closed p+ guard ring and
+       interleaved input fingers (couplings within 0.044 fF).
      - DRC, LVS and the analog rows of the drawn cells.
    * - T11
      - 3.22 V across the oxide of the 0.45 um devices, bound by no row.
@@ -474,7 +485,7 @@ that covers it.
    * - W3
      - The straps' resistance lowers VOUT by about 4 mV at ss_hot, 2.7 V,
        2 mA, and only one bench would carry it.
-     - Open, with T9.
+     - Built with T9; every bench that places the switch sees the straps.
      - ``vout_avg_full`` at ss_hot, 2.7 V.
    * - W4
      - Recovery of the kickback within one strobe period would need about
