@@ -46,19 +46,33 @@ unit: python-deps
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/ (the included limits file is none), each
-# run whole; any that fails fails the target after all have run. The runs
-# are single-threaded and queued in row order, and the no-load run, the
-# longest, comes late in that order; three runs a core start it with the
-# first ones, so that it does not finish alone at the end.
-CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
-JOBS    ?= $(shell echo $$(( $$(nproc) * 3 )))
+# run whole; any that fails fails the target after all have run. The
+# macro's runs are single-threaded, one a core: three a core made every
+# full-circuit run take about 1.4 times its CPU time. The drawn cells'
+# configurations run beside the macro's, so that they do not add to the
+# end of the run.
+SIDE_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+JOBS         ?= $(shell nproc)
 
 signoff: build
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
-	@failed=""; for config in $(CONFIGS); do \
+	@mkdir -p $(BUILD)/logs
+	@for config in $(SIDE_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    rm -f $(BUILD)/logs/$$name.status; \
+	    ( signoff run -j 1 $$config > $(BUILD)/logs/$$name.log 2>&1; \
+	      echo $$? > $(BUILD)/logs/$$name.status ) & \
+	done; \
+	failed=""; \
+	echo "== signoff run $(CONFIG)"; \
+	signoff run -j $(JOBS) $(CONFIG) || failed="$(CONFIG)"; \
+	wait; \
+	for config in $(SIDE_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \
-	    signoff run -j $(JOBS) $$config || failed="$$failed $$config"; \
+	    cat $(BUILD)/logs/$$name.log; \
+	    [ "$$(cat $(BUILD)/logs/$$name.status 2>/dev/null)" = 0 ] || failed="$$failed $$config"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 

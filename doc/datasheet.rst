@@ -242,76 +242,23 @@ from their schematics.
      - What was run
    * - CI
      - The last whole CI run (``bash .ci/run`` on a clean clone of commit
-       cd0fba1, 8 cores, 81 minutes of wall time, 604 CPU-minutes, second-order
-       gear). Its table is in ``README.md``.
-   * - WK
-     - One wake-up run at tt, 3.3 V (section 5).
+       83c5828, 8 cores, @WALL@ minutes of wall time, @CPU@ CPU-minutes,
+       second-order gear, three runs a core).
    * - LY
-     - ``signoff run`` on the three layout configurations (section 8).
-   * - PG
-     - ``signoff sim`` of the phase_gen bench at the four corners and at
-       -40 and 125 C with 1.08 and 1.32 V at each process, and of the cosim
-       bench at the four corners, with the phase generator at transistor
-       level.
+     - ``signoff run`` on the four layout configurations, in that CI run
+       (section 8).
 
-The table below holds every row of ``signoff/hake_rail.limits.toml`` and
-the project's rows of ``signoff/hake_rail.toml``, one line each. A row
-whose runs stopped with "timestep too small" is unmet until it has a figure
-at every point, and its best figure is given.
+The table below is the row table that ``signoff run
+signoff/hake_rail.toml`` wrote in that run (``spec/table.md``), converted by
+``doc/plots/spec_table.py``; it holds every row of
+``signoff/hake_rail.limits.toml`` and the project's rows. "Not measured"
+means that at least one run of the row stopped with "timestep too small";
+``signoff/pending`` gives the figures of its other points. "Schematic" in
+the status column covers the drawn cells too, which every full-circuit
+bench simulates from their merged extraction.
 
-.. csv-table::
-   :header: "Row", "Condition", "Limit", "Figures", "Status", "Run", "Source"
-   :widths: 12, 22, 11, 27, 10, 6, 12
-
-   "function_tt", "VOUT average, 3.3 V, 1 mA, tt", "1.152 to 1.248 V", "1.206 V", "met", "CI", "extracted core"
-   "function", "VOUT average, 3.3 V, 1 mA, every corner", "1.152 to 1.248 V", "1.203 to 1.207 V at tt, ss_cold and ff_cold; ss_hot stopped", "unmet", "CI", "extracted core"
-   "vout_avg_light", "VOUT average, 0.1 mA, 2.7 and 3.6 V", "1.152 to 1.248 V", "1.201 to 1.221 V at seven points; ss_cold, 2.7 V stopped", "unmet", "CI", "extracted core"
-   "vout_avg_full", "VOUT average, 2 mA, 2.7 and 3.6 V", "1.152 to 1.248 V", "worst 1.130 V at ss_hot, 2.7 V; 1.174 to 1.207 V at five other points; ss_cold, 2.7 V stopped", "unmet", "CI", "extracted core"
-   "vout_mismatch_light", "as vout_avg_light, 5 samples at tt", "1.152 to 1.248 V", "1.194 to 1.224 V in nine runs; sample 1 at 2.7 V stopped", "unmet", "CI", "extracted core"
-   "vout_mismatch_full", "as vout_avg_full, 5 samples at tt", "1.152 to 1.248 V", "1.168 to 1.201 V in nine runs; sample 1 at 2.7 V stopped", "unmet", "CI", "extracted core"
-   "ripple_light", "VOUT peak-to-peak, 0.1 mA", "at most 40 mV", "5.3 to 39.7 mV at seven points; ss_cold, 2.7 V stopped", "unmet", "CI", "extracted core"
-   "ripple_full", "VOUT peak-to-peak, 2 mA", "at most 40 mV", "worst 102.9 mV at ss_hot, 3.6 V; 13.6 and 15.6 mV at tt and ss_hot, 2.7 V", "unmet", "CI", "extracted core"
-   "efficiency", "3.3 V, 1 mA, VIN and VDD power", "at least 55 %", "56.1 to 59.3 % at tt, ss_cold and ff_cold; ss_hot stopped", "unmet", "CI", "extracted core"
-   "wakeup_time", "release to VOUT within 4 %, 1 mA", "at most 10 us", "1.53 to 2.83 us at seven points; ss_cold, 2.7 V stopped later in its run", "unmet", "CI", "extracted core"
-   "inrush_peak", "peak VIN current in the wake-up stage", "at most 25 mA", "12.6 to 24.2 mA at seven points; ss_cold, 2.7 V stopped later in its run", "unmet", "CI", "extracted core"
-   "powerdown_current", "ff_cold, 125 C, 3.6 V", "at most 5 uA", "4.03 uA", "met", "CI", "extracted core"
-   "noload_current", "enabled, no load, tt, 3.3 V, three whole refresh cycles", "at most 100 uA", "the run stopped at 5.65 us", "unmet", "CI", "extracted core"
-   "comparator_offset", "mean and 3 sigma, 30 samples at tt", "-5 to 5 mV", "-14.88 to 15.30 mV, out of reach", "unmet", "CI", "extracted"
-   "model_agreement", "model against transistors, 3.3 V, 1 mA", "at most 4 pts", "0.78 to 3.15 pts at tt, ss_cold and ff_cold; ss_hot stopped", "unmet", "CI", "model"
-   "logic_bench", "self-checking controller bench", "0 failures", "0", "met", "CI", "RTL"
-   "logic_reset", "unknown outputs after reset", "0", "0", "met", "CI", "RTL"
-   "flow_setup_slack", "routed controller, slow corner, 5 % derate", "at least 0 ns", "1.418 ns", "met", "CI", "routed"
-   "flow_hold_slack", "routed controller, fast corner, 5 % derate", "at least 0 ns", "0.115 ns", "met", "CI", "routed"
-   "flow_violations", "routed controller, router and DRC", "0", "0", "met", "CI", "routed"
-   "undershoot", "0.1 to 2 mA step, 100 ns edge (stretch)", "at most 50 mV", "29.8 to 71.7 mV; ss_cold, 2.7 V stopped", "stretch, missed", "CI", "extracted core"
-   "efficiency_light", "model, 0.1 mA, 3.3 V (stretch)", "at least 50 %", "32.1 to 33.9 %", "stretch, missed", "CI", "model"
-   "powerdown_discharge", "PD in a conducting phase to VOUT below 50 mV", "at most 5 us", "2.40 us at ff_cold, 125 C, 3.6 V", "met", "CI", "extracted core"
-   "powerseq_overlap", "S1 and S3 gates on together, supply ramps", "0 ns", "worst 7.25 ns at ff_cold, best 0 ns at ss_cold", "unmet", "CI", "extracted core"
-   "powerseq_current", "VIN and VDD current after the ramps", "at most 1000 uA", "worst 6.84 uA at ff_cold, best 5.46 uA", "met", "CI", "schematic"
-   "powerseq_vout", "largest VOUT during the ramps", "at most 1.32 V", "worst 2.03 mV at ff_cold, best 0.63 mV", "met", "CI", "schematic"
-   "threshold_light", "comparator trip at VOUT, 0.1 mA window, tt", "1.195 to 1.205 V", "1.2000 and 1.2005 V at 3.6 and 2.7 V", "met", "CI", "extracted core"
-   "threshold_full", "comparator trip at VOUT, 2 mA window, tt, 3.6 V", "1.195 to 1.205 V", "1.2003 V", "met", "CI", "extracted core"
-   "vout_avg_3v6_light", "VOUT average, 3.6 V, 0.1 mA", "1.152 to 1.248 V", "1.205 to 1.221 V", "met", "CI", "extracted core"
-   "vout_avg_3v6_full", "VOUT average, 3.6 V, 2 mA", "1.152 to 1.248 V", "1.196 to 1.207 V", "met", "CI", "extracted core"
-   "vout_mismatch_3v6_light", "as above, 5 samples", "1.152 to 1.248 V", "1.199 to 1.224 V", "met", "CI", "extracted core"
-   "vout_mismatch_3v6_full", "as above, 5 samples", "1.152 to 1.248 V", "1.189 to 1.201 V", "met", "CI", "extracted core"
-   "ripple_3v6_light", "VOUT peak-to-peak, 3.6 V, 0.1 mA", "at most 40 mV", "15.9 to 39.7 mV", "met", "CI", "extracted core"
-   "comparator_decision", "CLK to OUT for +1 and -1 mV", "at most 1 ns", "worst 0.855 ns at ss_cold, best 0.297 ns", "met", "CI", "extracted"
-   "comparator_power", "VDD current at 160 MHz, tt", "at most 50 uA", "81.4 uA", "unmet", "CI", "extracted"
-   "level_shifter_delay", "both edges and outputs", "at most 1.5 ns", "worst 1.106 ns at ss_hot, 3.6 V, best 0.371 ns", "met", "CI", "schematic"
-   "level_shifter_delay_mismatch", "5 samples at tt", "at most 1.5 ns", "worst 0.661 ns, best 0.590 ns", "met", "CI", "schematic"
-   "level_shifter_static", "IN held high or low", "at most 100 nA", "worst 2.91 nA at ss_hot, best 0.107 nA", "met", "CI", "schematic"
-   "command_path", "enable gate to 125 um segment", "at most 2 ns", "worst 1.896 ns at ss_hot, 2.7 V, best 0.703 ns", "met", "CI", "extracted core"
-   "cosim_overlap", "phase-1 and phase-2 enables together", "0 ns", "0 ns at the four corners", "met", "CI", "schematic"
-   "strobe_margin", "sampling edge less strobe and decision", "at least 0.4 ns", "0.635 to 2.133 ns, least at ss_hot", "met", "CI", "extracted"
-   "strobe_delay", "segment gate edge to strobe", "at least 2 ns", "2.22 to 2.83 ns", "met", "CI", "extracted"
-   "comparator_threshold", "trip at VOUT, comparator and divider alone, tt", "1.195 to 1.205 V", "1.1997 and 1.2011 V at one strobe a slot and one in four", "met", "CI", "extracted"
-   "comparator_wrong_decisions", "decisions against an input above 2 mV, tt", "0", "0", "met", "CI", "extracted"
-   "phase_window_overlap", "PH1 and PH2 of the phase generator beside the co-simulated controller together", "0 ns", "0 ns at the four corners", "met", "CI", "schematic"
-   "phase_gen_overlap", "PH1 and PH2 of the phase generator together, gating load", "0 ns", "0 ns at the four corners", "met", "PG", "schematic"
-   "phase_gen_states", "slots with wrong windows after two releases, 150 slots", "0", "0 at the four corners", "met", "PG", "schematic"
-   "phase_gen_states_crossings", "as phase_gen_states at -40 and 125 C, 1.08 and 1.32 V, ss and ff", "0", "0 at all eight points, and at the same points of tt", "met", "PG", "schematic"
-   "plate_loss", "model loss in the TOP and BOT parasitics, every phase conducting, tt", "at most 150 uW", "117.3 uW", "met", "CI", "model"
+.. spec-table begin
+.. spec-table end
 
 The point rows ending in ``_3v6_light`` and ``_3v6_full`` hold the
 specification's limits at the 3.6 V end of the load range, so that a

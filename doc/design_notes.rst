@@ -1174,13 +1174,20 @@ circuit costs about 4.2 CPU-minutes per simulated microsecond at tt, idle
 or not, so the 24 us run alone would take about 100 CPU-minutes, and under
 CI's three runs a core it would still be running well past the 120
 minutes a CI run may take. The bench now pauses the transient (``stop
-when``) at 10 us and every 2 us after that, counts the refresh starts in
+when``) at 10 us and every 0.5 us after that, counts the refresh starts in
 what it has, and resumes only while fewer than four lie behind it, up to
 24 us. The average is the same, over the same three cycles, and a run with
 short cycles ends early. signoff reads the paused run like any other (a
 0.6 us trial with pauses every 0.1 us, ``signoff sim`` outside CI), and the
 known-answer case, whose fourth start comes at 8.2 us, ends at the first
 pause.
+
+In the whole CI run of commit 83c5828 the no-load run, three a core beside
+the load-range runs, still held the end of the run, and every full-circuit
+run there took about 1.4 times its CPU time alone. The bench therefore
+keeps the trapezoidal rule of the configuration (the figure is a charge
+integral over whole cycles, not a loop trajectory), and the sign-off target
+runs one job a core with the drawn cells' configurations beside it.
 
 4.10 Phase windows and release synchroniser in the controller
 -------------------------------------------------------------

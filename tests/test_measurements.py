@@ -435,3 +435,28 @@ def test_strobe_timing_late_decision_is_negative(tmp_path):
 def test_strobe_timing_stuck_output_fails(tmp_path):
     values, log = run("strobe_timing", "strobe_timing_stuck.cir", tmp_path)
     assert "strobe_margin_ns" not in values, log
+
+
+# ---------------------------------------------------------------------------
+# Datasheet table
+# ---------------------------------------------------------------------------
+
+def spec_table(case, tmp_path):
+    doc = tmp_path / "sheet.rst"
+    doc.write_text("Intro.\n\n.. spec-table begin\nold\n.. spec-table end\n\nAfter.\n")
+    done = subprocess.run([sys.executable, str(ROOT / "doc" / "plots" / "spec_table.py"),
+                           str(CASES / case), str(doc), "CI-X"], capture_output=True, text=True)
+    return done, doc.read_text()
+
+
+def test_spec_table_known_rows(tmp_path):
+    done, text = spec_table("spec_table_known.md", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert '"ripple at 2 mA", "at most 40", "102.9"' in text.replace('","', '", "')
+    assert "old" not in text and text.startswith("Intro.") and text.rstrip().endswith("After.")
+    assert text.index("VOUT at 1 mA") < text.index("ripple at 2 mA")
+
+
+def test_spec_table_garbled_fails(tmp_path):
+    done, text = spec_table("spec_table_garbled.md", tmp_path)
+    assert done.returncode != 0 and "old" in text
