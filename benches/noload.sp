@@ -8,10 +8,6 @@
 
 .include $ROOT/benches/board.inc
 
-* The figure is a charge integral over whole refresh cycles, and the run is
-* the longest of CI, so it keeps the trapezoidal rule of the configuration.
-.option method=trap
-
 vpd    pds     0       pwl(0 {vdd} 20n {vdd} 20.1n 0)
 rpd    pds     pd_p    1k
 
@@ -26,7 +22,7 @@ xdut   vin_p vdd_p 0 vout clk_p pd_p vref_p hake_rail
 set num_threads=1
 save v(vout) v(vin_p) i(vmin) i(vmdd) v(xdut.gs1) v(xdut.g4s)
 
-* The run pauses every 0.5 us from 10 us on and ends once four refresh starts
+* The run pauses every 2 us from 10 us on and ends once four refresh starts
 * lie behind it, at the latest at 24 us, because the refreshes come 1.2 to
 * 10 us apart and each microsecond of the full circuit costs 4 to 5
 * CPU-minutes.
@@ -69,7 +65,7 @@ while searching gt 0
   if found lt 4
     if t_reached lt t_end - 1e-9
       let searching = 1
-      let t_check = t_check + 0.5e-6
+      let t_check = t_check + 2e-6
       delete all
       stop when time > $&t_check
       resume

@@ -1174,7 +1174,7 @@ circuit costs about 4.2 CPU-minutes per simulated microsecond at tt, idle
 or not, so the 24 us run alone would take about 100 CPU-minutes, and under
 CI's three runs a core it would still be running well past the 120
 minutes a CI run may take. The bench now pauses the transient (``stop
-when``) at 10 us and every 0.5 us after that, counts the refresh starts in
+when``) at 10 us and every 2 us after that, counts the refresh starts in
 what it has, and resumes only while fewer than four lie behind it, up to
 24 us. The average is the same, over the same three cycles, and a run with
 short cycles ends early. signoff reads the paused run like any other (a
@@ -1184,10 +1184,10 @@ pause.
 
 In the whole CI run of commit 83c5828 the no-load run, three a core beside
 the load-range runs, still held the end of the run, and every full-circuit
-run there took about 1.4 times its CPU time alone. The bench therefore
-keeps the trapezoidal rule of the configuration (the figure is a charge
-integral over whole cycles, not a loop trajectory), and the sign-off target
-runs one job a core with the drawn cells' configurations beside it.
+run there took about 1.4 times its CPU time alone. The sign-off target
+therefore runs one job a core, with the drawn cells' configurations beside
+the macro's. A trial of the bench under the trapezoidal rule had not ended
+when this was written, so the bench keeps second-order gear.
 
 4.10 Phase windows and release synchroniser in the controller
 -------------------------------------------------------------
@@ -1387,7 +1387,13 @@ named beside it (``signoff sim``, one run a core).
    noload                26.4 min     trapezoidal rule, 18 us, before gear
    ===================== ============ ==========================================
 
-The whole CI run with these settings is recorded in ``signoff/pending``
+On the present circuit (drawn seg_stage with its straps) one regulation
+run took 752 to 771 CPU-seconds alone at tt, 3.3 V, 1 mA, and a load-range
+run 19.4 to 25.7 CPU-minutes alone (``signoff sim``, one run a core). In
+the whole CI run of commit 83c5828, three runs a core, every load-range run
+took 28 to 34 CPU-minutes and a regulation run about 17, so that sharing
+costs about 1.4 times; the no-load run under gear took @NOLOAD@. The whole
+CI run with these settings is recorded in ``signoff/pending``
 (``ci_time``). Gear with reltol 1e-4 would cost about three times the
 trapezoidal rule and bring it to about 900 CPU-minutes. The sign-off target
 starts three runs a core, so that the no-load run, late in the row order,
