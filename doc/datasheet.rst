@@ -287,7 +287,10 @@ and segments 2 and 5 join after the window, and the large parts once the
 rules of 1.2 allow them. The comparator decides every phase from the first
 slot after release, so the phases stop once VOUT is above its threshold.
 
-The table below gives the timing figures. The CI figures leave out the load-range run at ss_cold, 2.7 V, which stopped after its wake-up stage.
+The table below gives the timing figures from the CI run. The wake-up
+figures come from the load-range runs, at the four corners, 2.7 and 3.6 V,
+and the ten mismatch samples at tt; the runs that stopped later in their
+run had passed their wake-up stage and are included here.
 
 .. list-table::
    :header-rows: 1
@@ -297,51 +300,36 @@ The table below gives the timing figures. The CI figures leave out the load-rang
      - Figure
      - Limit
      - Run
-   * - PD rising to VOUT below 50 mV, no load, ff_cold, 125 C, 3.6 V
-     - 2.40 us
+   * - PD rising to VOUT below 50 mV, no load, 3.6 V
+     - 1.79 us at ff_cold to 3.57 us at ss_hot
      - at most 5 us
      - CI
    * - PD falling to VOUT within 4 %, 1 mA load
-     - 1.53 to 2.83 us
+     - 1.53 to 2.85 us
      - at most 10 us
      - CI
-   * - the same at tt, 3.3 V
-     - 2.14 us
-     -
-     - WK
    * - peak VIN pin current during wake-up
      - 12.6 to 24.2 mA
      - at most 25 mA
      - CI
-   * - the same at tt, 3.3 V
-     - 11.6 mA
-     -
-     - WK
    * - VIN and VDD current in power-down, ff_cold, 125 C, 3.6 V
      - 4.03 uA
      - at most 5 uA
      - CI
 
-The figure below shows the wake-up run WK. It is one full-circuit run of
-the former ``wakeup`` bench, since replaced by the load-range bench, on the
-circuit before the phase generator and the late strobe, from the schematic
-at tt, 3.3 V and 25 C, under a
-1.2 kohm load (1 mA at 1.2 V), with VIN fed through the bond wire (1 nH,
-0.5 ohm) from a 100 nF bypass. The deck was the bench's own with one
-``write`` line added for the raw file, run by ``signoff sim`` from a scratch
-configuration, and took 12.6 CPU-minutes. The run stops once VOUT passes
-1.16 V, at 2.20 us. The red line marks the lower edge of the 4 % band
-(1.152 V). VOUT rises to 1.00 V through the wake-up window, which ends near
-2.06 us, and the in-rush peak of 11.6 mA comes at 2.09 us, when the small
-part of S1 and segments 2 and 5 first join. The pin current goes negative
-while the bond wire rings against the on-chip decoupling.
-``doc/plots/wakeup_plot.py`` draws it from the raw file.
+The figure below shows the load-range run of the CI at tt, 2.7 V: release
+50 ns in under a 1 mA load, the 0.1 mA stage from 3.0 us and the step to
+2 mA at 3.8 us, with VIN fed through the bond wire (1 nH, 0.5 ohm) from a
+100 nF bypass. VOUT enters the 4 % band (red line, 1.152 V) 2.58 us after
+release, and the in-rush peak of 22.5 mA comes after the wake-up window,
+when the small part of S1, segments 2 and 5 and then the large parts join.
+``doc/plots/wakeup_plot.py`` draws it from the run's raw file.
 
 .. figure:: wakeup.png
    :width: 100 %
 
-   PD, VOUT and VIN pin current at wake-up, run WK (schematic, tt, 3.3 V,
-   1 mA)
+   PD, VOUT and VIN pin current in the load-range run, CI of 83c5828
+   (extracted core, tt, 2.7 V)
 
 The release needs VDD above the trip point of the VDD-good detector and a
 running clock. While VDD is below the trip point, every level shifter is
@@ -400,7 +388,7 @@ The curves below come from ``make sweep``: the model's efficiency and
 ripple from 10 uA to 2 mA at 2.7, 3.3 and 3.6 V, with ss_cold, tt and
 ss_hot standing for -40, 25 and 125 C, and two full-circuit regulation runs
 at tt, 3.3 V (0.1 and 2 mA) for comparison. ``doc/sweep.csv`` holds the
-numbers and names its runs; ``doc/design_notes.rst`` 7.4 and 7.5 compare
+numbers and names its runs, which were made on the circuit before the phase generator, the late strobe and the drawn seg_stage; the sweep was not rerun on the present circuit; ``doc/design_notes.rst`` 7.4 and 7.5 compare
 the model with the transistors.
 
 .. figure:: sweep.png
