@@ -1187,7 +1187,10 @@ the load-range runs, still held the end of the run, and every full-circuit
 run there took about 1.4 times its CPU time alone. The sign-off target
 therefore runs one job a core, with the drawn cells' configurations beside
 the macro's. A trial of the bench under the trapezoidal rule had not ended
-when this was written, so the bench keeps second-order gear.
+when this was written, so the bench keeps second-order gear. In that CI run
+the no-load run found its fourth refresh start before its pause at 18 us
+(cycles of 3.38 us) and gave 59.5 uA, 3.8 uA from VIN and 55.7 uA from VDD,
+in about 70 CPU-minutes.
 
 4.10 Phase windows and release synchroniser in the controller
 -------------------------------------------------------------
@@ -1392,7 +1395,7 @@ run took 752 to 771 CPU-seconds alone at tt, 3.3 V, 1 mA, and a load-range
 run 19.4 to 25.7 CPU-minutes alone (``signoff sim``, one run a core). In
 the whole CI run of commit 83c5828, three runs a core, every load-range run
 took 28 to 34 CPU-minutes and a regulation run about 17, so that sharing
-costs about 1.4 times; the no-load run under gear took @NOLOAD@. The whole
+costs about 1.4 times; the no-load run under gear took about 70. The whole
 CI run with these settings is recorded in ``signoff/pending``
 (``ci_time``). Gear with reltol 1e-4 would cost about three times the
 trapezoidal rule and bring it to about 900 CPU-minutes. The sign-off target

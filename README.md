@@ -9,7 +9,7 @@ slot while VOUT is below its threshold, so the effective switch resistance
 falls as the load rises and the wake-up in-rush stays limited.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst). Nothing is signed
-off yet: the three drawn cells pass their own sign-off, and the macro's
+off yet: the four drawn cells pass their own sign-off, and the macro's
 open rows and parts stand in `signoff/pending` (section 2).
 
 ## 1 Block diagram
@@ -44,75 +44,73 @@ whose decision the controller uses.
 Nothing is signed off yet: the last whole run ended with open items, listed
 in `signoff/pending`. The table below is the specification table that
 `signoff run signoff/hake_rail.toml` wrote (build/signoff/hake_rail/spec/table.md)
-in one whole CI run (`bash .ci/run` on a clean clone of commit cd0fba1, 8
-cores, 81 minutes of wall time, 604 CPU-minutes). Every figure of a circuit
-comes from transistor netlists in ngspice with the controller in the loop
-through d_cosim and Verilator, with second-order gear integration. The drawn
-cells (segmented switch, gate-driver unit, comparator) are simulated from
-their merged extraction (capacitance only) in every bench of the macro, and
-the other blocks from their schematics; signoff's table calls both
-"schematic". The model rows come from the Python model fed by block runs at
-each corner, and the flow rows from the routed controller.
-comparator_layout, gate_driver_layout and seg_switch_layout ended SIGNOFF
-PASS in that run, and the faults check caught all four planted faults.
-"Not measured" means that at least one run of the row stopped with
-ngspice's "timestep too small" (doc/design_notes.rst 4.12). The run ended
-SIGNOFF FAIL for the macro because the open items had been written before
-it; `signoff/pending` has followed its report since, and nothing that the
-simulations see was changed.
+in one whole CI run (`bash .ci/run` on a clean clone of commit 83c5828, 8
+cores, three runs a core, 136 minutes of wall time). Every figure of a
+circuit comes from transistor netlists in ngspice with the controller in the
+loop through d_cosim and Verilator, with second-order gear integration. The
+drawn cells (segmented switch with its drivers, gate-driver unit,
+comparator) are simulated from their merged extraction (capacitance only,
+with the switch straps' resistance) in every bench of the macro, and the
+other blocks from their schematics; signoff's table calls both "schematic".
+The model rows come from the Python model fed by block runs at each corner,
+and the flow rows from the routed controller. "Not measured" means that at
+least one run of the row stopped with ngspice's "timestep too small"
+(doc/design_notes.rst 4.12); `signoff/pending` gives its other points.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| cycle-averaged VOUT at 3.3 V and 1 mA, typical corner alone | at least 1.152, at most 1.248 | 1.2056 | V | tt iload=0.001 vin=3.3 | 1.2056 | 1.2056 | met on the schematic |
-| cycle-averaged VOUT at 3.3 V and 1 mA, every corner | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
+| cycle-averaged VOUT at 3.3 V and 1 mA, typical corner alone | at least 1.152, at most 1.248 | 1.2017 | V | tt iload=0.001 vin=3.3 | 1.2017 | 1.2017 | met on the schematic |
+| cycle-averaged VOUT at 3.3 V and 1 mA, every corner | at least 1.152, at most 1.248 | 1.2039 | V | ff_cold iload=0.001 vin=3.3 | 1.1989 | 1.2039 | met on the schematic |
 | cycle-averaged VOUT at 0.1 mA, VIN 2.7 to 3.6 V | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
 | cycle-averaged VOUT at 2 mA, VIN 2.7 to 3.6 V | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
 | cycle-averaged VOUT under mismatch at 0.1 mA, VIN 2.7 to 3.6 V | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
 | cycle-averaged VOUT under mismatch at 2 mA, VIN 2.7 to 3.6 V | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
 | VOUT ripple peak-to-peak at 0.1 mA, VIN 2.7 to 3.6 V | at most 40 |  | mV |  |  |  | not measured |
 | VOUT ripple peak-to-peak at 2 mA, VIN 2.7 to 3.6 V | at most 40 |  | mV |  |  |  | not measured |
-| efficiency at 3.3 V and 1 mA, VIN and control-rail power of the transistor blocks | at least 55 |  | % |  |  |  | not measured |
+| efficiency at 3.3 V and 1 mA, VIN and control-rail power of the transistor blocks | at least 55 | 54.14 | % | ss_hot iload=0.001 vin=3.3 | 54.14 | 59.04 | missed on the schematic |
 | power-down release to VOUT within 4 % under a 1 mA load | at most 10 |  | us |  |  |  | not measured |
 | peak VIN current during wake-up | at most 25 |  | mA |  |  |  | not measured |
-| power-down current of the transistor blocks, VIN plus control rail | at most 5 | 4.0314 | uA | ff_cold temp=125 vin=3.6 | 4.0314 | 4.0314 | met on the schematic |
-| enabled no-load current of the transistor blocks, VIN plus control rail | at most 100 |  | uA |  |  |  | not measured |
-| untrimmed comparator input offset, mean plus and minus 3 sigma | at least -5, at most 5 | 15.302 | mV | tt, 3sigma of 30 samples | -14.878 | 15.302 | missed on the schematic |
-| model against transistors, efficiency at 3.3 V and 1 mA | at most 4 |  | pts |  |  |  | not measured |
+| power-down current of the transistor blocks, VIN plus control rail | at most 5 | 4.0328 | uA | ff_cold temp=125 vin=3.6 | 4.0328 | 4.0328 | met on the schematic |
+| enabled no-load current of the transistor blocks, VIN plus control rail | at most 100 | 59.507 | uA | tt vin=3.3 | 59.507 | 59.507 | met on the schematic |
+| untrimmed comparator input offset, mean plus and minus 3 sigma | at least -5, at most 5 | 12.21 | mV | tt, 3sigma of 30 samples | -11.51 | 12.21 | missed on the schematic |
+| model against transistors, efficiency at 3.3 V and 1 mA | at most 4 | 2.4617 | pts | tt vin=3.3 | 0.15222 | 2.4617 | met on the schematic |
 | self-checking controller bench, failed checks | at most 0 | 0 | count | tt | 0 | 0 | met |
 | controller outputs unknown after reset in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
 | routed controller, worst setup slack at the slow corner with 5 % derate | at least 0 | 1.418 | ns | tt | 1.418 | 1.418 | met |
 | routed controller, worst hold slack at the fast corner with 5 % derate | at least 0 | 0.115 | ns | tt | 0.115 | 0.115 | met |
 | routed controller, router and DRC violations | at most 0 | 0 | count | tt | 0 | 0 | met |
 | VOUT undershoot for a 0.1 to 2 mA step with a 100 ns edge | at most 50 |  | mV |  |  |  | not measured (stretch) |
-| model efficiency at 0.1 mA and 3.3 V | at least 50 |  | % |  |  |  | not measured (stretch) |
-| CLK rise to OUT for +1 mV and -1 mV, the slower of the two | at most 1 | 0.8547 | ns | ss_cold | 0.297 | 0.8547 | met on the schematic |
-| average VDD current at 160 MHz, OUT toggling every cycle | at most 50 | 81.446 | uA | tt | 81.446 | 81.446 | missed on the schematic |
-| sampling CLKG edge less strobe and decision at the latch output, +1 and -1 mV | at least 0.4 | 0.6353 | ns | ss_hot | 0.6353 | 2.133 | met on the schematic |
-| segment gate edge to strobe, the shorter of its on and off slots | at least 2 | 2.2175 | ns | ss_hot | 2.2175 | 2.8348 | met on the schematic |
-| segment gate edge to strobe at VIN 2.7 and 3.6 V | at least 2 | 2.2175 | ns | ss_hot vin=2.7 | 2.2175 | 2.8348 | met on the schematic |
+| model efficiency at 0.1 mA and 3.3 V | at least 50 | 31.172 | % | ss_cold vin=3.3 | 31.172 | 35.476 | missed on the schematic (stretch) |
+| CLK rise to OUT for +1 mV and -1 mV, the slower of the two | at most 1 | 0.8466 | ns | ss_cold | 0.3006 | 0.8466 | met on the schematic |
+| average VDD current at 160 MHz, OUT toggling every cycle | at most 50 | 83.969 | uA | tt | 83.969 | 83.969 | missed on the schematic |
+| sampling CLKG edge less strobe and decision at the latch output, +1 and -1 mV | at least 0.4 | 0.6284 | ns | ss_hot | 0.6284 | 2.1294 | met on the schematic |
+| segment gate edge to strobe, the shorter of its on and off slots | at least 2 | 2.2168 | ns | ss_hot | 2.2168 | 2.8355 | met on the schematic |
+| segment gate edge to strobe at VIN 2.7 and 3.6 V | at least 2 | 2.2168 | ns | ss_hot vin=2.7 | 2.2168 | 2.8355 | met on the schematic |
 | trip point at VOUT through the divider, strobes in every slot and in one of four | at least 1.195, at most 1.205 | 1.2011 | V | tt every=4 | 1.1997 | 1.2011 | met on the schematic |
 | decisions against an input above 2 mV, strobes in every slot and in one of four | at most 0 | 0 | count | tt every=1 | 0 | 0 | met on the schematic |
-| level shifter delay, larger of both edges and both outputs | at most 1.5 | 1.106 | ns | ss_hot vin=3.6 | 0.37105 | 1.106 | met on the schematic |
-| level shifter delay under mismatch; the latch must flip in every sample | at most 1.5 | 0.66147 | ns | tt vin=2.7 sample 1 | 0.59026 | 0.66147 | met on the schematic |
+| level shifter delay, larger of both edges and both outputs | at most 1.5 | 1.1071 | ns | ss_hot vin=3.6 | 0.37147 | 1.1071 | met on the schematic |
+| level shifter delay under mismatch; the latch must flip in every sample | at most 1.5 | 0.66229 | ns | tt vin=2.7 sample 1 | 0.59088 | 0.66229 | met on the schematic |
 | level shifter VIN plus VDD current with IN held high or low | at most 100 | 2.9114 | nA | ss_hot | 0.10708 | 2.9114 | met on the schematic |
-| CLK edge at the enable gate to the 125 um segment switch on or off | at most 2 | 1.8958 | ns | ss_hot vin=2.7 | 0.70347 | 1.8958 | met on the schematic |
+| CLK edge at the enable gate to the 125 um segment switch on or off | at most 2 | 1.8985 | ns | ss_hot vin=2.7 | 0.70464 | 1.8985 | met on the schematic |
 | phase-1 and phase-2 enables of the co-simulated controller high together | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | PH1 and PH2 phase windows from the phase generator beside the co-simulated controller high together | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | PH1 and PH2 of the phase generator high together, under the enable gating | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | slots whose PH1 and PH2 differ from the slot count after reset, two releases, 150 slots | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
 | wrong slots as above at the crossings of supply and temperature | at most 0 | 0 | count | ss_cold temp=-40 vdd=1.08 | 0 | 0 | met on the schematic |
-| PD asserted inside a conducting phase to VOUT below 50 mV, no load | at most 5 | 2.396 | us | ff_cold temp=125 vin=3.6 | 2.396 | 2.396 | met on the schematic |
-| S1 and S3 gates on together while VIN and VDD ramp in either order, PD high or low | at most 0 | 7.2549 | ns | ff_cold | 0 | 7.2549 | missed on the schematic |
-| largest VIN plus VDD current once both supplies have ramped, CLK held low | at most 1000 | 6.837 | uA | ff_cold | 5.4567 | 6.837 | met on the schematic |
-| largest VOUT while VIN and VDD ramp in either order, PD high or low | at most 1.32 | 0.0020293 | V | ff_cold | 0.00062934 | 0.0020293 | met on the schematic |
-| mean comparator trip point at VOUT in the 0.1 mA window | at least 1.195, at most 1.205 | 1.2005 | V | tt vin=2.7 | 1.2 | 1.2005 | met on the schematic |
-| mean comparator trip point at VOUT in the 2 mA window | at least 1.195, at most 1.205 | 1.2003 | V | tt vin=3.6 | 1.2003 | 1.2003 | met on the schematic |
-| cycle-averaged VOUT at 3.6 V and 0.1 mA | at least 1.152, at most 1.248 | 1.2205 | V | ff_cold vin=3.6 | 1.2048 | 1.2205 | met on the schematic |
-| cycle-averaged VOUT at 3.6 V and 2 mA | at least 1.152, at most 1.248 | 1.207 | V | ff_cold vin=3.6 | 1.1955 | 1.207 | met on the schematic |
-| cycle-averaged VOUT under mismatch at 3.6 V and 0.1 mA | at least 1.152, at most 1.248 | 1.2243 | V | tt vin=3.6 sample 2 | 1.1994 | 1.2243 | met on the schematic |
-| cycle-averaged VOUT under mismatch at 3.6 V and 2 mA | at least 1.152, at most 1.248 | 1.1885 | V | tt vin=3.6 sample 3 | 1.1885 | 1.2012 | met on the schematic |
-| VOUT ripple peak-to-peak at 3.6 V and 0.1 mA | at most 40 | 39.728 | mV | ff_cold vin=3.6 | 15.883 | 39.728 | met on the schematic |
-| model loss in the TOP and BOT parasitics at 3.3 V, 20 MHz, every phase conducting | at most 150 | 117.34 | uW | tt vin=3.3 | 117.34 | 117.34 | met on the schematic |
+| PD asserted inside a conducting phase to VOUT below 50 mV, no load | at most 5 | 3.5665 | us | ss_hot vin=3.6 | 1.7897 | 3.5665 | met on the schematic |
+| S1 and S3 gates on together while VIN and VDD ramp in either order, PD high or low | at most 0 | 6.8498 | ns | ff_cold | 0 | 6.8498 | missed on the schematic |
+| largest VIN plus VDD current once both supplies have ramped, CLK held low | at most 1000 | 6.7077 | uA | ff_cold | 5.8251 | 6.7077 | met on the schematic |
+| largest VOUT while VIN and VDD ramp in either order, PD high or low | at most 1.32 | 0.0020324 | V | ff_cold | 0.0006311 | 0.0020324 | met on the schematic |
+| mean comparator trip point at VOUT in the 0.1 mA window | at least 1.195, at most 1.205 | 1.2002 | V | tt vin=3.6 | 1.2002 | 1.2002 | met on the schematic |
+| mean comparator trip point at VOUT in the 2 mA window | at least 1.195, at most 1.205 | 1.199 | V | tt vin=3.6 | 1.199 | 1.199 | met on the schematic |
+| largest gate-to-source or gate-to-drain voltage of the hv switches, 0.1 mA window | at most 3.3 |  | V |  |  |  | not measured |
+| largest gate-to-source or gate-to-drain voltage of the hv switches, 2 mA window | at most 3.3 |  | V |  |  |  | not measured |
+| cycle-averaged VOUT at 3.6 V and 0.1 mA | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
+| cycle-averaged VOUT at 3.6 V and 2 mA | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
+| cycle-averaged VOUT under mismatch at 3.6 V and 0.1 mA | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
+| cycle-averaged VOUT under mismatch at 3.6 V and 2 mA | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
+| VOUT ripple peak-to-peak at 3.6 V and 0.1 mA | at most 40 |  | mV |  |  |  | not measured |
+| model loss in the TOP and BOT parasitics at 3.3 V, 20 MHz, every phase conducting | at most 150 | 117.66 | uW | tt vin=3.3 | 117.66 | 117.66 | met on the schematic |
 
 The table below gives the load-range runs behind the folded rows, one for
 each corner, supply and sample, from the same run. Each run releases PD
