@@ -162,6 +162,17 @@ on-chip VIN decoupling, from their nominal values, out of the input power.
 On the raw file of that run the figure becomes 59.3 %, and at ss_hot,
 3.3 V, 1 mA 57.0 % instead of 64.0 %.
 
+The twelve-period figure still moves with the run of phases that falls in
+the window. In the CI run of commit 2bfa6bc the row read 55.93 % at ss_hot
+against 54.14 % in the run of 7f64927, and 56.85 against 59.04 % at
+ff_cold. At ss_hot the control rail drew 5.3 uW less after the strobe
+gating of 3.12, worth about 0.1 points; the rest came from the window: the
+earlier one held a phase 2 with the large parts of S3 and S4 and this one
+none, and CFLY started it at 1.69 against 1.43 V. The row now reads met at
+every corner, but a twelve-period window resolves the efficiency at ss_hot
+to no better than about two points; a longer window costs about 0.35
+CPU-minutes a period at each corner.
+
 1.11 Ripple at 3.6 V and 2 mA
 -----------------------------
 The ripple row at 2 mA is the one the plan expected to miss. The attempts
@@ -795,6 +806,59 @@ Problems met in the block design:
 - With the wire loads added, the loop sat at its earliest strobe at ss_hot,
   with a margin of 0.445 ns against the 0.4 ns row.
 
+3.12 Strobe delay cells clocked in every slot
+---------------------------------------------
+The strobe enable was applied after the two delay cells and the inverter
+of 3.9, so they switched on both clock edges of every slot, strobed or not.
+The control block run of the model (``model/decks/control.cir``, tt, 3.3
+V, outside CI) gave 40.2 uA of clock-tree current with a strobe in every
+slot. At no load the comparator strobes in two of the eight slots of a
+period, so most of that current served no decision. The same cells also
+set a large share of the full circuit's time steps: in 75 ns of the
+regulation deck at tt the node that moved fastest in about one step in
+seven was inside the delay cells or the inverter.
+
+The enable now gates CLKG ahead of the delay cells, in a
+``sg13g2_nor2b_1`` whose output is low while CLKG is high, where the enable
+changes, and the NOR2 with CLKG ends the strobe as before. The same control
+run, once with the strobe in every slot and once with none, gives 14.3 uA
+without strobes and 0.634 pC a strobe (the comparator's 0.475 pC and the
+delay cells'), against 40.2 uA and 0.475 pC before. In 150 ns of the
+regulation deck at tt from release (``tran`` to 150 ns, outside CI) the
+run took 43.1 instead of 51.2 CPU-seconds, with 9777 Newton iterations
+against 11069. The strobe block bench at tt (``signoff sim ...
+strobe_timing --corner tt``) gives the strobe 3.84 ns into the slot, 52
+ps earlier than before, a delay of 2.45 to 2.66 ns after the last gate edge
+and a margin of 1.64 ns. The regulation run at tt, 3.3 V, 1 mA
+(``signoff sim``, outside CI) took 1295 CPU-seconds against 1584 for the
+same deck before, and gave 1.1992 V, 46.1 mV of ripple and 57.87 %
+against 1.2017 V, 53.8 mV and 58.03 % in the CI run of 7f64927. The
+control rail drew 103.4 against 109.1 uW; the window held 48 strobes
+against 46 and a different run of conducting phases (4 of phase 1 and 7 of
+phase 2, against 6 and 5), which moves the twelve-period figures by more
+than the control rail does.
+
+In the whole CI run of commit 2bfa6bc the strobe block bench gave a margin
+of 0.72 to 2.16 ns and a delay of 2.12 to 2.81 ns, the least of both at
+ss_hot (0.63 and 2.22 ns before), and the no-load run 55.2 uA at tt, 3.3 V
+(7.7 uA from VIN, 47.5 uA from VDD, over a refresh cycle of 2.28 us),
+against 63.6 uA (7.7 and 55.9 uA) in the run of 7f64927.
+
+3.13 Trip point in the 0.1 mA window at 3.6 V
+---------------------------------------------
+In the CI run of commit 2bfa6bc the row threshold_light had no figure at
+tt, 3.6 V: of the 26 strobes in the 0.1 mA window (3.2 to 3.8 us) only 2
+decided below the trip point, and ``benches/threshold.py`` needs three
+decisions of each kind for an estimate. There one conducting phase lifts
+VOUT by 14 to 21 mV, and 0.1 mA takes 50 mV a microsecond from 2 nF, so a
+refresh comes every 0.3 to 0.4 us and the twelve periods of the window
+hold one or two of them, each with one decision below the trip point. The
+run of 7f64927 had at least three there; with the strobe of 3.12 52 ps
+earlier the run of phases moved and the window held two. The 2.7 V point
+gave 1.1994 V and the 2 mA window at 3.6 V 1.2003 V. A longer 0.1 mA
+window would give the estimate its decisions, at about half a CPU-minute a
+period in each of the 18 load-range runs; the row stays open.
+
 4. Simulation time
 ==================
 
@@ -1192,6 +1256,19 @@ the no-load run found its fourth refresh start before its pause at 18 us
 (cycles of 3.38 us) and gave 59.5 uA, 3.8 uA from VIN and 55.7 uA from VDD,
 in about 70 CPU-minutes.
 
+In the whole CI run of commit 9ac92e7, on a machine about twice as slow,
+the no-load run started 98 minutes into the sign-off queue, behind 23 runs
+of the rows before it, took 123 minutes for its 18 us and ended 55 minutes
+after every other run. The bench now averages over the first whole cycle
+after the wake-up window: it pauses every microsecond from 6 us and ends
+once two refresh starts lie behind it, at the latest at 24 us. In the CI run
+of commit 7f64927 it found the same starts at 6.43 and 8.73 us, ended at
+9 us after 58 minutes, and gave 63.6 uA, 7.7 uA from VIN and 55.9 uA from
+VDD. The three cycles of the longer run (2.30, 2.53 and 5.30 us) gave
+59.5 uA on the same trajectory. A cycle's VIN share depends on how far its
+refresh lifted VOUT, so one cycle reads up to a few microamperes away from
+the average of several, against 36 uA of margin to the 100 uA limit.
+
 4.10 Phase windows and release synchroniser in the controller
 -------------------------------------------------------------
 The phase generator (a four-flop Johnson counter of ``sg13g2_dfrbp_1`` and
@@ -1354,7 +1431,7 @@ step. The table gives the same deck under single changes.
    reltol 3e-4                           ran through  1.2005 V,    949 s
                                                       29.1 mV
    chgtol 1e-15                          ran through  1.1992 V     1314 s
-   chgtol 1e-16                          ended by hand after 30 min
+   chgtol 1e-16                          cut off      -            1800 s
    ===================================== ============ ============ =========
 
 Any change of the deck moves the stop, so the two that pass at no cost say
@@ -1399,8 +1476,180 @@ costs about 1.4 times; the no-load run under gear took about 70. The whole
 CI run with these settings is recorded in ``signoff/pending``
 (``ci_time``). Gear with reltol 1e-4 would cost about three times the
 trapezoidal rule and bring it to about 900 CPU-minutes. The sign-off target
-starts three runs a core, so that the no-load run, late in the row order,
-runs beside the load-range runs instead of alone at the end.
+then started three runs a core, so that the no-load run, late in the row
+order, ran beside the load-range runs instead of alone at the end; it now
+runs one job a core (4.9, 4.14).
+
+4.14 CI time on a slower machine
+--------------------------------
+The whole CI run of commit 9ac92e7 took 228 minutes of wall time and 1440
+CPU-minutes on 8 cores of a machine that ran the typical regulation deck
+alone in 26.4 CPU-minutes, 2.1 times the 12.5 to 12.9 of 4.13. The same
+commit's CI on the landing machine was stopped at 120 minutes inside the
+macro's sign-off, where the previous landing, with the same benches, had
+passed in 90. The table below gives the time of each bench in the run of
+9ac92e7, where every run had a core of its own, so that the wall time of a
+run is its CPU time.
+
+.. table:: CPU time of each bench in the CI run of 9ac92e7
+
+   ===================== ===== ============
+   Bench                 Runs  CPU-minutes
+   ===================== ===== ============
+   loadrange             18    837
+   model                 4     141
+   noload                1     123
+   regulation            4     109
+   powerdown             5     87
+   strobe_timing         12    44
+   phase_gen             12    26
+   comparator            30    23
+   comparator_threshold  2     17
+   cosim                 4     17
+   powerseq              2     10
+   ===================== ===== ============
+
+A profile (``perf record``) of 60 ns of the regulation deck at tt puts
+about 72 % of the time in the kit's PSP 103 model (its evaluation, its
+Jacobian and right-hand-side loads and the exp, log and pow calls it
+makes). The load-range run accepts about 17,000 points a microsecond, idle
+or not, and most of them fall within 1.5 ns after each clock edge, where
+the phase generator, the strobe delay and the comparator switch. The cost
+of a simulated microsecond is therefore set by the 533 MOS of the full
+circuit and the clock, not by the load.
+
+Two benches were shortened. The no-load bench ends after one whole refresh
+cycle (4.9), and the power-down bench ends at 5.3 us and averages its
+current over the last 80 clock periods (4.8 to 5.3 us) instead of 200,
+still 0.7 us after the slowest discharge ends at ss_hot. The CI run of
+commit 7f64927 on the same machine then took 175 minutes of wall time and
+1328 CPU-minutes (spec check 169 minutes), with the same figures as before
+but the no-load and power-down currents (63.6 and 4.033 uA). The no-load
+run took 58 CPU-minutes and the five power-down runs 56, against 123 and
+87. The load-range runs that finished took 45 to 58 minutes each, against
+42 to 59 before.
+
+The 18 load-range runs (5.3 us each, of which the 40-period wake-up window
+and the large parts joining take 3.0 us) follow from the rows, supplies and
+mismatch samples of the specification's limits file, and they take 58 % of
+the CPU time. On 8 cores they alone need about 105 minutes of wall time on
+this machine and about 50 on the faster one, so the whole CI can't finish
+within 120 minutes on a machine as slow as this one. Scaled by the same
+2.1, the whole run would take about 80 minutes on the faster one.
+
+After that run the strobe delay cells were gated (3.12), and the model
+bench takes its full-circuit figures from the regulation bench's run of the
+same corner in the same sign-off run, where that run's header, deck lines
+and cells are the model bench's, waiting for it to finish; with no such
+run it runs the deck itself (``model/bench.py``). Its four full-circuit
+runs were the regulation bench's deck at the same points, 116 CPU-minutes
+in the run of 7f64927, and the figures they gave were the regulation runs'
+to the last digit.
+
+The integration settings were tried on 150 ns of the regulation deck at tt
+from the release (``tran`` to 150 ns, run by hand outside CI with the
+circuit before 3.12 unless named). The table gives accepted and rejected
+time points and Newton iterations, and the CPU time of the runs made alone
+on the machine.
+
+.. list-table:: Settings on 150 ns of the regulation deck at tt
+   :header-rows: 1
+
+   * - Setting
+     - Accepted
+     - Rejected
+     - Iterations
+     - CPU
+   * - as in CI
+     - 2002
+     - 543
+     - 11069
+     - 51.2 s
+   * - chgtol 1e-13
+     - 1291
+     - 278
+     - 8875
+     -
+   * - chgtol 1e-12
+     - 1002
+     - 155
+     - 7698
+     -
+   * - xtrtol 14
+     - 1636
+     - 372
+     - 10083
+     -
+   * - xtrtol 3
+     - 2817
+     - 957
+     - 14908
+     -
+   * - abstol 1e-10
+     - 2000
+     - 539
+     - 10915
+     -
+   * - vntol 1e-5
+     - 2002
+     - 545
+     - 10961
+     -
+   * - bench clock from a tanh of a sine, no breakpoints
+     - 1487
+     - 639
+     - 13269
+     - 62.5 s
+   * - controller outputs held, strobe in every slot
+     - 1889
+     - 431
+     - 10368
+     - 47.2 s
+   * - strobe delay cells gated (3.12)
+     - 1868
+     - 456
+     - 9777
+     - 43.1 s
+   * - as above, bond wire 1 pH instead of 1 nH
+     - 1782
+     - 391
+     - 9373
+     -
+
+In one batch of six runs side by side, chgtol 1e-13 and 1e-12 took 40.6
+and 34.9 CPU-seconds against 49.8 for the setting in CI. ``bypass=1``,
+``itl4=25`` and ``newtrunc`` left every count as it was, so
+no step was cut for want of convergence and the kit's PSP 103 devices are
+evaluated at every iteration. A ``psp103.osdi`` compiled from the kit's
+Verilog-A with the machine's OpenVAF gave the same counts in 59.6 s. The
+step count follows the clock-driven switching and the charge tolerance.
+A looser chgtol or xtrtol would cut 10 to 30 % of the CPU time, but it
+loosens the integration that 4.12 found already short of its reference,
+so neither is taken. The bond wire's ringing sets few of the steps, and a
+bench clock without breakpoints takes larger steps that need more
+iterations.
+
+The whole CI run of commit 2bfa6bc, with both changes, took 145 minutes of
+wall time and 1096 CPU-minutes (spec check 139 minutes) on the same
+machine. The table below gives the benches whose time changed.
+
+.. table:: CPU time of the benches that changed, CI runs of 7f64927 and 2bfa6bc
+
+   ===================== ===== ============ ============
+   Bench                 Runs  7f64927      2bfa6bc
+   ===================== ===== ============ ============
+   loadrange             18    859          763
+   regulation            4     122          97
+   model                 4     117          10
+   noload                1     58           45
+   ===================== ===== ============ ============
+
+The load-range runs that ran through took 41 to 49 minutes each, against
+45 to 58. They still take 70 % of the CPU time and alone need about 95
+minutes of wall time on 8 cores of this machine, so the whole CI still
+can't finish within 120 minutes on a machine as slow as this one, nor
+within 200 CPU-minutes on any machine that runs the kit's PSP 103 at this
+speed.
 
 5. Layout
 =========

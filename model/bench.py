@@ -5,6 +5,7 @@ import argparse
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
 from model.blocks import ROOT, SimulationError, figures, ngspice, run_blocks
@@ -15,6 +16,16 @@ INCLUDE = re.compile(r"(?im)^\.include\s+\$ROOT/(\S+)\s*$")
 SUPPLY_PARAM = re.compile(r"(?im)^\.param\s+(vin|vdd)\s*=.*$")
 POINT = {"vin": 3.3, "iload": 1e-3}
 LIGHT_LOAD = 1e-4
+TRANSISTOR_FIGURES = ["vout_avg", "efficiency_pct", "ripple_mv"]
+
+# The regulation bench's run of the same corner and point, in the same
+# sign-off run, is the same deck on the same netlist; its last line is this
+# echo. A run still going is polled every POLL_SECONDS, POLLS times at most
+# (its own limit is 120 minutes), before the bench runs the deck itself.
+FINISHED = re.compile(r"(?m)^activity window from ")
+POLLS = 240
+POLL_SECONDS = 30
+SUBCKT = re.compile(r"(?ims)^\.subckt\s+(\S+)\b.*?^\.ends\b[^\n]*$")
 
 
 # ---------------------------------------------------------------------------
@@ -36,11 +47,62 @@ def regulation_deck(header, netlist, iload):
             f".include {header}\n.include {netlist}\n{expand(body)}")
 
 
+def logical_lines(text):
+    """Lines without comments, continuations joined, blanks collapsed, lower case."""
+    text = re.sub(r"\n\+", " ", text)
+    lines = (line.split(";")[0] for line in text.splitlines())
+    return [" ".join(line.split()).lower() for line in lines
+            if line.strip() and not line.lstrip().startswith("*")]
+
+
+def subckts(text):
+    """Each .subckt of a netlist, by name, as its logical lines."""
+    return {found[1].lower(): logical_lines(found[0]) for found in SUBCKT.finditer(text)}
+
+
+def same_circuit(run, header, netlist, deck=REGULATION):
+    """True when a regulation run's folder holds this corner's header, this
+    netlist's definition of every cell it uses, and every line of the deck."""
+    try:
+        deck_lines = set(logical_lines((run / "run.sp").read_text()))
+        used = subckts((run / "cells.spice").read_text())
+    except OSError:
+        return False
+    ours = subckts(Path(netlist).read_text())
+    if not used or any(ours.get(name) != lines for name, lines in used.items()):
+        return False
+    wanted = logical_lines(Path(header).read_text())
+    wanted += [line for line in logical_lines(deck.read_text().split("\n", 1)[1])
+               if not line.startswith(".include")]
+    return all(line in deck_lines for line in wanted)
+
+
+def regulation_run(folder, corner):
+    """The regulation bench's run folder of this corner beside this bench's."""
+    name = f"{corner}_iload_{POINT['iload']:g}_vin_{POINT['vin']:g}"
+    return Path(folder).resolve().parent.parent / "regulation" / name
+
+
+def reused_run(run, header, netlist, polls=POLLS, wait=POLL_SECONDS, deck=REGULATION):
+    """The full-circuit figures of a finished regulation run of the same
+    circuit, or None where there is none to take. A finished run without
+    them fails, as the same deck run here would."""
+    if not same_circuit(run, header, netlist, deck):
+        return None
+    for poll in range(polls + 1):
+        log = (run / "run.log").read_text(errors="replace") if (run / "run.log").exists() else ""
+        if FINISHED.search(log):
+            return figures(log, TRANSISTOR_FIGURES, f"regulation run {run.name}")
+        if poll < polls:
+            time.sleep(wait)
+    return None
+
+
 def transistor_run(folder, header, netlist, iload):
     deck = Path(folder) / "regulation.sp"
     deck.write_text(regulation_deck(header, netlist, iload))
     log = ngspice(deck, limit_seconds=3600)
-    return figures(log, ["vout_avg", "efficiency_pct", "ripple_mv"], "full circuit")
+    return figures(log, TRANSISTOR_FIGURES, "full circuit")
 
 
 # ---------------------------------------------------------------------------
@@ -84,7 +146,15 @@ def main():
     if arguments.transistors:
         if abs(vin - POINT["vin"]) > 1e-9:
             raise SimulationError(f"the comparison is made at {POINT['vin']} V, not {vin} V")
-        transistors = transistor_run(folder, header, netlist, POINT["iload"])
+        run = regulation_run(folder, os.environ["SIGNOFF_CORNER"])
+        transistors = reused_run(run, header, netlist)
+        if transistors is None:
+            print("full circuit: run here, as no finished regulation run of this corner and "
+                  "circuit lies beside this one", flush=True)
+            transistors = transistor_run(folder, header, netlist, POINT["iload"])
+        else:
+            print(f"full circuit: figures of the regulation bench's run {run.name} of the "
+                  "same deck and netlist", flush=True)
         show("eff_transistor_pct", transistors["efficiency_pct"])
         show("vout_transistor", transistors["vout_avg"])
         show("ripple_transistor_mv", transistors["ripple_mv"])

@@ -16,21 +16,25 @@ xcs   clks   PD     CLK    VDD VSS sg13g2_nor2b_1
 xcb   CLKG   clks          VDD VSS sg13g2_buf_2
 
 * Comparator strobe in the slots that the controller enables, late in the
-* slot: CMPCLK rises when a delayed copy of CLKG falls and ends on the
-* rising CLKG edge where the controller samples. The two delay cells set
-* the strobe 3.9 ns into the slot at tt and keep it 0.6 ns clear of that
-* edge, after the slowest decision through the latch, at ss_hot
-* (benches/strobe_timing.sp). STROBE_EN changes and the delayed clock rises
-* only while CLKG is high, so the NOR with CLKG applies them without a
-* glitch, and both strobe edges stay away from the controller's output
-* events 0.3 ns after CLKG. Gating through an AND or the kit's latch-based
-* sg13g2_lgcp_1 had put the strobe edge onto those events, and the
-* full-circuit runs stopped there with "timestep too small".
-xcd1  clkd1  CLKG          VDD VSS sg13g2_dlygate4sd3_1
+* slot: CMPCLK rises when a delayed copy of the falling CLKG edge arrives
+* and ends on the rising CLKG edge where the controller samples. The enable
+* gates the clock ahead of the delay cells, so that the delay line toggles
+* only in strobed slots: clocked in every slot it drew VDD current and cost
+* simulation steps at 160 MHz in the slots where no decision is used. The
+* two delay cells set the strobe 3.84 ns into the slot at tt and keep it
+* 0.72 ns clear of that edge, after the slowest decision through the latch,
+* at ss_hot (benches/strobe_timing.sp). STROBE_EN changes only while CLKG
+* is high, where the NOR2B output is held low, and the delayed copy rises
+* only while CLKG is low, so neither gate passes a glitch, and both strobe
+* edges stay away from the controller's output events 0.3 ns after CLKG.
+* Gating through an AND or the kit's latch-based sg13g2_lgcp_1 had put the
+* strobe edge onto those events, and the full-circuit runs stopped there
+* with "timestep too small".
+xcc   clke   CLKG   STROBE_EN VDD VSS sg13g2_nor2b_1
+xcd1  clkd1  clke          VDD VSS sg13g2_dlygate4sd3_1
 xcd2  clkd   clkd1         VDD VSS sg13g2_dlygate4sd2_1
 xci   clkdn  clkd          VDD VSS sg13g2_inv_1
-xcc   strobe_n STROBE_EN clkdn VDD VSS sg13g2_nand2_1
-xcg   CMPCLK CLKG  strobe_n VDD VSS sg13g2_nor2_2
+xcg   CMPCLK CLKG  clkdn   VDD VSS sg13g2_nor2_2
 
 * Comparator output to the controller through a latch that is open only
 * while the comparator evaluates. A decision still unresolved when the

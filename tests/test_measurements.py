@@ -69,13 +69,13 @@ def test_regulation_missing_vout_fails(tmp_path):
 
 def test_noload_known_answer(tmp_path):
     values, log = run("noload", "noload_known.cir", tmp_path)
-    assert values["cycle_us"] == pytest.approx(1.9, abs=0.001), log
-    assert values["i_vin_ua"] == pytest.approx(1 + 90 / 5.7, rel=0.005), log
-    assert values["i_total_ua"] == pytest.approx(81 + 90 / 5.7, rel=0.005), log
+    assert values["cycle_us"] == pytest.approx(1.8, abs=0.001), log
+    assert values["i_vin_ua"] == pytest.approx(1 + 30 / 1.8, rel=0.005), log
+    assert values["i_total_ua"] == pytest.approx(81 + 30 / 1.8, rel=0.005), log
 
 
-def test_noload_three_refreshes_fail(tmp_path):
-    values, log = run("noload", "noload_three.cir", tmp_path)
+def test_noload_one_refresh_fails(tmp_path):
+    values, log = run("noload", "noload_one.cir", tmp_path)
     assert "i_total_ua" not in values, log
 
 

@@ -243,3 +243,96 @@ def test_large_parts_join_only_in_continuous_conduction():
                                   3.3, 1e-5)
     assert light["shares"]["large1"] == pytest.approx([0.0] * 3)
     assert light["shares"]["large2"] == pytest.approx([0.0] * 3)
+
+
+# ---------------------------------------------------------------------------
+# The model bench's full-circuit figures from the regulation bench's run
+# ---------------------------------------------------------------------------
+
+from model import bench  # noqa: E402
+
+REUSE_DECK = CASES / "model_reuse_deck.sp"
+
+
+def reuse_tree(tmp_path, log="model_reuse_run.log", run_sp=None, cells=None):
+    """A sign-off tree with a regulation run at tt beside a model run."""
+    model_dir = tmp_path / "spec" / "model" / "tt_vin_3.3"
+    run = tmp_path / "spec" / "regulation" / "tt_iload_0.001_vin_3.3"
+    model_dir.mkdir(parents=True)
+    run.mkdir(parents=True)
+    shutil.copy(CASES / "model_reuse_header.spice", model_dir / "header.spice")
+    shutil.copy(CASES / "model_reuse_cells.spice", model_dir / "cells.spice")
+    (run / "run.sp").write_text(run_sp or (CASES / "model_reuse_run.sp").read_text())
+    (run / "cells.spice").write_text(cells or (CASES / "model_reuse_cells.spice").read_text())
+    if log:
+        shutil.copy(CASES / log, run / "run.log")
+    return model_dir, run
+
+
+def reuse(model_dir, run, polls=0):
+    return bench.reused_run(run, model_dir / "header.spice", model_dir / "cells.spice",
+                            polls=polls, wait=0, deck=REUSE_DECK)
+
+
+def test_regulation_run_lies_beside_the_model_run(tmp_path):
+    model_dir, run = reuse_tree(tmp_path)
+    assert bench.regulation_run(model_dir, "tt") == run.resolve()
+    assert bench.regulation_run(model_dir, "ss_hot").name == "ss_hot_iload_0.001_vin_3.3"
+
+
+def test_reused_figures_are_the_regulation_run_s(tmp_path):
+    model_dir, run = reuse_tree(tmp_path)
+    found = reuse(model_dir, run)
+    assert found == {"vout_avg": pytest.approx(1.201743, abs=1e-7),
+                     "efficiency_pct": pytest.approx(58.028202152, abs=1e-7),
+                     "ripple_mv": pytest.approx(53.823, abs=1e-7)}
+
+
+def test_no_regulation_run_means_a_run_here(tmp_path):
+    model_dir, run = reuse_tree(tmp_path)
+    shutil.rmtree(run)
+    assert reuse(model_dir, run) is None
+
+
+def test_unfinished_regulation_run_is_polled_then_left(tmp_path):
+    model_dir, run = reuse_tree(tmp_path, log="model_reuse_unfinished.log")
+    assert reuse(model_dir, run, polls=2) is None
+    model_dir, run = reuse_tree(tmp_path / "no_log", log=None)
+    assert reuse(model_dir, run, polls=1) is None
+
+
+def test_other_corner_cell_or_deck_is_not_reused(tmp_path):
+    run_sp = (CASES / "model_reuse_run.sp").read_text()
+    cells = (CASES / "model_reuse_cells.spice").read_text()
+    other_corner = run_sp.replace("mos_tt", "mos_ss")
+    other_cell = cells.replace("w=0.5u", "w=0.6u")
+    other_deck = run_sp.replace(".param t_end = 3.45u", ".param t_end = 3.25u")
+    missing_cell = cells[:cells.index(".SUBCKT buf_b")]
+    for index, (sp, netlist) in enumerate([(other_corner, None), (None, other_cell),
+                                           (other_deck, None)]):
+        model_dir, run = reuse_tree(tmp_path / str(index), run_sp=sp, cells=netlist)
+        assert not bench.same_circuit(run, model_dir / "header.spice", model_dir / "cells.spice",
+                                      REUSE_DECK)
+        assert reuse(model_dir, run) is None
+    # the model bench's netlist may hold more cells than the run used (the
+    # switch alone, for its block runs), but not fewer
+    model_dir, run = reuse_tree(tmp_path / "more", cells=missing_cell)
+    assert reuse(model_dir, run)["efficiency_pct"] == pytest.approx(58.028202152, abs=1e-7)
+    model_dir, run = reuse_tree(tmp_path / "fewer")
+    (model_dir / "cells.spice").write_text(missing_cell)
+    assert reuse(model_dir, run) is None
+
+
+def test_finished_regulation_run_without_figures_fails(tmp_path):
+    for log in ("model_reuse_garbled.log", "model_reuse_stopped.log"):
+        model_dir, run = reuse_tree(tmp_path / log, log=log)
+        with pytest.raises(SimulationError):
+            reuse(model_dir, run)
+
+
+def test_subckts_are_read_whole_and_by_name():
+    cells = bench.subckts((CASES / "model_reuse_cells.spice").read_text())
+    assert sorted(cells) == ["buf_b", "inv_a"]
+    assert cells["buf_b"][0] == ".subckt buf_b x a vdd vss"
+    assert cells["buf_b"][-1] == ".ends buf_b"
+    assert len(cells["inv_a"]) == 4

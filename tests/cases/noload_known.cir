@@ -1,8 +1,8 @@
 * no-load measurement, known answer: refreshes start at 0.5 (inside the
 * wake-up window), 2.5, 4.3, 6.4, 8.2 and 9.9 us, each a phase 1, a phase 2
 * and a second phase 1 within 75 ns, and each draws 30 pC from VIN. Over the
-* three cycles from 2.5 to 8.2 us VIN gives 1 uA plus 90 pC in 5.7 us, VDD
-* 80 uA, so the total is 96.79 uA.
+* first whole cycle, 2.5 to 4.3 us, VIN gives 1 uA plus 30 pC in 1.8 us, VDD
+* 80 uA, so the total is 97.67 uA. The later cycles are 2.1, 1.8 and 1.7 us.
 vvin   vin_s  0      3.3
 vmin   vin_s  vin_p  0
 ibase  vin_p  0      1u

@@ -35,17 +35,19 @@ small parts of S3 and S4. The large parts of S1, S3 and S4 join only in
 continuous conduction, when the two phases before both ran to their last
 slot, and never before VOUT has crossed the threshold once after release or
 the small parts have run 16 full phases after the 40-period wake-up window.
-The comparator strobes late in the slot, about 3.9 ns after the clock edge
+The comparator strobes late in the slot, about 3.8 ns after the clock edge
 at tt, only in the non-overlap slots and in the slots of a conducting phase
 whose decision the controller uses.
 
 ## 2 Results
 
-Nothing is signed off yet: the last whole run ended with open items, listed
-in `signoff/pending`. The table below is the specification table that
+Nothing is signed off yet. The last whole run ended with SIGNOFF FAIL: the
+row threshold_light had no figure at tt, 3.6 V, where the 0.1 mA window
+held only two decisions below the trip point. That row now stands with the
+other open items in `signoff/pending`. The table below is the specification table that
 `signoff run signoff/hake_rail.toml` wrote (build/signoff/hake_rail/spec/table.md)
-in one whole CI run (`bash .ci/run` on a clean clone of commit 83c5828, 8
-cores, three runs a core, 136 minutes of wall time). Every figure of a
+in one whole CI run (`bash .ci/run` on a clean clone of commit 2bfa6bc, 8
+cores, one job a core, 145 minutes of wall time). Every figure of a
 circuit comes from transistor netlists in ngspice with the controller in the
 loop through d_cosim and Verilator, with second-order gear integration. The
 drawn cells (segmented switch with its drivers, gate-driver unit,
@@ -56,37 +58,40 @@ The model rows come from the Python model fed by block runs at each corner,
 and the flow rows from the routed controller. "Not measured" means that at
 least one run of the row stopped with ngspice's "timestep too small"
 (doc/design_notes.rst 4.12); `signoff/pending` gives its other points.
+Cycle-averaged VOUT is the mean of VOUT over the whole switching periods of
+the measured window (12 periods, or 16 at 2 mA), and the average of a single
+period can leave the 4 % band at 3.6 V and 1 mA.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| cycle-averaged VOUT at 3.3 V and 1 mA, typical corner alone | at least 1.152, at most 1.248 | 1.2017 | V | tt iload=0.001 vin=3.3 | 1.2017 | 1.2017 | met on the schematic |
-| cycle-averaged VOUT at 3.3 V and 1 mA, every corner | at least 1.152, at most 1.248 | 1.2039 | V | ff_cold iload=0.001 vin=3.3 | 1.1989 | 1.2039 | met on the schematic |
+| cycle-averaged VOUT at 3.3 V and 1 mA, typical corner alone | at least 1.152, at most 1.248 | 1.1992 | V | tt iload=0.001 vin=3.3 | 1.1992 | 1.1992 | met on the schematic |
+| cycle-averaged VOUT at 3.3 V and 1 mA, every corner | at least 1.152, at most 1.248 | 1.2091 | V | ff_cold iload=0.001 vin=3.3 | 1.1978 | 1.2091 | met on the schematic |
 | cycle-averaged VOUT at 0.1 mA, VIN 2.7 to 3.6 V | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
 | cycle-averaged VOUT at 2 mA, VIN 2.7 to 3.6 V | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
 | cycle-averaged VOUT under mismatch at 0.1 mA, VIN 2.7 to 3.6 V | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
 | cycle-averaged VOUT under mismatch at 2 mA, VIN 2.7 to 3.6 V | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
 | VOUT ripple peak-to-peak at 0.1 mA, VIN 2.7 to 3.6 V | at most 40 |  | mV |  |  |  | not measured |
 | VOUT ripple peak-to-peak at 2 mA, VIN 2.7 to 3.6 V | at most 40 |  | mV |  |  |  | not measured |
-| efficiency at 3.3 V and 1 mA, VIN and control-rail power of the transistor blocks | at least 55 | 54.14 | % | ss_hot iload=0.001 vin=3.3 | 54.14 | 59.04 | missed on the schematic |
+| efficiency at 3.3 V and 1 mA, VIN and control-rail power of the transistor blocks | at least 55 | 55.935 | % | ss_hot iload=0.001 vin=3.3 | 55.935 | 57.873 | met on the schematic |
 | power-down release to VOUT within 4 % under a 1 mA load | at most 10 |  | us |  |  |  | not measured |
 | peak VIN current during wake-up | at most 25 |  | mA |  |  |  | not measured |
-| power-down current of the transistor blocks, VIN plus control rail | at most 5 | 4.0328 | uA | ff_cold temp=125 vin=3.6 | 4.0328 | 4.0328 | met on the schematic |
-| enabled no-load current of the transistor blocks, VIN plus control rail | at most 100 | 59.507 | uA | tt vin=3.3 | 59.507 | 59.507 | met on the schematic |
+| power-down current of the transistor blocks, VIN plus control rail | at most 5 | 4.0208 | uA | ff_cold temp=125 vin=3.6 | 4.0208 | 4.0208 | met on the schematic |
+| enabled no-load current of the transistor blocks, VIN plus control rail | at most 100 | 55.208 | uA | tt vin=3.3 | 55.208 | 55.208 | met on the schematic |
 | untrimmed comparator input offset, mean plus and minus 3 sigma | at least -5, at most 5 | 12.21 | mV | tt, 3sigma of 30 samples | -11.51 | 12.21 | missed on the schematic |
-| model against transistors, efficiency at 3.3 V and 1 mA | at most 4 | 2.4617 | pts | tt vin=3.3 | 0.15222 | 2.4617 | met on the schematic |
+| model against transistors, efficiency at 3.3 V and 1 mA | at most 4 | 1.8647 | pts | tt vin=3.3 | 0.35048 | 1.8647 | met on the schematic |
 | self-checking controller bench, failed checks | at most 0 | 0 | count | tt | 0 | 0 | met |
 | controller outputs unknown after reset in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
 | routed controller, worst setup slack at the slow corner with 5 % derate | at least 0 | 1.418 | ns | tt | 1.418 | 1.418 | met |
 | routed controller, worst hold slack at the fast corner with 5 % derate | at least 0 | 0.115 | ns | tt | 0.115 | 0.115 | met |
 | routed controller, router and DRC violations | at most 0 | 0 | count | tt | 0 | 0 | met |
 | VOUT undershoot for a 0.1 to 2 mA step with a 100 ns edge | at most 50 |  | mV |  |  |  | not measured (stretch) |
-| model efficiency at 0.1 mA and 3.3 V | at least 50 | 31.172 | % | ss_cold vin=3.3 | 31.172 | 35.476 | missed on the schematic (stretch) |
+| model efficiency at 0.1 mA and 3.3 V | at least 50 | 32.492 | % | ss_cold vin=3.3 | 32.492 | 38.752 | missed on the schematic (stretch) |
 | CLK rise to OUT for +1 mV and -1 mV, the slower of the two | at most 1 | 0.8466 | ns | ss_cold | 0.3006 | 0.8466 | met on the schematic |
 | average VDD current at 160 MHz, OUT toggling every cycle | at most 50 | 83.969 | uA | tt | 83.969 | 83.969 | missed on the schematic |
-| sampling CLKG edge less strobe and decision at the latch output, +1 and -1 mV | at least 0.4 | 0.6284 | ns | ss_hot | 0.6284 | 2.1294 | met on the schematic |
-| segment gate edge to strobe, the shorter of its on and off slots | at least 2 | 2.2168 | ns | ss_hot | 2.2168 | 2.8355 | met on the schematic |
-| segment gate edge to strobe at VIN 2.7 and 3.6 V | at least 2 | 2.2168 | ns | ss_hot vin=2.7 | 2.2168 | 2.8355 | met on the schematic |
-| trip point at VOUT through the divider, strobes in every slot and in one of four | at least 1.195, at most 1.205 | 1.2011 | V | tt every=4 | 1.1997 | 1.2011 | met on the schematic |
+| sampling CLKG edge less strobe and decision at the latch output, +1 and -1 mV | at least 0.4 | 0.7209 | ns | ss_hot | 0.7209 | 2.157 | met on the schematic |
+| segment gate edge to strobe, the shorter of its on and off slots | at least 2 | 2.1206 | ns | ss_hot | 2.1206 | 2.806 | met on the schematic |
+| segment gate edge to strobe at VIN 2.7 and 3.6 V | at least 2 | 2.1206 | ns | ss_hot vin=2.7 | 2.1206 | 2.806 | met on the schematic |
+| trip point at VOUT through the divider, strobes in every slot and in one of four | at least 1.195, at most 1.205 | 1.201 | V | tt every=4 | 1.1997 | 1.201 | met on the schematic |
 | decisions against an input above 2 mV, strobes in every slot and in one of four | at most 0 | 0 | count | tt every=1 | 0 | 0 | met on the schematic |
 | level shifter delay, larger of both edges and both outputs | at most 1.5 | 1.1071 | ns | ss_hot vin=3.6 | 0.37147 | 1.1071 | met on the schematic |
 | level shifter delay under mismatch; the latch must flip in every sample | at most 1.5 | 0.66229 | ns | tt vin=2.7 sample 1 | 0.59088 | 0.66229 | met on the schematic |
@@ -99,10 +104,10 @@ least one run of the row stopped with ngspice's "timestep too small"
 | wrong slots as above at the crossings of supply and temperature | at most 0 | 0 | count | ss_cold temp=-40 vdd=1.08 | 0 | 0 | met on the schematic |
 | PD asserted inside a conducting phase to VOUT below 50 mV, no load | at most 5 | 3.5665 | us | ss_hot vin=3.6 | 1.7897 | 3.5665 | met on the schematic |
 | S1 and S3 gates on together while VIN and VDD ramp in either order, PD high or low | at most 0 | 6.8498 | ns | ff_cold | 0 | 6.8498 | missed on the schematic |
-| largest VIN plus VDD current once both supplies have ramped, CLK held low | at most 1000 | 6.7077 | uA | ff_cold | 5.8251 | 6.7077 | met on the schematic |
+| largest VIN plus VDD current once both supplies have ramped, CLK held low | at most 1000 | 6.7074 | uA | ff_cold | 5.7187 | 6.7074 | met on the schematic |
 | largest VOUT while VIN and VDD ramp in either order, PD high or low | at most 1.32 | 0.0020324 | V | ff_cold | 0.0006311 | 0.0020324 | met on the schematic |
-| mean comparator trip point at VOUT in the 0.1 mA window | at least 1.195, at most 1.205 | 1.2002 | V | tt vin=3.6 | 1.2002 | 1.2002 | met on the schematic |
-| mean comparator trip point at VOUT in the 2 mA window | at least 1.195, at most 1.205 | 1.199 | V | tt vin=3.6 | 1.199 | 1.199 | met on the schematic |
+| mean comparator trip point at VOUT in the 0.1 mA window | at least 1.195, at most 1.205 |  | V |  |  |  | not measured |
+| mean comparator trip point at VOUT in the 2 mA window | at least 1.195, at most 1.205 | 1.2003 | V | tt vin=3.6 | 1.2003 | 1.2003 | met on the schematic |
 | largest gate-to-source or gate-to-drain voltage of the hv switches, 0.1 mA window | at most 3.3 |  | V |  |  |  | not measured |
 | largest gate-to-source or gate-to-drain voltage of the hv switches, 2 mA window | at most 3.3 |  | V |  |  |  | not measured |
 | cycle-averaged VOUT at 3.6 V and 0.1 mA | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
@@ -113,35 +118,45 @@ least one run of the row stopped with ngspice's "timestep too small"
 | model loss in the TOP and BOT parasitics at 3.3 V, 20 MHz, every phase conducting | at most 150 | 117.66 | uW | tt vin=3.3 | 117.66 | 117.66 | met on the schematic |
 
 The table below gives the load-range runs behind the folded rows, one for
-each corner, supply and sample, from the same run. Each run releases PD
-under 1 mA, holds 0.1 mA, steps to 2 mA in 100 ns and holds 2 mA.
+each corner, supply and sample, from the same CI run. Each run releases PD
+under a load of 1 mA x tanh(VOUT / 0.3 V), which is 1 mA once VOUT is in its
+band and less while VOUT is low, then holds 0.1 mA, steps to 2 mA in 100 ns
+and holds 2 mA. The wake-up and in-rush figures hold for this load. A load that draws its full 1 mA from low
+VOUT exceeds the 25 mA in-rush limit at ss_hot, 2.7 V. A run that stopped
+gives the figures of the stages it finished, its wake-up time once VOUT had
+entered the band and its in-rush once it had passed the end of the wake-up
+stage at 3.0 us.
 
 | Corner | VIN | Sample | VOUT 0.1 mA | Ripple 0.1 mA | VOUT 2 mA | Ripple 2 mA | Wake-up | In-rush | Undershoot |
 |---|---|---|---|---|---|---|---|---|---|
-| ff_cold | 2.7 V | | 1.2022 V | 8.2 mV | 1.1739 V | 76.9 mV | 2.45 us | 24.2 mA | 70.1 mV |
-| ff_cold | 3.6 V | | 1.2205 V | 39.7 mV | 1.2070 V | 81.4 mV | 1.53 us | 14.4 mA | 40.7 mV |
-| ss_cold | 2.7 V | | stopped at 3.02 us | | | | | | |
-| ss_cold | 3.6 V | | 1.2060 V | 15.9 mV | 1.1960 V | 70.3 mV | 2.17 us | 15.6 mA | 33.3 mV |
-| ss_hot | 2.7 V | | 1.2010 V | 5.3 mV | 1.1301 V | 15.6 mV | 2.83 us | 22.0 mA | 71.7 mV |
-| ss_hot | 3.6 V | | 1.2135 V | 27.1 mV | 1.1956 V | 102.9 mV | 2.31 us | 12.6 mA | 54.2 mV |
-| tt | 2.7 V | | 1.2029 V | 9.0 mV | 1.1919 V | 13.6 mV | 2.58 us | 22.6 mA | 37.0 mV |
-| tt | 2.7 V | 1 | stopped at 3.39 us | | | | | | |
-| tt | 2.7 V | 2 | 1.2071 V | 11.6 mV | 1.1917 V | 13.5 mV | 2.58 us | 22.5 mA | 35.7 mV |
-| tt | 2.7 V | 3 | 1.1942 V | 5.4 mV | 1.1684 V | 72.5 mV | 2.58 us | 22.6 mA | 68.6 mV |
-| tt | 2.7 V | 4 | 1.2079 V | 8.9 mV | 1.1924 V | 13.3 mV | 2.58 us | 22.6 mA | 29.8 mV |
-| tt | 2.7 V | 5 | 1.2037 V | 9.5 mV | 1.1918 V | 13.5 mV | 2.58 us | 22.5 mA | 31.1 mV |
-| tt | 3.6 V | | 1.2048 V | 23.4 mV | 1.1955 V | 58.7 mV | 2.08 us | 14.0 mA | 33.9 mV |
-| tt | 3.6 V | 1 | 1.1994 V | 8.4 mV | 1.1912 V | 60.6 mV | 2.09 us | 14.1 mA | 32.1 mV |
-| tt | 3.6 V | 2 | 1.2243 V | 31.2 mV | 1.1968 V | 66.9 mV | 2.09 us | 14.0 mA | 49.2 mV |
-| tt | 3.6 V | 3 | 1.2018 V | 23.1 mV | 1.1885 V | 71.8 mV | 2.09 us | 14.3 mA | 50.1 mV |
-| tt | 3.6 V | 4 | 1.2127 V | 12.7 mV | 1.2012 V | 66.6 mV | 2.09 us | 13.9 mA | 36.3 mV |
-| tt | 3.6 V | 5 | 1.2053 V | 10.0 mV | 1.1964 V | 59.3 mV | 2.08 us | 13.9 mA | 38.7 mV |
+| ff_cold | 2.7 V |  | 1.2028 V | 14.4 mV | 1.1755 V | 76.8 mV | 2.45 us | 24.1 mA | 69.7 mV |
+| ff_cold | 3.6 V |  | 1.2112 V | 27.9 mV | 1.2071 V | 82.5 mV | 1.53 us | 14.2 mA | 45.2 mV |
+| ss_cold | 2.7 V |  | 1.2014 V | 7.1 mV | 1.1830 V | 67.6 mV | 2.60 us | 24.2 mA | 30.0 mV |
+| ss_cold | 3.6 V |  | stopped at 2.56 us |  |  |  | 2.17 us |  |  |
+| ss_hot | 2.7 V |  | 1.2004 V | 9.1 mV | 1.1292 V | 16.0 mV | 2.85 us | 21.5 mA | 71.8 mV |
+| ss_hot | 3.6 V |  | 1.2087 V | 17.9 mV | 1.1977 V | 100.6 mV | 2.31 us | 12.7 mA | 50.3 mV |
+| tt | 2.7 V |  | 1.2014 V | 7.2 mV | 1.1902 V | 15.4 mV | 2.58 us | 22.5 mA | 67.8 mV |
+| tt | 2.7 V | 1 | 1.2024 V | 8.9 mV | 1.1898 V | 13.4 mV | 2.58 us | 22.6 mA | 30.0 mV |
+| tt | 2.7 V | 2 | 1.1994 V | 6.8 mV | 1.1902 V | 13.6 mV | 2.58 us | 22.6 mA | 36.1 mV |
+| tt | 2.7 V | 3 | 1.1974 V | 9.3 mV | 1.1910 V | 13.6 mV | 2.58 us | 22.6 mA | 32.2 mV |
+| tt | 2.7 V | 4 | 1.2011 V | 12.3 mV | 1.1908 V | 13.7 mV | 2.58 us | 22.6 mA | 44.7 mV |
+| tt | 2.7 V | 5 | 1.2135 V | 9.5 mV | 1.1911 V | 13.2 mV | 2.58 us | 22.6 mA | 28.8 mV |
+| tt | 3.6 V |  | 1.2088 V | 23.1 mV | 1.1966 V | 67.3 mV | 2.09 us | 14.0 mA | 38.6 mV |
+| tt | 3.6 V | 1 | stopped at 3.51 us |  |  |  | 2.09 us | 14.1 mA |  |
+| tt | 3.6 V | 2 | 1.2138 V | 36.5 mV | 1.1929 V | 78.5 mV | 2.09 us | 14.0 mA | 45.7 mV |
+| tt | 3.6 V | 3 | 1.2002 V | 15.1 mV | 1.1912 V | 60.0 mV | 2.09 us | 13.9 mA | 36.6 mV |
+| tt | 3.6 V | 4 | 1.2116 V | 29.8 mV | 1.1928 V | 66.9 mV | 2.09 us | 13.9 mA | 43.3 mV |
+| tt | 3.6 V | 5 | 1.2229 V | 25.5 mV | 1.2111 V | 65.9 mV | 2.09 us | 14.0 mA | 44.5 mV |
 
-The regulation runs at 3.3 V and 1 mA gave 1.2056 V, 48.4 mV and 58.6 % at
-tt, 1.2031 V, 53.7 mV and 59.3 % at ss_cold, and 1.2065 V, 65.4 mV and
-56.1 % at ff_cold; the one at ss_hot stopped at 3.14 us. The model against
-the transistors at 3.3 V, 1 mA: 55.5 against 58.6 % at tt, 56.5 against
-59.3 % at ss_cold and 56.8 against 56.1 % at ff_cold.
+The table below gives the regulation runs at 3.3 V and 1 mA from the same
+run, with the model's efficiency at the same point.
+
+| Corner | VOUT | Ripple | Efficiency | Model efficiency |
+|---|---|---|---|---|
+| tt | 1.1992 V | 46.1 mV | 57.87 % | 56.01 % |
+| ss_cold | 1.2020 V | 46.0 mV | 57.36 % | 56.81 % |
+| ss_hot | 1.1978 V | 29.1 mV | 55.93 % | 54.26 % |
+| ff_cold | 1.2091 V | 71.1 mV | 56.85 % | 57.20 % |
 
 The table below gives the figures of the routed controller, from the flow
 bench of the same run. They come from ORFS on
@@ -176,7 +191,8 @@ Two commands do all the set-up on a fresh machine:
 themselves. On a machine without make, install it first
 (`apt-get install make patch`); `.ci/run` does that and then calls `make
 test`. The typical run
-takes about 12 CPU-minutes. Some full-circuit runs at other points still
+takes 13 to 27 CPU-minutes, depending on the machine (doc/design_notes.rst
+4.14). Some full-circuit runs at other points still
 stop with ngspice's "timestep too small" (doc/design_notes.rst 4.12).
 
 The project needs these tools on PATH: ngspice 45 with XSPICE d_cosim,
