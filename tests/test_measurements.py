@@ -83,6 +83,12 @@ def test_powerdown_known_answer(tmp_path):
     values, log = run("powerdown", "powerdown_known.cir", tmp_path)
     assert values["t_discharge_us"] == pytest.approx(2.36, abs=0.02), log
     assert values["i_total_ua"] == pytest.approx(2.0, rel=0.01), log
+    assert values["s1_drive_at_pd_v"] == pytest.approx(3.6, abs=0.01), log
+
+
+def test_powerdown_in_skipped_phase_reads_no_drive(tmp_path):
+    values, log = run("powerdown", "powerdown_skipped.cir", tmp_path)
+    assert values["s1_drive_at_pd_v"] == pytest.approx(0.0, abs=0.01), log
 
 
 def test_powerdown_never_asserted_fails(tmp_path):

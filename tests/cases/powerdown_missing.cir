@@ -1,7 +1,8 @@
 * power-down measurement, PD never asserted: no discharge time
 vpd    pd_p   0      0
 rpd    pd_p   0      1k
-vvout  vout   0      pwl(0 1.2 1.1u 1.2 3.5u 0)
+vvout  vout   0      pwl(0 1.2 105n 1.2 2.505u 0)
+vg1w   xdut.g1w 0    0
 vin    vin_s  0      3.6
 vmin   vin_s  vin_p  0
 iin    vin_p  0      1.5u
