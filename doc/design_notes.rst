@@ -48,8 +48,19 @@ its gate sees only the slow corner's 1.08 V VDD and the thick-oxide channel,
 not the rppd, sets the current there. The 2 nF output alone behind the
 device and the rppd at ss, 125 C took 4.72 us to 50 mV at 40 um and 2.67 us
 at 80 um, with a peak of 3.8 mA at ff_cold instead of 3.2 mA. The device is
-now 80 um, and powerdown_discharge is judged at every corner at 3.6 V; the
-full circuit gave 3.57 us at ss_hot (``signoff sim``, powerdown bench).
+now 80 um, and powerdown_discharge is judged at every corner at 3.6 V.
+
+The power-down bench first started from VOUT at 1.2 V with no load and
+asserted PD 10 ns into phase 1 of period 20. Its raw file at tt, 3.6 V
+showed that segment 1 and the S1 wake part conducted in the first phase
+alone (33.7 to 51.7 ns) and every later phase was skipped, so PD rose while
+nothing conducted, and the discharge started from 1.227 V. VOUT now starts
+20 mV below the threshold, PD rises at 45 ns inside the first phase 1, and
+the bench prints the S1 wake part's gate drive at that instant
+(``s1_drive_at_pd_v``). The full circuit gave 3.60 V of drive at every
+corner, discharge times of 1.75 to 3.49 us (ss_hot) and 3.86 uA of
+power-down current at ff_cold, 125 C (``signoff sim``, powerdown bench,
+all five points).
 
 1.5 True single-phase clock flops
 ---------------------------------
@@ -1512,16 +1523,17 @@ run is its CPU time.
 A profile (``perf record``) of 60 ns of the regulation deck at tt puts
 about 72 % of the time in the kit's PSP 103 model (its evaluation, its
 Jacobian and right-hand-side loads and the exp, log and pow calls it
-makes). The load-range run accepts about 17,000 points a microsecond, idle
-or not, and most of them fall within 1.5 ns after each clock edge, where
-the phase generator, the strobe delay and the comparator switch. The cost
+makes). The load-range run accepts about 17,000 points a microsecond
+while every period conducts and about 10,000 while none does (4.15), and
+most of them fall within 1.5 ns after each clock edge, where the phase
+generator, the strobe delay and the comparator switch. The cost
 of a simulated microsecond is therefore set by the 533 MOS of the full
 circuit and the clock, not by the load.
 
 Two benches were shortened. The no-load bench ends after one whole refresh
-cycle (4.9), and the power-down bench ends at 5.3 us and averages its
-current over the last 80 clock periods (4.8 to 5.3 us) instead of 200,
-still 0.7 us after the slowest discharge ends at ss_hot. The CI run of
+cycle (4.9), and the power-down bench averages its current over the last
+80 clock periods instead of 200, 0.7 us after the slowest discharge ends
+at ss_hot (1.4). The CI run of
 commit 7f64927 on the same machine then took 175 minutes of wall time and
 1328 CPU-minutes (spec check 169 minutes), with the same figures as before
 but the no-load and power-down currents (63.6 and 4.033 uA). The no-load
@@ -1650,6 +1662,127 @@ minutes of wall time on 8 cores of this machine, so the whole CI still
 can't finish within 120 minutes on a machine as slow as this one, nor
 within 200 CPU-minutes on any machine that runs the kit's PSP 103 at this
 speed.
+
+4.15 Where the time steps go
+----------------------------
+The raw file of the load-range run at tt, 3.6 V (``signoff sim``, 2165
+CPU-seconds alone) holds every accepted time point. A 100 ns stretch with
+no conducting phase takes about 1,010 of them, and one in the wake-up
+window, where every period conducts, about 1,700. Each clock edge of an
+idle slot takes about 25: four on the bench clock's 100 ps edge, four
+after the breakpoint at its end, about ten of some 30 ps while CLKG and
+the cells behind it switch, and five more while the step grows back to the
+0.5 ns limit. The strobe enable changes twice a phase, and each change of
+a controller output costs about nine more. In power-down, with the clock
+gated inside the macro, the bench clock's breakpoints alone still take
+about 960 points per 200 ns. A profile (``perf record``, 60 ns of the
+regulation deck) puts 51 % of the time in the PSP 103 evaluation, 14 % in
+the pow, log and exp calls it makes and 5 % in its Jacobian loads.
+
+The table below gives the settings tried on the load-range run at tt,
+3.6 V, each run alone from the deck that ``signoff sim`` wrote.
+
+.. table:: Settings on the load-range run at tt, 3.6 V
+
+   ========================= ======== ========== =========== ============
+   Setting                   CPU      vout_light vout_full   ripple_full
+   ========================= ======== ========== =========== ============
+   as in CI                  2165 s   1.2088 V   1.1966 V    67.3 mV
+   0.5 to 2 ns step limit    2122 s   1.2088 V   1.1966 V    67.3 mV
+   bond wire 1 pH            2072 s   1.2090 V   1.1957 V    58.7 mV
+   xtrtol 14                 1732 s   1.2220 V   1.1947 V    89.7 mV
+   ========================= ======== ========== =========== ============
+
+The step limit sets no step. A truncation tolerance of 14 saves 20 % but
+moves the 2 mA ripple by 22 mV. Over the 32 periods of the reference
+comparison (4.12, tt, 3.3 V, 1 mA, 2.85 to 4.45 us) on the present
+circuit the settings gave the figures below.
+
+.. list-table:: Settings over the 32 reference periods at tt, 3.3 V, 1 mA
+   :header-rows: 1
+
+   * - Setting
+     - CPU
+     - VOUT
+     - Ripple
+     - Efficiency
+     - Wrong decisions
+   * - gear, reltol 1e-4
+     - 4442 s
+     - 1199.16 mV
+     - 45.52 mV
+     - 58.35 %
+     - 0
+   * - gear, as in CI
+     - 1797 s
+     - 1199.26 mV
+     - 46.31 mV
+     - 57.50 %
+     - 0
+   * - trapezoidal, xtrtol 7
+     - 1593 s
+     - 1297.60 mV
+     - 220.3 mV
+     - 51.09 %
+     - 101
+   * - trapezoidal, xmu 0.4
+     - 1451 s
+     - 1169.51 mV
+     - 59.83 mV
+     - 52.64 %
+     - 49
+   * - trapezoidal, xtrtol 3
+     -
+     - stopped at 0.179 us
+     -
+     -
+     -
+   * - gear, xtrtol 14
+     -
+     - stopped at 1.711 us
+     -
+     -
+     -
+   * - gear, chgtol 1e-13
+     -
+     - stopped at 0.210 us
+     -
+     -
+     -
+
+On this circuit the CI's setting meets the comparison (0.10 mV against 1
+mV, 0.79 mV against 3 mV), where the circuit of 4.12 missed it by 4.1 and
+12.3 mV. The trapezoidal rule again decides against inputs larger than
+2 mV, and every looser setting stops. No setting that these runs allow
+takes a third off a full-circuit run, so the load-range runs keep their
+cost and set the CI's time (4.14).
+
+The whole CI run of commit c3c303f, with the power-down bench of 1.4, took
+130 minutes of wall time and 963 CPU-minutes on the same machine (spec
+check 124 minutes). The table below gives each bench's run time from its
+run folders.
+
+.. table:: Run time of each bench, CI run of c3c303f
+
+   ===================== ===== ============
+   Bench                 Runs  CPU-minutes
+   ===================== ===== ============
+   loadrange             18    708
+   regulation            4     95
+   noload                1     38
+   powerdown             5     31
+   strobe_timing         12    25
+   comparator            30    17
+   phase_gen             12    15
+   cosim                 4     9
+   comparator_threshold  2     8
+   powerseq              2     6
+   ===================== ===== ============
+
+The load-range runs that ran through took 36 to 48 minutes each. With the
+four regulation runs they are 22 runs of 24 to 48 minutes on 8 cores, so
+the spec check can't end much before three such runs in a row, and the
+whole CI stays above 120 minutes on a machine as slow as this one.
 
 5. Layout
 =========

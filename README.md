@@ -41,13 +41,12 @@ whose decision the controller uses.
 
 ## 2 Results
 
-Nothing is signed off yet. The last whole run ended with SIGNOFF FAIL: the
-row threshold_light had no figure at tt, 3.6 V, where the 0.1 mA window
-held only two decisions below the trip point. That row now stands with the
-other open items in `signoff/pending`. The table below is the specification table that
-`signoff run signoff/hake_rail.toml` wrote (build/signoff/hake_rail/spec/table.md)
-in one whole CI run (`bash .ci/run` on a clean clone of commit 2bfa6bc, 8
-cores, one job a core, 145 minutes of wall time). Every figure of a
+Nothing is signed off yet. The last whole run ended with SIGNOFF OPEN: every
+row that failed stands in `signoff/pending`. The table below is the
+specification table that `signoff run signoff/hake_rail.toml` wrote
+(build/signoff/hake_rail/spec/table.md) in one whole CI run (`bash .ci/run`
+on a clean clone of commit c3c303f, 8 cores, one job a core, 130 minutes of
+wall time). Every figure of a
 circuit comes from transistor netlists in ngspice with the controller in the
 loop through d_cosim and Verilator, with second-order gear integration. The
 drawn cells (segmented switch with its drivers, gate-driver unit,
@@ -75,7 +74,7 @@ period can leave the 4 % band at 3.6 V and 1 mA.
 | efficiency at 3.3 V and 1 mA, VIN and control-rail power of the transistor blocks | at least 55 | 55.935 | % | ss_hot iload=0.001 vin=3.3 | 55.935 | 57.873 | met on the schematic |
 | power-down release to VOUT within 4 % under a 1 mA load | at most 10 |  | us |  |  |  | not measured |
 | peak VIN current during wake-up | at most 25 |  | mA |  |  |  | not measured |
-| power-down current of the transistor blocks, VIN plus control rail | at most 5 | 4.0208 | uA | ff_cold temp=125 vin=3.6 | 4.0208 | 4.0208 | met on the schematic |
+| power-down current of the transistor blocks, VIN plus control rail | at most 5 | 3.862 | uA | ff_cold temp=125 vin=3.6 | 3.862 | 3.862 | met on the schematic |
 | enabled no-load current of the transistor blocks, VIN plus control rail | at most 100 | 55.208 | uA | tt vin=3.3 | 55.208 | 55.208 | met on the schematic |
 | untrimmed comparator input offset, mean plus and minus 3 sigma | at least -5, at most 5 | 12.21 | mV | tt, 3sigma of 30 samples | -11.51 | 12.21 | missed on the schematic |
 | model against transistors, efficiency at 3.3 V and 1 mA | at most 4 | 1.8647 | pts | tt vin=3.3 | 0.35048 | 1.8647 | met on the schematic |
@@ -102,7 +101,7 @@ period can leave the 4 % band at 3.6 V and 1 mA.
 | PH1 and PH2 of the phase generator high together, under the enable gating | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | slots whose PH1 and PH2 differ from the slot count after reset, two releases, 150 slots | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
 | wrong slots as above at the crossings of supply and temperature | at most 0 | 0 | count | ss_cold temp=-40 vdd=1.08 | 0 | 0 | met on the schematic |
-| PD asserted inside a conducting phase to VOUT below 50 mV, no load | at most 5 | 3.5665 | us | ss_hot vin=3.6 | 1.7897 | 3.5665 | met on the schematic |
+| PD asserted inside a conducting phase to VOUT below 50 mV, no load | at most 5 | 3.4914 | us | ss_hot vin=3.6 | 1.7476 | 3.4914 | met on the schematic |
 | S1 and S3 gates on together while VIN and VDD ramp in either order, PD high or low | at most 0 | 6.8498 | ns | ff_cold | 0 | 6.8498 | missed on the schematic |
 | largest VIN plus VDD current once both supplies have ramped, CLK held low | at most 1000 | 6.7074 | uA | ff_cold | 5.7187 | 6.7074 | met on the schematic |
 | largest VOUT while VIN and VDD ramp in either order, PD high or low | at most 1.32 | 0.0020324 | V | ff_cold | 0.0006311 | 0.0020324 | met on the schematic |
