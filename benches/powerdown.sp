@@ -32,7 +32,7 @@ let s1_drive = v(vin_p) - v(xdut.g1w)
 meas tran s1_drive_at_pd_v find s1_drive at=$&t_pd
 
 * current over the last 80 clock periods, 0.7 us after the slowest
-* discharge (3.6 us at ss_hot)
+* discharge ends (3.54 us at ss_hot)
 let i_vin = 1e6*i(vmin)
 let i_vdd = 1e6*i(vmdd)
 meas tran i_vin_ua avg i_vin                 from=4.3u to=4.8u
