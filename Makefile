@@ -65,7 +65,7 @@ signoff: build
 	      echo $$? > $(BUILD)/logs/$$name.status ) & \
 	done; \
 	failed=""; \
-	echo "== signoff run $(CONFIG)"; \
+	echo "== signoff run $(CONFIG) with $(JOBS) jobs on $$(nproc) cores, from $$(date -u +%H:%M) UTC"; \
 	signoff run -j $(JOBS) $(CONFIG) || failed="$(CONFIG)"; \
 	wait; \
 	for config in $(SIDE_CONFIGS); do \

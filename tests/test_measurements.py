@@ -176,6 +176,24 @@ def test_loadrange_activity_missing_raw_fails(tmp_path):
     assert done.returncode != 0 and " = " not in done.stdout, done.stdout + done.stderr
 
 
+def test_loadrange_mismatch_known_answer(tmp_path):
+    values, log = run("loadrange_mismatch", "loadrange_mismatch_known.cir", tmp_path)
+    assert values["ripple_light_mv"] == pytest.approx(10.0, abs=0.1), log
+    assert values["undershoot_mv"] == pytest.approx(35.0, abs=0.2), log
+    assert values["ripple_full_mv"] == pytest.approx(40.0, abs=0.1), log
+    for name, expected in (("vout_light", 1.205), ("vout_full", 1.17)):
+        average = re.search(rf"{name}\s+=\s+({NUMBER})", log)
+        assert average and float(average[1]) == pytest.approx(expected, abs=2e-4), log
+    assert "t_wake_us" not in values and "iin_peak_ma" not in values, log
+
+
+def test_loadrange_mismatch_missing_vout_fails(tmp_path):
+    values, log = run("loadrange_mismatch", "loadrange_mismatch_no_vout.cir", tmp_path)
+    for name in ("ripple_light_mv", "ripple_full_mv"):
+        assert name not in values, log
+    assert not re.search(rf"vout_(light|full)\s+=\s+{NUMBER}", log), log
+
+
 # ---------------------------------------------------------------------------
 # Regulation activity
 # ---------------------------------------------------------------------------
