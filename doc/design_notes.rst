@@ -1784,6 +1784,95 @@ four regulation runs they are 22 runs of 24 to 48 minutes on 8 cores, so
 the spec check can't end much before three such runs in a row, and the
 whole CI stays above 120 minutes on a machine as slow as this one.
 
+4.16 Looser tolerance and mismatch samples from the operating point
+-------------------------------------------------------------------
+Newton iterations set the cost of a time point: over the first 0.6 us of
+the load-range deck at tt, 3.6 V (run by hand from the deck that
+``signoff sim`` wrote, ``rusage all``), 89 % of the time was device
+loading, 9,593 points were accepted and 2,893 rejected, and each accepted
+point took 5.5 iterations. The table gives the settings tried there, four
+to six runs side by side.
+
+.. table:: Settings on 0.6 us of the load-range deck at tt, 3.6 V
+
+   ========================= ======== ======== ========== ========
+   Setting                   Accepted Rejected Iterations CPU
+   ========================= ======== ======== ========== ========
+   as in CI                  9593     2893     52727      299 s
+   reltol 1.5e-3             8075     2071     44597      247 s
+   reltol 2e-3               6996     1658     39150      229 s
+   reltol 3e-3               5897     989      33365      188 s
+   itl4 20                   9593     2893     52727      296 s
+   itl4 6                    9593     2893     52727      307 s
+   vntol 1e-5, abstol 1e-10  9586     2884     51437      281 s
+   no rshunt                 9611     2872     52599      308 s
+   clock edges 300 ps        9027     3007     52818      292 s
+   ========================= ======== ======== ========== ========
+
+The iteration limit changes nothing, so no step is cut for want of
+convergence there, and a looser relative tolerance is the one setting that
+takes a third off. Over the 32 reference periods of 4.12 (tt, 3.3 V, 1 mA,
+2.85 to 4.45 us) reltol 2e-3 gave 1200.99 mV and 65.16 mV of ripple in
+1436 CPU-seconds, 1.8 mV and 19.6 mV from the reference against 1 and
+3 mV, and reltol 1.5e-3 and 3e-3 stopped with "timestep too small" at
+2.179 and 2.829 us. The stop at 2.179 us recurred at the same instant with
+itl4 40, and the step there had been cut to 6.25e-22 s, an eighth of
+ngspice's least step (1e-11 of the 0.5 ns limit), so Newton found no
+solution at any step; with abstol 1e-10 the same deck ran past it. The integration stays as it was.
+
+The time a run simulates is the other lever. The mismatch rows read only
+the two windows of a sample, and the wake-up and in-rush rows hold at the
+four corners, where the bench releases PD with VOUT discharged. A sample
+therefore starts near its operating point, as the regulation bench does
+(``benches/loadrange_mismatch.sp``: VOUT at 1.2 V, CFLY at VIN/2, 0.1 mA
+through the wake-up window), so that most phases of the window skip, and
+its windows follow the window's end instead of the slowest corner's
+large-part join: 12 whole periods at 0.1 mA from 2.4 us, the step at
+3.0 us and 16 whole periods at 2 mA from 3.7 us, 4.5 us in all. The bench
+became a command (``benches/loadrange_run.py``) that chooses the deck by
+the sample's seed. In ``signoff sim`` at tt, 3.6 V, six runs side by side,
+the corner run gave the deck bench's figures to the last digit in 2254
+seconds, and the five samples took 1594 to 1695 seconds and gave 1.2022
+to 1.2183 V at 0.1 mA and 1.1919 to 1.2095 V at 2 mA (1.2002 to 1.2229 and
+1.1912 to 1.2111 V with the wake-up, four samples, in the CI run of
+c3c303f).
+
+The whole CI run of commit a7e6b16 took 118 minutes of wall time and 837
+CPU-minutes on 8 cores (spec check 112 minutes), against 130 and 963. The
+table gives the benches that changed from its run folders.
+
+.. table:: Run time of the benches that changed, CI runs of c3c303f and a7e6b16
+
+   ===================== ===== ============ ============
+   Bench                 Runs  c3c303f      a7e6b16
+   ===================== ===== ============ ============
+   loadrange             18    708          549
+   regulation            4     95           102
+   noload                1     38           39
+   ===================== ===== ============ ============
+
+The eight corner runs gave the figures of the run of c3c303f to the last
+digit and took 39 to 48 minutes where they ran through; ss_cold, 3.6 V
+stopped at 2.561 us again. The samples at 3.6 V repeated the ``signoff
+sim`` runs above (25 to 28 minutes each). Three of the five samples at
+2.7 V stopped with "timestep too small" at 1.917, 1.592 and 0.561 us, all
+inside the wake-up window, each while the comparator's clock rose and its
+inputs, pulled down together by some 40 mV of kickback, lay 0.8, 3.9 and
+3.9 mV apart: the latch was deciding near its trip point. The sample deck
+holds VOUT at the threshold through the whole 2 us window, so every strobe
+there is such a decision, where the corner deck's window has VOUT rising
+from zero and far from the trip. A start above the threshold keeps the
+window's decisions far from the trip, as in the corner deck: with VOUT at
+1.3 V, which 0.1 mA brings down to the trip near the end of the window,
+the three decks that stopped (run by hand after the CI run, from the
+decks the command wrote, one run a core) all passed the window. Samples 3
+and 4 ran through in 1611 and 1636 CPU-seconds (1.1970 and 1.1991 V at
+0.1 mA, 1.1911 and 1.1909 V at 2 mA), and sample 2 stopped at 4.454 us,
+inside the 2 mA window, as corner runs do. That start is not yet in the
+bench. The row order
+starts the no-load run (39 minutes) 73 minutes into the spec check, after
+the last sample, and it ended the check 7 minutes after the last other run.
+
 5. Layout
 =========
 

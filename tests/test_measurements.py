@@ -140,16 +140,22 @@ def loadrange_activity(case, tmp_path):
     return values, done.returncode, figures, done.stdout + done.stderr + log
 
 
-def test_loadrange_known_answer(tmp_path):
-    values, code, figures, log = loadrange_activity("loadrange_known.cir", tmp_path)
-    assert values["t_wake_us"] == pytest.approx(2.804 - 0.05005, abs=0.002), log
-    assert values["iin_peak_ma"] == pytest.approx(12.0, rel=0.01), log
+def assert_load_windows(values, log):
+    """The light and full windows of both load-range cases: 1.205 V and 10 mV,
+    35 mV of undershoot, 1.17 V and 40 mV."""
     assert values["ripple_light_mv"] == pytest.approx(10.0, abs=0.1), log
     assert values["undershoot_mv"] == pytest.approx(35.0, abs=0.2), log
     assert values["ripple_full_mv"] == pytest.approx(40.0, abs=0.1), log
     for name, expected in (("vout_light", 1.205), ("vout_full", 1.17)):
         average = re.search(rf"{name}\s+=\s+({NUMBER})", log)
         assert average and float(average[1]) == pytest.approx(expected, abs=2e-4), log
+
+
+def test_loadrange_known_answer(tmp_path):
+    values, code, figures, log = loadrange_activity("loadrange_known.cir", tmp_path)
+    assert values["t_wake_us"] == pytest.approx(2.804 - 0.05005, abs=0.002), log
+    assert values["iin_peak_ma"] == pytest.approx(12.0, rel=0.01), log
+    assert_load_windows(values, log)
     assert code == 0, log
     expected = {"light_window_periods": 11, "light_cycle_periods": 2, "light_large_phases_2": 6,
                 "light_phases_1": 11, "full_window_periods": 15, "full_cycle_periods": 2,
@@ -178,12 +184,7 @@ def test_loadrange_activity_missing_raw_fails(tmp_path):
 
 def test_loadrange_mismatch_known_answer(tmp_path):
     values, log = run("loadrange_mismatch", "loadrange_mismatch_known.cir", tmp_path)
-    assert values["ripple_light_mv"] == pytest.approx(10.0, abs=0.1), log
-    assert values["undershoot_mv"] == pytest.approx(35.0, abs=0.2), log
-    assert values["ripple_full_mv"] == pytest.approx(40.0, abs=0.1), log
-    for name, expected in (("vout_light", 1.205), ("vout_full", 1.17)):
-        average = re.search(rf"{name}\s+=\s+({NUMBER})", log)
-        assert average and float(average[1]) == pytest.approx(expected, abs=2e-4), log
+    assert_load_windows(values, log)
     assert "t_wake_us" not in values and "iin_peak_ma" not in values, log
 
 

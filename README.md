@@ -45,7 +45,7 @@ Nothing is signed off yet. The last whole run ended with SIGNOFF OPEN: every
 row that failed stands in `signoff/pending`. The table below is the
 specification table that `signoff run signoff/hake_rail.toml` wrote
 (build/signoff/hake_rail/spec/table.md) in one whole CI run (`bash .ci/run`
-on a clean clone of commit c3c303f, 8 cores, one job a core, 130 minutes of
+on a clean clone of commit a7e6b16, 8 cores, one job a core, 118 minutes of
 wall time). Every figure of a
 circuit comes from transistor netlists in ngspice with the controller in the
 loop through d_cosim and Verilator, with second-order gear integration. The
@@ -111,20 +111,26 @@ period can leave the 4 % band at 3.6 V and 1 mA.
 | largest gate-to-source or gate-to-drain voltage of the hv switches, 2 mA window | at most 3.3 |  | V |  |  |  | not measured |
 | cycle-averaged VOUT at 3.6 V and 0.1 mA | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
 | cycle-averaged VOUT at 3.6 V and 2 mA | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
-| cycle-averaged VOUT under mismatch at 3.6 V and 0.1 mA | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
-| cycle-averaged VOUT under mismatch at 3.6 V and 2 mA | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
+| cycle-averaged VOUT under mismatch at 3.6 V and 0.1 mA | at least 1.152, at most 1.248 | 1.2183 | V | tt vin=3.6 sample 5 | 1.2022 | 1.2183 | met on the schematic |
+| cycle-averaged VOUT under mismatch at 3.6 V and 2 mA | at least 1.152, at most 1.248 | 1.2095 | V | tt vin=3.6 sample 5 | 1.1919 | 1.2095 | met on the schematic |
 | VOUT ripple peak-to-peak at 3.6 V and 0.1 mA | at most 40 |  | mV |  |  |  | not measured |
 | model loss in the TOP and BOT parasitics at 3.3 V, 20 MHz, every phase conducting | at most 150 | 117.66 | uW | tt vin=3.3 | 117.66 | 117.66 | met on the schematic |
 
 The table below gives the load-range runs behind the folded rows, one for
-each corner, supply and sample, from the same CI run. Each run releases PD
-under a load of 1 mA x tanh(VOUT / 0.3 V), which is 1 mA once VOUT is in its
-band and less while VOUT is low, then holds 0.1 mA, steps to 2 mA in 100 ns
-and holds 2 mA. The wake-up and in-rush figures hold for this load. A load that draws its full 1 mA from low
-VOUT exceeds the 25 mA in-rush limit at ss_hot, 2.7 V. A run that stopped
-gives the figures of the stages it finished, its wake-up time once VOUT had
-entered the band and its in-rush once it had passed the end of the wake-up
-stage at 3.0 us.
+each corner, supply and sample, from the same CI run. Each corner run
+releases PD under a load of 1 mA x tanh(VOUT / 0.3 V), which is 1 mA once
+VOUT is in its band and less while VOUT is low, then holds 0.1 mA, steps to
+2 mA in 100 ns and holds 2 mA. The wake-up and in-rush figures hold for
+this load. A load that draws its full 1 mA from low VOUT exceeds the 25 mA
+in-rush limit at ss_hot, 2.7 V. A mismatch sample starts near its operating
+point (VOUT at 1.2 V, CFLY at VIN/2) under 0.1 mA and holds the same
+windows and step 0.8 us earlier (benches/loadrange_mismatch.sp), so it has
+no wake-up or in-rush figure; those rows hold at the corners. A run that
+stopped gives no figure to the rows; the table gives its stop time and, at
+a corner, the wake-up time that its log holds once VOUT had entered the
+band. Three samples at 2.7 V stopped inside a comparator decision during
+the wake-up window, where the sample deck holds VOUT at the threshold
+(doc/design_notes.rst 4.16).
 
 | Corner | VIN | Sample | VOUT 0.1 mA | Ripple 0.1 mA | VOUT 2 mA | Ripple 2 mA | Wake-up | In-rush | Undershoot |
 |---|---|---|---|---|---|---|---|---|---|
@@ -135,17 +141,17 @@ stage at 3.0 us.
 | ss_hot | 2.7 V |  | 1.2004 V | 9.1 mV | 1.1292 V | 16.0 mV | 2.85 us | 21.5 mA | 71.8 mV |
 | ss_hot | 3.6 V |  | 1.2087 V | 17.9 mV | 1.1977 V | 100.6 mV | 2.31 us | 12.7 mA | 50.3 mV |
 | tt | 2.7 V |  | 1.2014 V | 7.2 mV | 1.1902 V | 15.4 mV | 2.58 us | 22.5 mA | 67.8 mV |
-| tt | 2.7 V | 1 | 1.2024 V | 8.9 mV | 1.1898 V | 13.4 mV | 2.58 us | 22.6 mA | 30.0 mV |
-| tt | 2.7 V | 2 | 1.1994 V | 6.8 mV | 1.1902 V | 13.6 mV | 2.58 us | 22.6 mA | 36.1 mV |
-| tt | 2.7 V | 3 | 1.1974 V | 9.3 mV | 1.1910 V | 13.6 mV | 2.58 us | 22.6 mA | 32.2 mV |
-| tt | 2.7 V | 4 | 1.2011 V | 12.3 mV | 1.1908 V | 13.7 mV | 2.58 us | 22.6 mA | 44.7 mV |
-| tt | 2.7 V | 5 | 1.2135 V | 9.5 mV | 1.1911 V | 13.2 mV | 2.58 us | 22.6 mA | 28.8 mV |
+| tt | 2.7 V | 1 | 1.2022 V | 8.1 mV | 1.1898 V | 13.2 mV |  |  | 23.3 mV |
+| tt | 2.7 V | 2 | stopped at 1.92 us |  |  |  |  |  |  |
+| tt | 2.7 V | 3 | stopped at 1.59 us |  |  |  |  |  |  |
+| tt | 2.7 V | 4 | stopped at 0.56 us |  |  |  |  |  |  |
+| tt | 2.7 V | 5 | 1.2137 V | 9.4 mV | 1.1911 V | 13.3 mV |  |  | 28.5 mV |
 | tt | 3.6 V |  | 1.2088 V | 23.1 mV | 1.1966 V | 67.3 mV | 2.09 us | 14.0 mA | 38.6 mV |
-| tt | 3.6 V | 1 | stopped at 3.51 us |  |  |  | 2.09 us | 14.1 mA |  |
-| tt | 3.6 V | 2 | 1.2138 V | 36.5 mV | 1.1929 V | 78.5 mV | 2.09 us | 14.0 mA | 45.7 mV |
-| tt | 3.6 V | 3 | 1.2002 V | 15.1 mV | 1.1912 V | 60.0 mV | 2.09 us | 13.9 mA | 36.6 mV |
-| tt | 3.6 V | 4 | 1.2116 V | 29.8 mV | 1.1928 V | 66.9 mV | 2.09 us | 13.9 mA | 43.3 mV |
-| tt | 3.6 V | 5 | 1.2229 V | 25.5 mV | 1.2111 V | 65.9 mV | 2.09 us | 14.0 mA | 44.5 mV |
+| tt | 3.6 V | 1 | 1.2112 V | 27.5 mV | 1.1952 V | 60.1 mV |  |  | 41.5 mV |
+| tt | 3.6 V | 2 | 1.2022 V | 13.5 mV | 1.1954 V | 67.8 mV |  |  | 33.8 mV |
+| tt | 3.6 V | 3 | 1.2029 V | 26.2 mV | 1.1922 V | 58.6 mV |  |  | 39.7 mV |
+| tt | 3.6 V | 4 | 1.2056 V | 28.2 mV | 1.1919 V | 58.4 mV |  |  | 41.7 mV |
+| tt | 3.6 V | 5 | 1.2183 V | 20.6 mV | 1.2095 V | 69.6 mV |  |  | 34.9 mV |
 
 The table below gives the regulation runs at 3.3 V and 1 mA from the same
 run, with the model's efficiency at the same point.
@@ -212,7 +218,7 @@ The table below gives the layout of the repository.
 | `rtl/` | the controller and its co-simulation wrapper |
 | `tb/` | the controller's self-checking bench and reset test |
 | `flow/` | the controller's ORFS settings, constraints, post-tree repair and its timing and report scripts |
-| `benches/` | ngspice benches, one per figure group, and the regulation bench's activity script |
+| `benches/` | ngspice benches, one per figure group, the activity and threshold scripts of the full-circuit runs, and the load-range command, which runs a corner from power-down and a mismatch sample from its operating point |
 | `model/` | Python model of the converter, its block decks and command bench, and the sweep script |
 | `layout/` | Magic script of the drawn core (seg_switch, gate_driver, seg_stage, comparator), its GDS post-step, the merge of extracted fingers and the strap-resistance script |
 | `signoff/` | the sign-off configuration of the macro (its parts under `signoff/parts/`), the analog configurations of the drawn cells, the locked limits and the pending list |
