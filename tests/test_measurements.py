@@ -195,6 +195,16 @@ def test_loadrange_mismatch_missing_vout_fails(tmp_path):
     assert not re.search(rf"vout_(light|full)\s+=\s+{NUMBER}", log), log
 
 
+def test_wakeup_known_answer(tmp_path):
+    values, log = run("wakeup", "wakeup_known.cir", tmp_path)
+    assert values["iin_peak_ma"] == pytest.approx(24.0, abs=0.05), log
+
+
+def test_wakeup_missing_vin_current_fails(tmp_path):
+    values, log = run("wakeup", "wakeup_no_vin.cir", tmp_path)
+    assert "iin_peak_ma" not in values, log
+
+
 # ---------------------------------------------------------------------------
 # Regulation activity
 # ---------------------------------------------------------------------------
