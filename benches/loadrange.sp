@@ -7,21 +7,22 @@
 .param vdd   = 1.2
 
 * Stage times. The wake-up window ends 40 periods after the release
-* synchroniser, near 2.1 us; the large parts join by 2.9 us at the latest
-* (16 full small phases after the window). The light window holds 12 whole
-* periods and the full-load one 16, because the bang-bang loop at 2 mA has
-* shown limit cycles of up to 15 periods. The full-load window starts 0.6 us
-* after the step edge: at ss_hot, 2.7 V VOUT is then within 3 mV of its
-* value 1.5 us later.
+* synchroniser, near 2.1 us; the large parts join 24 full small phases
+* later at the latest, near 2.66 us, and VOUT enters its band near 3.03 us
+* (ss_hot, 2.7 V), so the 1 mA stage runs to 3.2 us. The light window holds
+* 12 whole periods and the full-load one 16, because the bang-bang loop at
+* 2 mA has shown limit cycles of up to 15 periods. The full-load window
+* starts 0.6 us after the step edge: at ss_hot, 2.7 V VOUT is then within
+* 3 mV of its value 1.5 us later.
 .param t_release = 50n
-.param t_light   = 3.0u
-.param t_step    = 3.8u
+.param t_light   = 3.2u
+.param t_step    = 4.0u
 .csparam t_release  = {t_release}
 .csparam t_light    = {t_light}
-.csparam t_light_on = 3.2u
+.csparam t_light_on = 3.4u
 .csparam t_step     = {t_step}
-.csparam t_full_on  = 4.5u
-.csparam t_end      = 5.3u
+.csparam t_full_on  = 4.7u
+.csparam t_end      = 5.5u
 
 .include $ROOT/benches/board.inc
 

@@ -8,7 +8,7 @@
 * The wake-up window ends near 2.03 us; the segment-1 wake path can't carry
 * a full load, so the load stays at 0.1 mA until just before then and steps
 * up in 100 ns. The large parts join once VOUT has crossed the threshold or
-* the small parts have run 16 full phases, 0.4 us after the window at the
+* the small parts have run 24 full phases, 0.6 us after the window at the
 * latest, and below the threshold VOUT then settles with R_out COUT. The
 * measured window is twelve whole periods from 2.85 us: at ss_hot, 2.7 V,
 * 2 mA VOUT is within 2 mV of its final value there (design notes 1.9).

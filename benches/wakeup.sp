@@ -5,15 +5,15 @@
 * The release, source and load of the load-range bench, run only as far as
 * its wake-up stage needs at a supply inside the range: the 40-period
 * window ends near 2.1 us, and where VOUT has not crossed the threshold the
-* large parts join 16 full small phases later, 2.43 us after release at
-* ss_hot. The run ends 0.2 us after that join.
+* large parts join 24 full small phases later, near 2.66 us. The run ends
+* at 2.9 us, five phases 1 after that join.
 
 .param vin   = 3.3
 .param vdd   = 1.2
 
 .param t_release = 50n
 .csparam t_release = {t_release}
-.csparam t_end     = 2.7u
+.csparam t_end     = 2.9u
 
 .include $ROOT/benches/board.inc
 

@@ -65,8 +65,13 @@ as the load rises. Phase 2 always starts on the small parts of S3 and S4.
 The large parts of S1, S3 and S4 join only in continuous conduction, when
 the two phases before both ran to their last slot, and in phase 2 only from
 slot 2. After a release they stay out until VOUT has crossed the threshold
-once, or until the small parts alone have run 16 phases to their last slot
-after the wake-up window.
+once, or until the small parts alone have run 24 phases to their last slot
+after the wake-up window. The small phases hold the flying capacitor near
+VOUT, so where the count lets the large parts in below the threshold, S1's
+large part lifts the capacitor's plates by VIN less about VOUT in its first
+slot, and the VIN pin current grows with that step. The count is long
+enough that VOUT crosses first wherever VIN is high enough for that step
+to exceed the in-rush limit at ss_hot (section 5).
 
 The comparator is strobed only in the non-overlap slots and in those slots
 of a conducting phase whose decision the controller uses. The strobe

@@ -126,11 +126,12 @@ load at 0.1 mA through the wake-up window and steps it to the row's value in
 100 ns, 0.3 us before the measured window.
 
 That window (2.25 to 2.45 us) still held VOUT's settling after the load
-step: the large parts join 16 full small phases after the wake-up window at
-the latest, near 2.43 us at 2.7 V, 2 mA, and VOUT then settles with R_out
-COUT. A run of the present circuit at ss_hot, 2.7 V, 2 mA to 3.3 us gave
-1.161 V over 2.25 to 2.45 us and, in 0.1 us steps after that, 1.155, 1.151,
-1.149, 1.147, 1.146 and 1.145 V from 2.4 to 2.9 us, and 1.1447 V at 3.2 us.
+step: the large parts then joined 16 full small phases after the wake-up
+window at the latest (24 since 1.14), near 2.43 us at 2.7 V, 2 mA, and VOUT
+then settles with R_out COUT. A run of the present circuit at ss_hot,
+2.7 V, 2 mA to 3.3 us gave 1.161 V over 2.25 to 2.45 us and, in 0.1 us
+steps after that, 1.155, 1.151, 1.149, 1.147, 1.146 and 1.145 V from 2.4
+to 2.9 us, and 1.1447 V at 3.2 us.
 The steady state at that point is therefore near 1.145 V, below the 1.152 V
 of the row. The measured window now holds eight whole periods from 2.85 us,
 where VOUT is within 2 mV of its final value.
@@ -652,7 +653,8 @@ Phase 2 now starts on its small parts in every case. The large parts of
 both phases join only in continuous conduction, when the two phases before
 both ran to their last slot, and in phase 2 only from slot 2. They stay
 out after release until VOUT has crossed the threshold once or the small
-parts alone have run 16 phases to their last slot after the wake-up window;
+parts alone have run a set number of phases to their last slot after the
+wake-up window (24 since 1.14);
 the large parts joining at the end of the window with VOUT still low gave
 39.1 mA of in-rush at ss_hot, 3.6 V.
 

@@ -204,7 +204,7 @@ made and the test or run that covers it.
        ended with VOUT still low, 39.1 mA at the VIN pin.
      - high
      - No large part before VOUT first crosses the threshold after release
-       or before 16 phases have run to their last slot on the small parts
+       or before 24 phases have run to their last slot on the small parts
        after the wake-up window.
      - ``inrush_peak`` and ``wakeup_time`` rows at every corner; ``logic``
        bench checks both ways of allowing the large parts.
@@ -314,7 +314,7 @@ table below gives each finding and how the design answers it.
      - ss_hot, 2.7 V, 1 mA: on the small parts alone VOUT settles near
        1.12 V and never crosses, so a first-crossing rule alone would keep
        the large parts out.
-     - The large parts are allowed at the first crossing or after 16 full
+     - The large parts are allowed at the first crossing or after 24 full
        phases on the small parts, whichever comes first.
      - ``wakeup_time`` at ss_hot, 2.7 V; ``logic`` bench (large parts
        allowed by the count with no crossing).
@@ -511,3 +511,9 @@ that covers it.
      - Datasheet sections 4 and 5 and README name the load and define the
        average.
      - Datasheet read against ``benches/loadrange.sp``.
+   * - D2
+     - ss_hot, 3.5 V: the 16-phase count let the large parts in below the
+       threshold, and S1's large part lifted the plates of a CFLY held near
+       VOUT: 25.1 mA.
+     - Count raised to 24 phases; VOUT crosses first there.
+     - ``inrush_3v5`` row; ``logic`` bench.

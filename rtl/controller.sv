@@ -20,7 +20,7 @@ module controller (
 );
 
   localparam logic [5:0] WAKE_PERIODS = 6'd40;
-  localparam logic [4:0] SMALL_PHASES = 5'd16;
+  localparam logic [4:0] SMALL_PHASES = 5'd24;
 
   // cmp reaches the run flop alone, and the crossing flop only through a
   // strobed decision. Every output is the AND of run with one armed flop, so
@@ -77,7 +77,12 @@ module controller (
   // through them first. They stay out after release until VOUT has
   // crossed the threshold once, or the small parts alone have run
   // SMALL_PHASES phases to their last slot, so that they never meet a flying
-  // capacitor still far from its working charge.
+  // capacitor still far from its working charge. Small phases hold the
+  // flying capacitor near VOUT, so where the count lets the large parts in
+  // below the threshold, S1's large part lifts the plates by VIN less about
+  // VOUT in its first slot. The count runs long enough (0.6 us after the
+  // wake-up window) that VOUT crosses first wherever VIN is high enough for
+  // that step to exceed the in-rush limit.
   assign large_allowed = wake_done && (crossed || small_phases == SMALL_PHASES);
   assign large_next    = large_allowed && full_last && full_before;
 

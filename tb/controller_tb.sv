@@ -8,7 +8,7 @@ module controller_tb;
 
   localparam real PERIOD_NS      = 6.25;
   localparam int  WAKE_PERIODS   = 40;
-  localparam int  SMALL_PHASES   = 16;
+  localparam int  SMALL_PHASES   = 24;
   localparam int  RANDOM_PERIODS = 1500;
   localparam int  MAX_REPORTS    = 20;
   localparam real TIMEOUT_NS     = 1.0e6;

@@ -34,7 +34,7 @@ skipped, and a phase stops once VOUT crosses it. Phase 2 always starts on the
 small parts of S3 and S4. The large parts of S1, S3 and S4 join only in
 continuous conduction, when the two phases before both ran to their last
 slot, and never before VOUT has crossed the threshold once after release or
-the small parts have run 16 full phases after the 40-period wake-up window.
+the small parts have run 24 full phases after the 40-period wake-up window.
 The comparator strobes late in the slot, about 3.8 ns after the clock edge
 at tt, only in the non-overlap slots and in the slots of a conducting phase
 whose decision the controller uses.
@@ -124,7 +124,7 @@ VOUT is in its band and less while VOUT is low, then holds 0.1 mA, steps to
 this load. A load that draws its full 1 mA from low VOUT exceeds the 25 mA
 in-rush limit at ss_hot, 2.7 V. A mismatch sample starts near its operating
 point (VOUT at 1.2 V, CFLY at VIN/2) under 0.1 mA and holds the same
-windows and step 0.8 us earlier (benches/loadrange_mismatch.sp), so it has
+windows and step 1.0 us earlier (benches/loadrange_mismatch.sp), so it has
 no wake-up or in-rush figure; those rows hold at the corners. A run that
 stopped gives no figure to the rows; the table gives its stop time and, at
 a corner, the wake-up time that its log holds once VOUT had entered the
