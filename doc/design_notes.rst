@@ -337,6 +337,51 @@ parts of 1.9. At tt, 2.7 V, 2 mA it gave 1.1664 V and 58.0 mV against
 at ss_cold and ff_cold, 2.7 V, 2 mA stopped. The two changes were not run
 apart. The hysteresis was not kept.
 
+1.14 In-rush inside the supply range at ss_hot
+----------------------------------------------
+The in-rush row's load-range runs sit at 2.7 and 3.6 V. The wakeup bench
+(``benches/wakeup.sp``: the load-range bench's release, source and load,
+run to the first large phases) gave 25.11 mA at the VIN pin at ss_hot,
+3.5 V with ``signoff sim``, against 25 mA; at 3.3 V the run stopped at
+2.511 us after a peak of 24.00 mA.
+
+After the wake-up window the small parts run full phases while VOUT is
+below the threshold. The small path of phase 1 (S1 small with its 40 ohm
+ballast, then the segments) is weaker than that of phase 2 (S3 and S4
+small), so the flying capacitor settles near VOUT instead of near VIN/2:
+1.37 V against 1.175 V of VOUT at ss_hot, 3.5 V. The count then let the
+large parts in with VOUT still below the threshold, and in the first slot
+of that phase S1's large part lifted TOP from VCFLY to VIN, and BOT with
+it; the peak came 3.3 ns into the phase. It follows that plate step,
+VIN - VCFLY, at 11.8 mA a volt at ss_hot (25.11 mA for 2.13 V at 3.5 V,
+24.00 mA for 2.03 V at 3.3 V), 12.6 to 13.2 at ss_cold and 15.4 at ff_cold.
+At 3.6 V VOUT crossed before the count, and the large parts joined only
+in continuous conduction, which the 1 mA load did not reach in the wake-up
+stage (12.7 mA).
+
+Attempt, not kept: S1's large part from slot 2, so that phase 1 starts on
+its small part as phase 2 does. The plate step then went through the
+ballast, but the peak moved to slot 3, where segment 5 joins with the
+headroom VIN - VOUT - VCFLY across S1 and the whole switch: 25.65 mA at
+ss_hot, 3.5 V, 16.2 ns into the phase, and 25.00 mA at 3.3 V.
+
+Fix: the count is 24 phases, 0.6 us after the window. Runs by hand of the
+wakeup deck with a controller built without the count (large parts only
+after a crossing) at ss_hot showed VOUT crossing at
+2.72 us at 3.3 V and 2.87 us at 3.2 V, and not by 3.4 us at 3.0 V; with
+the join near 2.66 us VOUT crosses first from about 3.35 V up. The wakeup
+bench at ss_hot then gave 23.05, 23.16 and 23.27 mA at 3.3, 3.32 and
+3.34 V (plate steps of 1.94 to 1.97 V), and 11.73, 11.91 and 12.32 mA at
+3.35, 3.4 and 3.5 V, where the peak falls at the end of the window; at
+ss_cold 22.60 mA at 2.9 V and 14.07 mA at 3.1 V. The load-range runs at
+2.7 V gave 19.4, 21.2 and 21.7 mA at ss_hot, ss_cold and tt (21.5, 24.2
+and 22.5 mA before) and 23.6 mA at ff_cold, and VOUT at 2 mA at ss_hot
+1.1287 V (1.1292 V before). At ss_hot, 2.7 V VOUT entered its band at
+3.03 us, 30 ns after the 1 mA stage had ended, so the load-range bench
+holds 1 mA to 3.2 us and every later stage moves 0.2 us (5.5 us a run).
+The limit now holds by about 7 % at ss_hot near 3.34 V, where the join
+below the threshold meets the largest plate step.
+
 2. Level shifter and gate driver
 ================================
 
