@@ -379,8 +379,36 @@ and 22.5 mA before) and 23.6 mA at ff_cold, and VOUT at 2 mA at ss_hot
 1.1287 V (1.1292 V before). At ss_hot, 2.7 V VOUT entered its band at
 3.03 us, 30 ns after the 1 mA stage had ended, so the load-range bench
 holds 1 mA to 3.2 us and every later stage moves 0.2 us (5.5 us a run).
-The limit now holds by about 7 % at ss_hot near 3.34 V, where the join
-below the threshold meets the largest plate step.
+The limit holds by about 7 % at ss_hot near 3.34 V, where the join below
+the threshold meets the largest plate step. At ff_cold, where the step
+gives 15.8 mA a volt, the same join reaches 2.81 V: the wakeup deck gave
+24.59 mA at ff_cold, 2.8 V (VOUT 1.192 V and a step of 1.556 V at the
+join) and 24.82 mA at 2.81 V. At 2.82 V VOUT crossed first, but the small
+parts could not carry 1 mA there: two phases ran full, and the large parts
+joined in continuous conduction at 2.86 us with VOUT at 1.194 V and CFLY
+at 1.20 V, which gave 25.33 mA, over the limit. At 2.9 V the run to 2.9 us
+held no large phase (11.35 mA). The plate step therefore exceeds the limit
+at ff_cold near 2.82 V through the join after a crossing as well, which no
+count moves; with the count of 16 the join below the threshold there was
+not run. The next candidate is both changes together: S1's large part
+from slot 2 takes the step through the ballast, and the slot-3 peak then
+follows the headroom VIN - VOUT - VCFLY, 0.43 V at ff_cold, 2.82 V and
+0.78 V at ss_hot, 3.34 V, against 0.95 V in the attempt above. It has not
+been run. A load of 1 mA from 10 mV up (1 mA x tanh(VOUT / 0.01 V)) gave
+19.76 mA at ss_hot, 2.7 V.
+
+The whole CI runs of 4a27366 and 28fe55a gave 12.7 to 23.6 mA of in-rush and
+1.53 to 2.98 us of wake-up at 2.7 and 3.6 V at the corners that ran, and
+12.3 mA at ss_hot, 3.5 V. The run at ss_cold, 2.7 V, which ran through in
+the CI before and in the run above with the old stage times, stopped at 5.24
+us in the 2 mA window with "timestep too small", and ff_cold, 2.7 V, which
+stopped at 3.66 us in the run above, ran through (4.12). The count acts only
+before the first crossing, so the circuit is the same at 2 mA, and the 2 mA
+stage starts from another state: VOUT at 2 mA at ss_hot, 2.7 V read 1.1289 V
+(1.1292 V before), the 2 mA ripple at ss_hot, 3.6 V 101.5 mV (100.6 mV) and
+at tt, 3.6 V 78.9 mV (67.3 mV), where the 16-period window holds another
+part of the limit cycle (1.13), and the undershoot at ss_hot, 2.7 V 72.9 mV
+(71.8 mV).
 
 2. Level shifter and gate driver
 ================================

@@ -45,7 +45,7 @@ Nothing is signed off yet. The last whole run ended with SIGNOFF OPEN: every
 row that failed stands in `signoff/pending`. The table below is the
 specification table that `signoff run signoff/hake_rail.toml` wrote
 (build/signoff/hake_rail/spec/table.md) in one whole CI run (`bash .ci/run`
-on a clean clone of commit a7e6b16, 8 cores, one job a core, 118 minutes of
+on a clean clone of commit 28fe55a, 8 cores, one job a core, 67 minutes of
 wall time). Every figure of a
 circuit comes from transistor netlists in ngspice with the controller in the
 loop through d_cosim and Verilator, with second-order gear integration. The
@@ -80,11 +80,12 @@ period can leave the 4 % band at 3.6 V and 1 mA.
 | model against transistors, efficiency at 3.3 V and 1 mA | at most 4 | 1.8647 | pts | tt vin=3.3 | 0.35048 | 1.8647 | met on the schematic |
 | self-checking controller bench, failed checks | at most 0 | 0 | count | tt | 0 | 0 | met |
 | controller outputs unknown after reset in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
-| routed controller, worst setup slack at the slow corner with 5 % derate | at least 0 | 1.418 | ns | tt | 1.418 | 1.418 | met |
-| routed controller, worst hold slack at the fast corner with 5 % derate | at least 0 | 0.115 | ns | tt | 0.115 | 0.115 | met |
+| routed controller, worst setup slack at the slow corner with 5 % derate | at least 0 | 1.422 | ns | tt | 1.422 | 1.422 | met |
+| routed controller, worst hold slack at the fast corner with 5 % derate | at least 0 | 0.118 | ns | tt | 0.118 | 0.118 | met |
 | routed controller, router and DRC violations | at most 0 | 0 | count | tt | 0 | 0 | met |
 | VOUT undershoot for a 0.1 to 2 mA step with a 100 ns edge | at most 50 |  | mV |  |  |  | not measured (stretch) |
 | model efficiency at 0.1 mA and 3.3 V | at least 50 | 32.492 | % | ss_cold vin=3.3 | 32.492 | 38.752 | missed on the schematic (stretch) |
+| peak VIN current during wake-up at 3.5 V, load 1 mA x tanh(VOUT / 0.3 V) | at most 25 | 12.315 | mA | ss_hot vin=3.5 | 12.315 | 12.315 | met on the schematic |
 | CLK rise to OUT for +1 mV and -1 mV, the slower of the two | at most 1 | 0.8466 | ns | ss_cold | 0.3006 | 0.8466 | met on the schematic |
 | average VDD current at 160 MHz, OUT toggling every cycle | at most 50 | 83.969 | uA | tt | 83.969 | 83.969 | missed on the schematic |
 | sampling CLKG edge less strobe and decision at the latch output, +1 and -1 mV | at least 0.4 | 0.7209 | ns | ss_hot | 0.7209 | 2.157 | met on the schematic |
@@ -106,7 +107,7 @@ period can leave the 4 % band at 3.6 V and 1 mA.
 | largest VIN plus VDD current once both supplies have ramped, CLK held low | at most 1000 | 6.7074 | uA | ff_cold | 5.7187 | 6.7074 | met on the schematic |
 | largest VOUT while VIN and VDD ramp in either order, PD high or low | at most 1.32 | 0.0020324 | V | ff_cold | 0.0006311 | 0.0020324 | met on the schematic |
 | mean comparator trip point at VOUT in the 0.1 mA window | at least 1.195, at most 1.205 |  | V |  |  |  | not measured |
-| mean comparator trip point at VOUT in the 2 mA window | at least 1.195, at most 1.205 | 1.2003 | V | tt vin=3.6 | 1.2003 | 1.2003 | met on the schematic |
+| mean comparator trip point at VOUT in the 2 mA window | at least 1.195, at most 1.205 | 1.2004 | V | tt vin=3.6 | 1.2004 | 1.2004 | met on the schematic |
 | largest gate-to-source or gate-to-drain voltage of the hv switches, 0.1 mA window | at most 3.3 |  | V |  |  |  | not measured |
 | largest gate-to-source or gate-to-drain voltage of the hv switches, 2 mA window | at most 3.3 |  | V |  |  |  | not measured |
 | cycle-averaged VOUT at 3.6 V and 0.1 mA | at least 1.152, at most 1.248 |  | V |  |  |  | not measured |
@@ -120,33 +121,45 @@ The table below gives the load-range runs behind the folded rows, one for
 each corner, supply and sample, from the same CI run. Each corner run
 releases PD under a load of 1 mA x tanh(VOUT / 0.3 V), which is 1 mA once
 VOUT is in its band and less while VOUT is low, then holds 0.1 mA, steps to
-2 mA in 100 ns and holds 2 mA. The wake-up and in-rush figures hold for
-this load. A load that draws its full 1 mA from low VOUT exceeds the 25 mA
-in-rush limit at ss_hot, 2.7 V. A mismatch sample starts near its operating
-point (VOUT at 1.2 V, CFLY at VIN/2) under 0.1 mA and holds the same
-windows and step 1.0 us earlier (benches/loadrange_mismatch.sp), so it has
-no wake-up or in-rush figure; those rows hold at the corners. A run that
-stopped gives no figure to the rows; the table gives its stop time and, at
-a corner, the wake-up time that its log holds once VOUT had entered the
-band. Three samples at 2.7 V stopped inside a comparator decision during
-the wake-up window, where the sample deck holds VOUT at the threshold
+2 mA in 100 ns and holds 2 mA. The wake-up and in-rush figures hold for this
+load. A load that draws its full 1 mA from low VOUT (1 mA x tanh(VOUT / 0.01
+V)) gave 19.8 mA at ss_hot, 2.7 V in a run of the wakeup deck outside CI;
+other points were not run with that load. Inside the supply range the wakeup
+bench (benches/wakeup.sp) runs the same wake-up at ss_hot, 3.5 V: 12.3 mA in
+this CI run. Where the 24-phase count lets the large parts in before VOUT
+has crossed the threshold, the in-rush grows with VIN less about VOUT:
+`signoff sim` of that bench outside CI gave 23.05 to 23.27 mA at ss_hot, 3.3
+to 3.34 V, and 11.7 to 12.3 mA from 3.35 to 3.5 V, where VOUT crosses first;
+runs of its deck outside CI gave 24.59, 24.82 and 25.33 mA at ff_cold, 2.8,
+2.81 and 2.82 V and 11.35 mA at 2.9 V. The in-rush exceeds 25 mA at ff_cold
+near 2.82 V, where the large parts join in continuous conduction after the
+first crossing with the flying capacitor near VOUT; no CI row holds that
+point (doc/design_notes.rst 1.14). A mismatch sample starts near its
+operating point (VOUT at 1.2 V, CFLY at VIN/2) under 0.1 mA and holds the
+same windows and step 1.0 us earlier (benches/loadrange_mismatch.sp), so it
+has no wake-up or in-rush figure; those rows hold at the corners. A run that
+stopped gives no figure to the rows; the table gives its stop time and, at a
+corner, the wake-up time that its log holds once VOUT had entered the band.
+The run at ss_cold, 2.7 V stopped in the 2 mA window, after its wake-up.
+Three samples at 2.7 V stopped inside a comparator decision during the
+wake-up window, where the sample deck holds VOUT at the threshold
 (doc/design_notes.rst 4.16).
 
 | Corner | VIN | Sample | VOUT 0.1 mA | Ripple 0.1 mA | VOUT 2 mA | Ripple 2 mA | Wake-up | In-rush | Undershoot |
 |---|---|---|---|---|---|---|---|---|---|
-| ff_cold | 2.7 V |  | 1.2028 V | 14.4 mV | 1.1755 V | 76.8 mV | 2.45 us | 24.1 mA | 69.7 mV |
-| ff_cold | 3.6 V |  | 1.2112 V | 27.9 mV | 1.2071 V | 82.5 mV | 1.53 us | 14.2 mA | 45.2 mV |
-| ss_cold | 2.7 V |  | 1.2014 V | 7.1 mV | 1.1830 V | 67.6 mV | 2.60 us | 24.2 mA | 30.0 mV |
+| ff_cold | 2.7 V |  | 1.2041 V | 15.3 mV | 1.1755 V | 76.7 mV | 2.63 us | 23.6 mA | 70.4 mV |
+| ff_cold | 3.6 V |  | 1.2095 V | 27.3 mV | 1.2057 V | 81.3 mV | 1.53 us | 14.2 mA | 37.8 mV |
+| ss_cold | 2.7 V |  | stopped at 5.24 us |  |  |  | 2.75 us |  |  |
 | ss_cold | 3.6 V |  | stopped at 2.56 us |  |  |  | 2.17 us |  |  |
-| ss_hot | 2.7 V |  | 1.2004 V | 9.1 mV | 1.1292 V | 16.0 mV | 2.85 us | 21.5 mA | 71.8 mV |
-| ss_hot | 3.6 V |  | 1.2087 V | 17.9 mV | 1.1977 V | 100.6 mV | 2.31 us | 12.7 mA | 50.3 mV |
-| tt | 2.7 V |  | 1.2014 V | 7.2 mV | 1.1902 V | 15.4 mV | 2.58 us | 22.5 mA | 67.8 mV |
+| ss_hot | 2.7 V |  | 1.2002 V | 7.2 mV | 1.1289 V | 14.9 mV | 2.98 us | 19.4 mA | 72.9 mV |
+| ss_hot | 3.6 V |  | 1.2084 V | 16.1 mV | 1.1958 V | 101.5 mV | 2.31 us | 12.7 mA | 43.7 mV |
+| tt | 2.7 V |  | 1.2029 V | 12.3 mV | 1.1906 V | 13.5 mV | 2.73 us | 21.7 mA | 33.6 mV |
 | tt | 2.7 V | 1 | 1.2022 V | 8.1 mV | 1.1898 V | 13.2 mV |  |  | 23.3 mV |
 | tt | 2.7 V | 2 | stopped at 1.92 us |  |  |  |  |  |  |
 | tt | 2.7 V | 3 | stopped at 1.59 us |  |  |  |  |  |  |
 | tt | 2.7 V | 4 | stopped at 0.56 us |  |  |  |  |  |  |
 | tt | 2.7 V | 5 | 1.2137 V | 9.4 mV | 1.1911 V | 13.3 mV |  |  | 28.5 mV |
-| tt | 3.6 V |  | 1.2088 V | 23.1 mV | 1.1966 V | 67.3 mV | 2.09 us | 14.0 mA | 38.6 mV |
+| tt | 3.6 V |  | 1.2086 V | 17.7 mV | 1.1946 V | 78.9 mV | 2.09 us | 14.0 mA | 37.6 mV |
 | tt | 3.6 V | 1 | 1.2112 V | 27.5 mV | 1.1952 V | 60.1 mV |  |  | 41.5 mV |
 | tt | 3.6 V | 2 | 1.2022 V | 13.5 mV | 1.1954 V | 67.8 mV |  |  | 33.8 mV |
 | tt | 3.6 V | 3 | 1.2029 V | 26.2 mV | 1.1922 V | 58.6 mV |  |  | 39.7 mV |
@@ -171,11 +184,11 @@ rule set is nominal, so the wires are not moved to their RC corners.
 
 | Figure | Value | Corner |
 |---|---|---|
-| worst setup slack | 1.418 ns | slow, 1.08 V, 125 C |
-| worst hold slack | 0.115 ns | fast, 1.32 V, -40 C |
+| worst setup slack | 1.422 ns | slow, 1.08 V, 125 C |
+| worst hold slack | 0.118 ns | fast, 1.32 V, -40 C |
 | router, antenna and DRC violations | 0 | |
-| power at 160 MHz, default switching activity | 353.0 uW | typical, 1.2 V, 25 C |
-| standard cells, fill excluded | 132 cells, 2460.3 um2 | |
+| power at 160 MHz, default switching activity | 352.9 uW | typical, 1.2 V, 25 C |
+| standard cells, fill excluded | 131 cells, 2453.1 um2 | |
 
 The efficiency row counts the transistor blocks only, the phase generator
 among them, and the controller runs in the loop through d_cosim, so its own
