@@ -5,15 +5,17 @@
 * The release, source and load of the load-range bench, run only as far as
 * its wake-up stage needs at a supply inside the range: the 40-period
 * window ends near 2.1 us, and where VOUT has not crossed the threshold the
-* large parts join 24 full small phases later, near 2.66 us. The run ends
-* at 2.9 us, five phases 1 after that join.
+* large parts join 24 full small phases later, near 2.66 us. Where VOUT
+* crosses first but the small parts cannot carry the load, the large parts
+* join up to 0.6 us after the crossing, near 2.8 to 3.0 us. The run ends
+* 3.2 us after release.
 
 .param vin   = 3.3
 .param vdd   = 1.2
 
 .param t_release = 50n
 .csparam t_release = {t_release}
-.csparam t_end     = 2.9u
+.csparam t_end     = 3.25u
 
 .include $ROOT/benches/board.inc
 
