@@ -60,20 +60,18 @@ non-overlap slot finds VOUT above the threshold is skipped. A conducting
 phase stops at the first slot edge after VOUT has crossed the threshold
 (hold-off). In phase 1 the segments join one per slot: segment 1 in slot 1,
 segment 2 in slot 2 and segment 5 in slot 3, so the switch resistance falls
-as the load rises. Phase 2 always starts on the small parts of S3 and S4.
+as the load rises.
 
-The large parts of S1, S3 and S4 join only in continuous conduction, when
-the two phases before both ran to their last slot, and in phase 2 only from
-slot 2. After a release they stay out until VOUT has crossed the threshold
-once, or until the small parts alone have run 24 phases to their last slot
-after the wake-up window. The small phases hold the flying capacitor near
-VOUT, so where the count lets the large parts in below the threshold, S1's
-large part lifts the capacitor's plates by VIN less about VOUT in its first
-slot, and the VIN pin current grows with that step. The count is long
-enough that VOUT crosses first wherever VIN is high enough for that step
-to exceed the in-rush limit at ss_hot. A join in continuous conduction
-after the first crossing meets the same step where the small parts cannot
-carry the load, and exceeds the limit at ff_cold near 2.82 V (section 5).
+Each phase starts on its small parts. The large parts of S1, S3 and S4
+join from slot 2, and only in continuous conduction, when the two phases
+before both ran to their last slot. After a release they stay out until
+VOUT has crossed the threshold once, or until the small parts alone have
+run 24 phases to their last slot after the wake-up window. The small phases
+hold the flying capacitor near VOUT, so where the large parts first join,
+phase 1 lifts the capacitor's plates by VIN less about VOUT. That step goes
+through the 40 ohm ballast of S1's small part in slot 1, and the VIN pin
+current peaks in slot 2, where S1's large part and segment 2 join
+(section 5).
 
 The comparator is strobed only in the non-overlap slots and in those slots
 of a conducting phase whose decision the controller uses. The strobe

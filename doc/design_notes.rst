@@ -390,17 +390,10 @@ at 1.20 V, which gave 25.33 mA, over the limit. At 2.9 V the run to 2.9 us
 held no large phase (11.35 mA). The plate step therefore exceeds the limit
 at ff_cold near 2.82 V through the join after a crossing as well, which no
 count moves; with the count of 16 the join below the threshold there was
-not run. The next candidate is both changes together: S1's large part
-from slot 2 takes the step through the ballast, and the slot-3 peak then
-follows the headroom VIN - VOUT - VCFLY, 0.43 V at ff_cold, 2.82 V and
-0.78 V at ss_hot, 3.34 V, against 0.95 V in the attempt above. Runs of
-the wakeup deck by hand with a controller built with both changes gave
-20.16 mA at ff_cold, 2.82 V, 21.33 mA at ss_hot, 3.34 V and 12.31 mA at
-ss_hot, 3.5 V; its effect at 2 mA, where S1's large part would miss slot
-1, and the other rows were not run, so it is not in the circuit. With the
-present circuit ff_cold gave 11.35 and 11.72 mA at 2.9 and 3.0 V in runs
-to 3.2 us, with no large phase in the wake-up. A load of 1 mA from 10 mV up (1 mA x tanh(VOUT / 0.01 V)) gave
-19.76 mA at ss_hot, 2.7 V.
+not run (1.15 takes this case up). With the count of 24 alone, ff_cold
+gave 11.35 and 11.72 mA at 2.9 and 3.0 V in runs to 3.2 us, with no large
+phase in the wake-up. A load of 1 mA from 10 mV up (1 mA x tanh(VOUT /
+0.01 V)) gave 19.76 mA at ss_hot, 2.7 V.
 
 The whole CI runs of 4a27366 and 28fe55a gave 12.7 to 23.6 mA of in-rush and
 1.53 to 2.98 us of wake-up at 2.7 and 3.6 V at the corners that ran, and

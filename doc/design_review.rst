@@ -517,3 +517,9 @@ that covers it.
        VOUT: 25.1 mA.
      - Count raised to 24 phases; VOUT crosses first there.
      - ``inrush_3v5`` row; ``logic`` bench.
+   * - D3
+     - ff_cold, 2.86 V: after VOUT crossed, S1's large part joined in
+       continuous conduction and lifted the plates of a CFLY near VOUT:
+       25.9 mA.
+     - S1's large part joins from slot 2.
+     - ``inrush_2v86`` row; fault ``phase1_large_first``.

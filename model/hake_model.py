@@ -68,11 +68,11 @@ def slot_resistances(blocks):
     phase2_small = blocks["r_s3_small_ohm"] + blocks["r_s4_small_ohm"]
     phase2_both  = (parallel(blocks["r_s3_small_ohm"], blocks["r_s3_large_ohm"])
                     + parallel(blocks["r_s4_small_ohm"], blocks["r_s4_large_ohm"]))
+    # each phase takes its large parts from slot 2 only
     return {
         "phase1_small": [s1_small + segment for segment in segments],
-        "phase1_large": [s1_both + segment for segment in segments],
+        "phase1_large": [s1_small + segments[0], s1_both + segments[1], s1_both + segments[2]],
         "phase2_small": [phase2_small] * 3,
-        # phase 2 takes its large parts from slot 2 only
         "phase2_large": [phase2_small, phase2_both, phase2_both],
     }
 
@@ -110,7 +110,7 @@ def output_resistance(blocks, shares):
 def full_shares(large=0.0):
     """Every phase to its last slot, a share of them with the large parts."""
     return {"phase1": [1.0] * 3, "phase2": [1.0] * 3,
-            "large1": [large] * 3, "large2": [0.0, large, large]}
+            "large1": [0.0, large, large], "large2": [0.0, large, large]}
 
 
 # ---------------------------------------------------------------------------
@@ -124,7 +124,7 @@ def controller(blocks, vin, iload, periods=2000, settle=400):
     COUT in series. The comparator strobes mid-slot: in slot 0 it decides
     whether the phase starts, in slots 1 and 2 whether the next slot runs.
     The large parts join a phase when the two phases before it both ran to
-    their last slot, phase 2 from its slot 2."""
+    their last slot, from its slot 2."""
     paths = slot_resistances(blocks)
     c_fly, c_out = 1e-12 * blocks["c_fly_pf"], 1e-12 * blocks["c_out_pf"]
     c_series = c_fly * c_out / (c_fly + c_out)
@@ -144,7 +144,7 @@ def controller(blocks, vin, iload, periods=2000, settle=400):
             charge = 0.0
             for slot in range(3):
                 if run:
-                    large = heavy and (phase == 1 or slot > 0)
+                    large = heavy and slot > 0
                     resistance = paths[f"phase{phase}_{'large' if large else 'small'}"][slot]
                     drive = vin - vfly - vout if phase == 1 else vfly - vout
                     moved = c_series * drive * (1 - math.exp(-T_SLOT / (resistance * c_series)))
@@ -182,7 +182,7 @@ def part_activity(shares):
         "seg1": shares["phase1"][0],
         "seg2": shares["phase1"][1],
         "seg5": shares["phase1"][2],
-        "s1l":  shares["large1"][0],
+        "s1l":  shares["large1"][1],
         "s3s":  shares["phase2"][0],
         "s4s":  shares["phase2"][0],
         "s3l":  shares["large2"][1],

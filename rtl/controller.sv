@@ -72,17 +72,17 @@ module controller (
                                  run && !cmp;
 
   // Large parts only in continuous conduction: the two phases just before
-  // both ran to their last slot. Phase 2 still starts on its small parts,
-  // so that a flying capacitor left above its working charge is released
-  // through them first. They stay out after release until VOUT has
-  // crossed the threshold once, or the small parts alone have run
-  // SMALL_PHASES phases to their last slot, so that they never meet a flying
-  // capacitor still far from its working charge. Small phases hold the
-  // flying capacitor near VOUT, so where the count lets the large parts in
-  // below the threshold, S1's large part lifts the plates by VIN less about
-  // VOUT in its first slot. The count runs long enough (0.6 us after the
-  // wake-up window) that VOUT crosses first wherever VIN is high enough for
-  // that step to exceed the in-rush limit.
+  // both ran to their last slot. Each phase still starts on its small
+  // parts. In phase 2, a flying capacitor left above its working charge is
+  // released through them first. In phase 1, the plate step of the first
+  // slot goes through S1's 40 ohm ballast: small phases hold the flying
+  // capacitor near VOUT, and where the large parts first join, S1 lifts the
+  // plates by VIN less about VOUT. The large parts stay out after release
+  // until VOUT has crossed the threshold once, or the small parts alone
+  // have run SMALL_PHASES phases to their last slot. The count runs long
+  // enough (0.6 us after the wake-up window) that VOUT crosses first
+  // wherever VIN is high enough for a join below the threshold to exceed
+  // the in-rush limit.
   assign large_allowed = wake_done && (crossed || small_phases == SMALL_PHASES);
   assign large_next    = large_allowed && full_last && full_before;
 
@@ -156,7 +156,7 @@ module controller (
     end else begin
       arm_s1_wake   <= phase1_next && !wake_done;
       arm_s1_small  <= phase1_next && wake_done;
-      arm_s1_large  <= phase1_next && large_next;
+      arm_s1_large  <= phase1_next && !first_next && large_next;
       arm_seg1      <= phase1_next;
       arm_seg2      <= phase1_next && wake_done && slot_next[1];
       arm_seg5      <= phase1_next && wake_done && last_next;

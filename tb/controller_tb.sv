@@ -204,7 +204,7 @@ module controller_tb;
     phase2 = ref_run && slot >= 5;
     return {phase1 && wake,
             phase1 && !wake,
-            phase1 && ref_large,
+            phase1 && ref_large && slot >= 2,
             phase1,
             phase1 && !wake && slot >= 2,
             phase1 && !wake && slot == 3,
@@ -246,6 +246,8 @@ module controller_tb;
       fail("wake part on after wake-up");
     if (en_seg2 && !en_seg1 || en_seg5 && !en_seg2)
       fail("segments out of order");
+    if (slot == 1 && en_s1_large)
+      fail("phase 1 started on its large part");
     if (slot == 5 && (en_s3_large || en_s4_large))
       fail("phase 2 started on its large parts");
     if ((en_s1_large || en_s3_large) && !ref_crossed && ref_small_phases < SMALL_PHASES)
@@ -267,7 +269,7 @@ module controller_tb;
 
     // A full phase counts only after a conducting phase of the other kind,
     // and a skipped phase clears the count, whatever the comparator read.
-    if ((en_s1_large && slot == 1 || en_s3_large && slot == 6) &&
+    if ((en_s1_large && slot == 2 || en_s3_large && slot == 6) &&
         !(seen_full_last && seen_full_before))
       fail("large parts without two full phases before");
     if ((slot == 1 && phase1_any || slot == 5 && phase2_any) &&
@@ -292,7 +294,7 @@ module controller_tb;
       covered_seg5++;
     if (!en_strobe)
       covered_strobe_idle++;
-    if (en_s1_large && slot == 1 || en_s3_large && slot == 6) begin
+    if (en_s1_large && slot == 2 || en_s3_large && slot == 6) begin
       covered_large++;
       if (ref_crossed)
         covered_large_by_crossing++;

@@ -237,7 +237,8 @@ def test_control_rail_current_known_answer():
 def test_large_parts_join_only_in_continuous_conduction():
     heavy = model.operating_point(blocks(r_s1_large_ohm=40.0, r_s3_large_ohm=20.0, r_s4_large_ohm=30.0),
                                   2.7, 5e-3)
-    assert heavy["shares"]["large1"] == pytest.approx([1.0] * 3)
+    # both phases start on their small parts and take the large parts from slot 2
+    assert heavy["shares"]["large1"] == pytest.approx([0.0, 1.0, 1.0])
     assert heavy["shares"]["large2"] == pytest.approx([0.0, 1.0, 1.0])
     light = model.operating_point(blocks(r_s1_large_ohm=40.0, r_s3_large_ohm=20.0, r_s4_large_ohm=30.0),
                                   3.3, 1e-5)

@@ -30,8 +30,8 @@ A switching period of 50 ns holds two phases of four 6.25 ns slots. Slot 0 of
 each phase is the non-overlap slot. Phase 1 (series) conducts through S1 and
 the segments 1, 1+2 and 1+2+5 in slots 1 to 3; phase 2 (parallel) conducts
 through S3 and S4. A phase that begins with VOUT above the threshold is
-skipped, and a phase stops once VOUT crosses it. Phase 2 always starts on the
-small parts of S3 and S4. The large parts of S1, S3 and S4 join only in
+skipped, and a phase stops once VOUT crosses it. Each phase starts on its
+small parts: the large parts of S1, S3 and S4 join from slot 2, only in
 continuous conduction, when the two phases before both ran to their last
 slot, and never before VOUT has crossed the threshold once after release or
 the small parts have run 24 full phases after the 40-period wake-up window.
