@@ -372,22 +372,27 @@ less while VOUT is low, and the wake-up figures hold for this load. Where
 the large parts join before VOUT has first crossed the threshold, the
 in-rush peak depends on how far VOUT has risen by then, and so on what the
 load draws on the way up. A load that draws its full 1 mA from low VOUT
-(1 mA x tanh(VOUT / 0.01 V)) gave 19.8 mA at ss_hot, 2.7 V in a run of
-the wakeup deck outside CI; other points were not run with that load.
+(1 mA x tanh(VOUT / 0.01 V)) gave 19.6 mA at ss_hot, 2.7 V in a run of
+the wakeup deck with ``signoff sim`` outside CI; other points were not run
+with that load.
 
-Inside the supply range the peak is highest where VOUT has just not
-crossed the threshold when the 24-phase count lets the large parts in:
-S1's large part then lifts the flying capacitor's plates by VIN less
-about VOUT (section 1.2). ``signoff sim`` of the wakeup bench outside CI,
-with the present controller, gave 23.05, 23.16 and 23.27 mA at ss_hot,
-3.3, 3.32 and 3.34 V, and 11.73, 11.91 and 12.32 mA at 3.35, 3.4 and
-3.5 V, where VOUT crosses first; at ss_cold 22.60 mA at 2.9 V and
-14.07 mA at 3.1 V. Runs of its deck by hand at ff_cold gave 24.59, 24.82
-and 25.33 mA at 2.8, 2.81 and 2.82 V and 11.35 mA at 2.9 V. **The in-rush
-exceeds 25 mA at ff_cold near 2.82 V**: VOUT crosses the threshold first
-there, but the small parts cannot carry 1 mA, and the large parts join in
-continuous conduction with the flying capacitor near VOUT
-(``doc/design_notes.rst`` 1.14). No CI row holds that point.
+Inside the supply range the peak is highest near the supply where VOUT
+first crosses the threshold before the 24-phase count ends: below it the
+count lets the large parts in with VOUT just under the threshold, and
+just above it, at ff_cold, the small parts cannot carry 1 mA and the large
+parts join after the crossing. ``signoff sim`` of the wakeup bench (to
+3.2 us after release) outside CI, with the present controller, gave
+19.64 to 20.99 mA at ff_cold, 2.80 to 2.86 V, and 13.23 and 11.35 mA at
+2.88 and 2.90 V; 21.33 mA at ss_hot, 3.34 V, and 12.65 and 11.86 mA at
+3.36 and 3.38 V; 19.74 to 20.67 mA at ss_cold, 2.96 to 3.06 V, and 13.99
+and 14.07 mA at 3.08 and 3.10 V; 19.04 to 19.71 mA at tt, 2.91 to 2.99 V,
+and 12.62 to 12.72 mA at 3.02 to 3.06 V. No run of the present circuit
+exceeded 25 mA. The run at ss_hot, 3.30 V stopped at 3.049 us, after the
+count's join, with 21.02 mA to the stop (``doc/design_notes.rst`` 1.15).
+The load-range figures and the 3.5 V row in the table below come from the
+CI of 28fe55a, before phase 1 took S1's large part from slot 2; ``signoff sim`` of the
+present circuit gave 17.2, 17.8 and 18.3 mA at tt, ss_hot and ff_cold,
+2.7 V, and the figures of that CI at 3.6 V.
 
 .. list-table::
    :header-rows: 1
@@ -415,12 +420,17 @@ continuous conduction with the flying capacitor near VOUT
      - 12.3 mA
      - at most 25 mA
      - CI
+   * - as above, ff_cold, 2.86 V
+     - 20.99 mA
+     - at most 25 mA
+     - ``signoff sim``
    * - VIN and VDD current in power-down, ff_cold, 125 C, 3.6 V
      - 3.86 uA
      - at most 5 uA
      - CI
 
-The figure below shows the load-range run of the CI at tt, 2.7 V: release
+The figure below shows the load-range run of the CI of 28fe55a, before
+phase 1 took S1's large part from slot 2, at tt, 2.7 V: release
 50 ns in under the bench's load of 1 mA x tanh(VOUT / 0.3 V), the 0.1 mA
 stage from 3.2 us and the step to 2 mA at 4.0 us, with VIN fed through the
 bond wire (1 nH, 0.5 ohm) from a 100 nF bypass. VOUT enters the 4 % band
@@ -492,7 +502,7 @@ The curves below come from ``make sweep``: the model's efficiency and
 ripple from 10 uA to 2 mA at 2.7, 3.3 and 3.6 V, with ss_cold, tt and
 ss_hot standing for -40, 25 and 125 C, and two full-circuit regulation runs
 at tt, 3.3 V (0.1 and 2 mA) for comparison. ``doc/sweep.csv`` holds the
-numbers and names its runs, which were made on the circuit before the phase generator, the late strobe and the drawn seg_stage; the sweep was not rerun on the present circuit; ``doc/design_notes.rst`` 7.4 and 7.5 compare
+numbers and names its runs, which were made on the circuit before the phase generator, the late strobe and the drawn seg_stage, and with the model before phase 1 took S1's large part from slot 2; the sweep was not rerun on the present circuit; ``doc/design_notes.rst`` 7.4 and 7.5 compare
 the model with the transistors.
 
 .. figure:: sweep.png

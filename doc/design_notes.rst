@@ -408,6 +408,129 @@ at tt, 3.6 V 78.9 mV (67.3 mV), where the 16-period window holds another
 part of the limit cycle (1.13), and the undershoot at ss_hot, 2.7 V 72.9 mV
 (71.8 mV).
 
+1.15 In-rush at the join after a crossing at ff_cold
+----------------------------------------------------
+At ff_cold from 2.82 V VOUT crosses the threshold before the 24-phase
+count ends, but the small parts alone cannot carry 1 mA there. Two phases
+run to their last slot, and the large parts join in continuous conduction
+0.4 to 0.6 us after the crossing, with the flying capacitor still near
+VOUT (1.20 V), so S1's large part lifted the plates by about VIN - 1.2 V in
+the first slot. The wakeup bench, run to 3.2 us after release, gave
+25.87 mA at ff_cold, 2.86 V with ``signoff sim``. No count moves a join
+that comes after a crossing.
+
+Fix: S1's large part joins from slot 2, as the large parts of phase 2 do,
+and the count of 24 stays. Slot 1 lifts the plates through the 40 ohm
+ballast of S1's small part and segment 1, and the pin current now peaks in
+slot 2, 8.6 to 9.7 ns into the phase, where S1's large part and segment 2
+join. With S1 from slot 2 and the count of 16 (1.14) the peak had come in
+slot 3 instead, 25.65 mA at ss_hot, 3.5 V, where the join below the
+threshold met a plate step of about 2.1 V.
+
+``signoff sim`` of the wakeup bench, to 3.2 us after release, at the
+supplies where VOUT first crosses the threshold before the count ends:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VIN
+     - Peak
+     - First large phase
+   * - ff_cold
+     - 2.80 V
+     - 19.64 mA
+     - by the count, 2.66 us, VOUT 1.192 V
+   * - ff_cold
+     - 2.82, 2.84, 2.86 V
+     - 20.16, 20.51, 20.99 mA
+     - after the crossing, 2.86, 2.81 and 2.96 us
+   * - ff_cold
+     - 2.88, 2.90 V
+     - 13.23, 11.35 mA
+     - none
+   * - ss_hot
+     - 3.30 V
+     - 21.02 mA to the stop
+     - by the count; the run stopped at 3.049 us
+   * - ss_hot
+     - 3.34 V
+     - 21.33 mA
+     - by the count, VOUT 1.198 V
+   * - ss_hot
+     - 3.36, 3.38 V
+     - 12.65, 11.86 mA
+     - none
+   * - ss_cold
+     - 2.96 to 3.06 V in 0.02 V
+     - 19.74, 20.09, 20.49, 20.67 mA (no run at 2.98 and 3.02 V)
+     - by the count
+   * - ss_cold
+     - 3.08, 3.10 V
+     - 13.99, 14.07 mA
+     - none
+   * - tt
+     - 2.91, 2.95, 2.99 V
+     - 19.04, 19.36, 19.71 mA
+     - by the count
+   * - tt
+     - 3.02, 3.04, 3.06 V
+     - 12.62, 12.67, 12.72 mA
+     - none
+
+The worst is 21.33 mA at ss_hot, 3.34 V, 15 % below the limit. The run at
+ss_hot, 3.30 V stopped with "timestep too small" (4.12) at 3.049 us, after
+the count's join at 2.66 us; its raw file to the stop holds 21.02 mA
+there. A load of 1 mA from 10 mV up (1 mA x tanh(VOUT / 0.01 V)) gave
+19.63 mA at ss_hot, 2.7 V (19.76 mA before).
+
+At 2 mA S1's large part now misses slot 1 of each large phase 1, where
+segment 1 alone conducts with it. ``signoff sim`` of the load-range bench
+at 2.7 V, with the last CI's figures in brackets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VOUT at 2 mA
+     - Ripple at 2 mA
+     - Undershoot
+     - In-rush
+   * - ss_hot
+     - 1.1255 V (1.1289)
+     - 15.6 mV (14.9)
+     - 76.3 mV (72.9)
+     - 17.8 mA (19.4)
+   * - ff_cold
+     - 1.1716 V (1.1755)
+     - 77.3 mV (76.7)
+     - 73.4 mV (70.4)
+     - 18.3 mA (23.6)
+   * - tt
+     - 1.1879 V (1.1906)
+     - 15.0 mV (13.5)
+     - 57.5 mV (33.6)
+     - 17.2 mA (21.7)
+
+At 3.6 V the three corners gave the last CI's figures within 0.4 mV
+(ripple at 2 mA 101.1 mV at ss_hot), with gate stress of 3.99 V at ss_hot
+and 4.06 V at tt. The 2 mA output resistance rose by about 1.4 to 2 ohm.
+Each listed miss moved by less than a tenth: VOUT at 2 mA at ss_hot,
+2.7 V by 3.4 mV of its 71 mV below 1.2 V, the 2 mA ripple by 0.6 mV at
+ff_cold, 2.7 V (76.7 mV), and the undershoot at ss_hot, 2.7 V by 3.4 mV of
+72.9 mV. The regulation run at ss_hot, 3.3 V, 1 mA holds no large phase
+and gave 55.935 %, as before.
+
+The undershoot at tt, 2.7 V lost its row (at most 50 mV, a stretch row):
+57.5 mV against 33.6 mV. A run by hand of the same deck with the step
+25 ns later gave 45.9 mV, and the same run with the previous controller
+30.2 mV, so about 15 to 24 mV of it comes from the change and the rest
+from where the step falls in the light-load cycle: the first phase 1 after
+the step is skipped with VOUT still above the threshold, and the large
+phases that follow now miss slot 1. The in-rush row is a row of the
+specification at every corner, the undershoot a stretch row, so the change
+stays and the undershoot at tt, 2.7 V stands as a miss.
+
 2. Level shifter and gate driver
 ================================
 

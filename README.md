@@ -122,19 +122,24 @@ each corner, supply and sample, from the same CI run. Each corner run
 releases PD under a load of 1 mA x tanh(VOUT / 0.3 V), which is 1 mA once
 VOUT is in its band and less while VOUT is low, then holds 0.1 mA, steps to
 2 mA in 100 ns and holds 2 mA. The wake-up and in-rush figures hold for this
-load. A load that draws its full 1 mA from low VOUT (1 mA x tanh(VOUT / 0.01
-V)) gave 19.8 mA at ss_hot, 2.7 V in a run of the wakeup deck outside CI;
-other points were not run with that load. Inside the supply range the wakeup
-bench (benches/wakeup.sp) runs the same wake-up at ss_hot, 3.5 V: 12.3 mA in
-this CI run. Where the 24-phase count lets the large parts in before VOUT
-has crossed the threshold, the in-rush grows with VIN less about VOUT:
-`signoff sim` of that bench outside CI gave 23.05 to 23.27 mA at ss_hot, 3.3
-to 3.34 V, and 11.7 to 12.3 mA from 3.35 to 3.5 V, where VOUT crosses first;
-runs of its deck outside CI gave 24.59, 24.82 and 25.33 mA at ff_cold, 2.8,
-2.81 and 2.82 V and 11.35 mA at 2.9 V. The in-rush exceeds 25 mA at ff_cold
-near 2.82 V, where the large parts join in continuous conduction after the
-first crossing with the flying capacitor near VOUT; no CI row holds that
-point (doc/design_notes.rst 1.14). A mismatch sample starts near its
+load. The table and the 3.5 V figure come from the CI of 28fe55a, before
+phase 1 took S1's large part from slot 2. With the present circuit,
+`signoff sim` outside CI gave at 2.7 V 17.2, 17.8 and 18.3 mA of in-rush at
+tt, ss_hot and ff_cold, VOUT at 2 mA 1.1879, 1.1255 and 1.1716 V, 2 mA
+ripple 15.0, 15.6 and 77.3 mV and undershoot 57.5, 76.3 and 73.4 mV, and
+at 3.6 V the figures of that CI. A load that draws its full 1 mA from low
+VOUT (1 mA x tanh(VOUT / 0.01 V)) gave 19.6 mA at ss_hot, 2.7 V in a run of
+the wakeup deck outside CI; other points were not run with that load.
+Inside the supply range the wakeup bench (benches/wakeup.sp, to 3.2 us
+after release) runs the same wake-up in two project rows, at ss_hot,
+3.5 V and at ff_cold, 2.86 V (20.99 mA with `signoff sim`). Its runs
+outside CI near the supply where VOUT first crosses the threshold before
+the 24-phase count ends gave 19.64 to 20.99 mA at ff_cold, 2.80 to 2.86 V,
+21.33 mA at ss_hot, 3.34 V, 19.74 to 20.67 mA at ss_cold, 2.96 to 3.06 V,
+and 19.04 to 19.71 mA at tt, 2.91 to 2.99 V, and 11.4 to 14.1 mA above
+those supplies up to 2.90, 3.38, 3.10 and 3.06 V; no run exceeded 25 mA.
+The run at ss_hot, 3.30 V stopped at 3.049 us with 21.02 mA to the stop
+(doc/design_notes.rst 1.15). A mismatch sample starts near its
 operating point (VOUT at 1.2 V, CFLY at VIN/2) under 0.1 mA and holds the
 same windows and step 1.0 us earlier (benches/loadrange_mismatch.sp), so it
 has no wake-up or in-rush figure; those rows hold at the corners. A run that
